@@ -1,0 +1,40 @@
+# vdac build and checks
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/vdac.toml
+CORNER ?= typ
+
+RTL := rtl/vdac_ctrl.sv
+COSIM := bench/vdac_ctrl_cosim.sv
+
+.PHONY: all rtl synth test function check clean
+
+all: rtl synth
+
+rtl: build/rtl/vdac_ctrl.vvp
+
+build/rtl/vdac_ctrl.vvp: $(RTL) $(COSIM)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+synth: build/synth/vdac_ctrl.spice
+
+# Yosys's abc hangs on a long TMPDIR
+build/synth/vdac_ctrl.spice: $(RTL) flow/synth.tcl flow/spice_netlist.py
+	mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+	$(PYTHON) flow/spice_netlist.py build/synth/vdac_ctrl.json \
+		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
+# main job: the whole macro converting at one corner
+function: all
+	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,13 @@
+vdac wake: enable to settled mid-scale with ready
+.include $ROOT/ip/vdac_analog.sp
+.include $ROOT/bench/vdac_ctrl_cosim.inc
+.include $ROOT/bench/harness.inc
+.include $ROOT/bench/stim/wake.inc
+
+.control
+set filetype=binary
+save v(out) v(ready)
+tran 0.05n 1100n 0 0.5n
+write wake.raw
+.endc
+.end

@@ -1,0 +1,45 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Figures are from schematic runs at the corner named.
+
+Ladder and level shifters
+-------------------------
+
+End switch on-resistance too high
+   The first end switch (NMOS 40 um, PMOS 80 um) reached 129 ohm at 1.9 V at slow_cold, because both
+   devices are weak at mid-range with body effect. A second cut at 60/120 um still gave 99 ohm at
+   slow_hot, too close to the 100 ohm budget. The switch is now 72/144 um, 84 ohm at worst
+   (slow_hot, 2.0 V), which keeps a + b at 0.0102 or less.
+
+Shifter opening edge behind its closing edge at the crossing
+   With a 6 um PMOS in the shifter's VDDD input inverter, the opening edge (1.74 ns) trailed the
+   closing edge (1.30 ns) at ss, -40 C, VDDA 3.6 V, VDDD 1.08 V, because the hv PMOS has little
+   overdrive at 1.08 V. Widening it to 10 um brought opening to 1.48 ns.
+
+Ladder bench lost its results
+   Each ``op`` in a ``.control`` loop opens a new plot, so vectors made with ``let`` vanished. Results
+   are kept in the ``const`` plot instead.
+
+Monotonic flag misread
+   ``let monotonic = vecmin(steps) > 0`` took ``>`` as output redirection and wrote a file named ``0``.
+   The deck uses ``gt`` and ``lt``.
+
+Core
+----
+
+Phase margin of the first buffer
+   The first cut (C1 0.8 pF, C2 1.44 pF, 120 uA output stage) gave 46 degrees at 80 MHz at typ. The
+   output pole sat too close to the unity-gain frequency and C1 was too small. The output stage was
+   made 1.5 times larger (180 uA) and C1 raised.
+
+Slew rate short of 40 V/us
+   A pair of W/L 62 (50/0.8 um) at 100 uA with C1/C2 of 1.2/2.4 pF slewed down at 36.8 V/us at typ,
+   because the pair's linear range (Itail/gm1) was too small for C1 + C2. The pair is now W/L 40
+   (L 1 um) on a 120 uA tail with C1/C2 of 1.05/2.1 pF, 48.8 V/us down, with no slew boost.
+
+Longer mirror devices cost phase margin
+   Lengthening the split mirror devices to 1 um each, to lower offset, moved the mirror pole down and
+   took the margin at typ from 74.6 to 61 degrees. The change was not kept, so the offset stays at
+   8.9 mV (3 sigma of 30 samples) against the 7 mV buffer target.

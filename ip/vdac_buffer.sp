@@ -1,0 +1,64 @@
+* vdac output buffer, two-stage class AB with pseudo-cascode compensation
+
+.subckt vdac_buffer inp inn out buf_en buf_en_b nbias pbias vdda vss
+
+* input pair and tail
+* 40 um2 each for offset; W/L 40 at 60 uA gives Vov about 0.16 V, for slew
+xm1 dio inn tail vss sg13_hv_nmos w=40u l=1u ng=8
+xm2 gp inp tail vss sg13_hv_nmos w=40u l=1u ng=8
+* twelve units of the bias diode, 120 uA; low Vdsat for headroom at code 0
+xmtail tail nbias vss vss sg13_hv_nmos w=48u l=1u ng=12
+
+* split mirror load
+* source side in triode, drain side saturated; W/L 40 each keeps Vsg near 1 V at 60 uA
+xm3a dmid dio vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4
+xm3b dio dio dmid vdda sg13_hv_pmos w=20u l=0.5u ng=4
+xm4a pc dio vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4
+xm4b gp dio pc vdda sg13_hv_pmos w=20u l=0.5u ng=4
+
+* class AB bias currents, 20 uA through the floating pair
+* two units of the bias mirrors
+xmsrc gp pbias vdda vdda sg13_hv_pmos w=8u l=1u ng=2
+xmsnk gn nbias vss vss sg13_hv_nmos w=8u l=1u ng=2
+
+* floating class AB control, 10 uA each side
+* matched to the top diode of each stack below
+xmnab gp bn gn vss sg13_hv_nmos w=2u l=0.6u ng=1
+xmpab gn bp gp vdda sg13_hv_pmos w=4u l=0.5u ng=1
+
+* NMOS stack, 10 uA from pbias
+xmsn bn pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+xmdn1 bn bn bnmid vss sg13_hv_nmos w=2u l=0.6u ng=1
+* 1/18 of the NMOS output device
+xmdn2 bnmid bnmid vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+
+* PMOS stack, 10 uA into nbias
+xmsp bp nbias vss vss sg13_hv_nmos w=4u l=1u ng=1
+xmdp1 bp bp bpmid vdda sg13_hv_pmos w=4u l=0.5u ng=1
+* 1/18 of the PMOS output device
+xmdp2 bpmid bpmid vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1
+
+* push-pull output, 180 uA quiescent for an output pole well above GBW at 2 pF
+xmpo out gp vdda vdda sg13_hv_pmos w=72u l=0.5u ng=12
+xmno out gn vss vss sg13_hv_nmos w=36u l=0.6u ng=6
+
+* compensation, C2/C1 = 2
+* C1 1.05 pF from OUT to the first-stage output, sets GBW with the pair's gm
+xc1 out gp cap_cmim w=26.46u l=26.46u
+* C2 2.1 pF from OUT to the pseudo-cascode node, buys phase margin
+xc2 out pc cap_cmim w=37.42u l=37.42u
+
+* power-down: both output gates and the class AB stacks to their rails
+* small, since they only hold nodes
+xswgp gp buf_en vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
+xswgn gn buf_en_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xswbp bp buf_en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+xswbn bn buf_en_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+
+* wire loads
+xwgp gp vss cparasitic c=10f
+xwgn gn vss cparasitic c=10f
+xwpc pc vss cparasitic c=5f
+xwtail tail vss cparasitic c=10f
+xwout out vss cparasitic c=20f
+.ends vdac_buffer

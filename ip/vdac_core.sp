@@ -1,0 +1,13 @@
+* vdac core: buffer, bias and clamp
+.include vdac_buffer.sp
+.include vdac_bias.sp
+.include vdac_clamp.sp
+
+.subckt vdac_core inp out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda vss
+xbias ibias bias_en bias_en_b nbias pbias vdda vss vdac_bias
+
+* unity gain, inverting input on OUT
+xbuf inp out out buf_en buf_en_b nbias pbias vdda vss vdac_buffer
+
+xclamp out vrefl clamp vss vdac_clamp
+.ends vdac_core

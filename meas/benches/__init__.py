@@ -1,0 +1,1 @@
+"""Post and command scripts of the sign-off benches."""

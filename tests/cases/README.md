@@ -1,0 +1,11 @@
+# Test cases
+
+| File | Contents | Generator |
+|---|---|---|
+| rc_step_binary.spiceraw | 1 kohm and 1 nF step response (41 points, 0 to 4 us, step at 0.5 us), binary | `ngspice -b rc_cases.sp`, run in this folder |
+| rc_step_ascii.spiceraw | the same run, ASCII | `ngspice -b rc_cases.sp` |
+| rc_ac_binary.spiceraw | the same circuit's AC response (17 points, 1 kHz to 10 MHz), binary complex | `ngspice -b rc_cases.sp` |
+| rc_ac_ascii.spiceraw | the same AC run, ASCII complex | `ngspice -b rc_cases.sp` |
+
+The files use the suffix .spiceraw because the project ignores *.raw, which is kept for simulation output.
+Truncated and garbled raw files are made by the tests themselves in a temporary folder.
