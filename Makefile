@@ -7,7 +7,7 @@ CORNER ?= typ
 RTL := rtl/vdac_ctrl.sv
 COSIM := bench/vdac_ctrl_cosim.sv
 
-.PHONY: all rtl synth test function check clean
+.PHONY: all deps rtl synth test function check plots clean
 
 all: rtl synth
 
@@ -26,15 +26,23 @@ build/synth/vdac_ctrl.spice: $(RTL) flow/synth.tcl flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py build/synth/vdac_ctrl.json \
 		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # main job: the whole macro converting at one corner
-function: all
+function: deps all
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: deps all test
 	$(SIGNOFF) run $(CONFIG)
+
+# datasheet plots from the last whole run
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py build/signoff/vdac
 
 clean:
 	rm -rf build

@@ -43,3 +43,42 @@ Longer mirror devices cost phase margin
    Lengthening the split mirror devices to 1 um each, to lower offset, moved the mirror pole down and
    took the margin at typ from 74.6 to 61 degrees. The change was not kept, so the offset stays at
    8.9 mV (3 sigma of 30 samples) against the 7 mV buffer target.
+
+Controller and co-simulation
+----------------------------
+
+Output vector wider than 32 bits
+   A 37-bit output port made ngspice hang after the operating point, because the Icarus shim of
+   d_cosim passes one 32-bit word per port. The wrapper splits the outputs into a 5-bit and a
+   32-bit port, and d_cosim joins ports in order, so the node list is unchanged.
+
+Bits in the wrong order
+   d_cosim maps the first node of its list to a port's top bit. Both node lists in
+   ``bench/vdac_ctrl_cosim.inc`` run from the top bit down.
+
+One-nanosecond bridges
+   d_cosim and adc_bridge default to 1 ns of delay. Every bridge and the co-simulation now have
+   their delays and edges set (10 ps and 100 ps).
+
+Integration
+-----------
+
+Power bench ran without its controller
+   The first active-power run reported no VDDA current. The power command writes its own decks,
+   and ngspice does not expand ``$ROOT`` in an included file, so d_cosim could not open the
+   controller and the macro stayed powered down. The command now inlines the bench includes
+   with the path filled in, and fails on "unable to open" and on mismatched co-simulation ports.
+
+Gate-level controller too slow for CI
+   The synthesised controller at transistor level runs at about 4 s of CPU per simulated ns,
+   so a whole wake-up would take nearly an hour. The power bench runs it for 110 ns, into the
+   first cycles of wake-up, where its counter toggles as well as its clock. That reads a little
+   above the idle controller at mid-scale.
+
+Slow corners stalled
+   At slow_cold every DC point of the linearity bench fell back to gmin stepping, and the
+   transient benches ran about 20 times slower than at typical (9 minutes for 200 ns). Nodes
+   that are held only through off devices have almost no conductance at -40 C. A shunt of
+   1 Tohm on every node (``rshunt=1e12`` in the sign-off options) restored convergence. By
+   estimate (about a thousand nodes at up to 3.6 V) it adds at most a few nanoamperes to the
+   supply currents, which stays in the power-down figure.

@@ -1,4 +1,5 @@
 """Post script of the function bench: settled error of each code from the endpoint line."""
+from meas import worst
 from meas.benches import common, stimulus
 
 
@@ -11,13 +12,9 @@ def main():
 
     zero, full = levels[0][0], levels[255][0]
     lsb = (full - zero) / 255
-    errors = {}
-    for code, values in levels.items():
-        for value in values:
-            error = (value - zero) / lsb - code
-            if abs(error) >= abs(errors.get(code, 0.0)):
-                errors[code] = error
-    worst = max(errors, key=lambda code: (abs(errors[code]), code))
+    errors = {(code, index): (value - zero) / lsb - code
+              for code, values in levels.items() for index, value in enumerate(values)}
+    (worst_code, _), worst_error = worst.worst(errors)
 
     # power-down from the last code of the first run, which is high: the ladder steps to code zero
     # at the edge that sees EN low, and the clamp closes 8 cycles later
@@ -31,8 +28,8 @@ def main():
     powering_down = (time > start) & (time < stop)
     excursion = abs(wave["v(vrefl)"][powering_down] - vrefl_before).max()
 
-    print(f"error_lsb = {abs(errors[worst]):.4f}")
-    print(f"error_worst_code = {worst}")
+    print(f"error_lsb = {abs(worst_error):.4f}")
+    print(f"error_worst_code = {worst_code}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"clamp_peak_ma = {clamp_peak * 1e3:.4f}")
     print(f"vrefl_excursion_mv = {excursion * 1e3:.4f}")

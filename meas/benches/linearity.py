@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from meas import linearity, raw
+from meas import linearity, raw, worst
 
 
 def main():
@@ -15,10 +15,10 @@ def main():
         sys.exit(f"linearity: expected 256 levels for codes 0 to 255, found {len(levels)}")
     dnl = linearity.dnl(levels)
     inl = linearity.inl(levels)
-    worst_dnl = int(abs(dnl).argmax())
-    worst_inl = int(abs(inl).argmax())
-    print(f"dnl_lsb = {abs(dnl[worst_dnl]):.4f}")
-    print(f"inl_lsb = {abs(inl[worst_inl]):.4f}")
+    worst_dnl, dnl_value = worst.worst(dnl)
+    worst_inl, inl_value = worst.worst(inl)
+    print(f"dnl_lsb = {abs(dnl_value):.4f}")
+    print(f"inl_lsb = {abs(inl_value):.4f}")
     print(f"monotonic = {int(linearity.monotonic(levels))}")
     print(f"dnl_worst_code = {worst_dnl + 1}")
     print(f"inl_worst_code = {worst_inl}")

@@ -19,14 +19,21 @@ PORTS = ("clk rst_n en load " + " ".join(f"code{bit}" for bit in range(8)) + " "
          + " bias_en buf_en clamp ready")
 
 
+FAILURES = ("error", "fatal", "simulation(s) aborted", "timestep too small", "unable to open", "mismatched xspice")
+
+
+def inline(path):
+    """A bench include with $ROOT filled in, since ngspice itself does not expand it."""
+    return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
+
+
 def run(folder, name, body):
     deck = folder / f"{name}.sp"
     deck.write_text(body.replace("$ROOT", str(ROOT)))
     log = folder / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=3600)
     log.write_text(result.stdout + result.stderr)
-    failed = [line for line in log.read_text().splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "too small" in line]
+    failed = [line for line in log.read_text().splitlines() if any(word in line.lower() for word in FAILURES)]
     if result.returncode != 0 or failed or not (folder / f"{name}.raw").exists():
         sys.exit(f"power: {name} run failed: {(failed or [f'exit {result.returncode}'])[0]}")
     return common.waveforms(name)
@@ -47,8 +54,8 @@ def main():
 .include {netlist}
 .include {STDCELLS}
 .include $ROOT/ip/vdac_analog.sp
-.include $ROOT/bench/vdac_ctrl_cosim.inc
-.include $ROOT/bench/harness.inc
+{inline("bench/vdac_ctrl_cosim.inc")}
+{inline("bench/harness.inc")}
 {stim}
 .control
 set filetype=binary

@@ -1,0 +1,190 @@
+vdac datasheet
+==============
+
+vdac is an 8-bit voltage DAC macro on IHP SG13G2 with a buffered output from 1.2 to 2.2 V. A two-string
+resistor ladder sets the level, a class-AB buffer with pseudo-cascode compensation drives up to 2 pF, and
+a controller on sg13g2_stdcell registers the code, sequences wake-up and power-down and raises READY.
+
+All figures here are from the schematic, simulated in ngspice by ``signoff run signoff/vdac.toml``, unless
+a line names another run. No block is drawn yet, so no figure comes from an extracted layout.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA, VSS
+     - supply
+     - 3.0 to 3.6 V, 0 V
+     - analog supply and the common ground
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - controller and level-shifter inputs
+   * - VREFH, VREFL
+     - input
+     - 2.2 V, 1.2 V
+     - ends of the coarse string, 125 uA of string current
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - bias reference, opened in power-down
+   * - OUT
+     - output
+     - 1.2 to 2.2 V
+     - buffered output, up to 2 pF
+   * - CLK
+     - input
+     - VDDD
+     - 100 MHz controller clock
+   * - RST_N
+     - input
+     - VDDD
+     - asynchronous reset, active low, released synchronously to CLK
+   * - EN
+     - input
+     - VDDD
+     - power-up request, synchronous to CLK
+   * - LOAD, CODE[7:0]
+     - input
+     - VDDD
+     - CODE is stored on a rising CLK edge with LOAD high
+   * - READY
+     - output
+     - VDDD
+     - high once OUT follows the stored code after wake-up
+
+Operation
+---------
+
+The output is VREFL + (code + 1/2) LSB, with 1 LSB = (VREFH - VREFL)/256, about 3.9 mV. Code 0 sits half
+an LSB above the clamp level. Once READY is high, a LOAD applies its code on the same rising edge. The old
+switches open on that edge and the new ones close on the following falling edge, so the output starts to
+move about 7 ns after the registering edge and settles within the times below. The host can update at
+10 MS/s.
+
+Wake-up counts cycles from the edge that sees EN high: the bias starts at cycle 0 with code zero selected,
+the buffer at 8, the clamp opens at 18, the stored code is applied at 19 and READY rises at 34 (345 ns from
+EN in every corner). A LOAD from cycle 19 until READY applies its code and restarts the 15-cycle count.
+Power-down mirrors this: EN seen low drops READY and applies code zero, the clamp closes 8 cycles later,
+then the buffer and the bias turn off. The stored code is kept.
+
+Supply order
+   VDDD must be up before VDDA, with RST_N low until both are up, because nothing defines the level
+   shifters while VDDD is absent.
+
+Supply rating
+   Every device that sees full VDDA is drawn at the lengths at which the kit rates 3.3 V (L of at least
+   0.6 um for NMOS and 0.5 um for PMOS). VDDA may reach 3.6 V, which is 0.3 V above that rating.
+
+Reference currents
+   Each code change across a segment boundary moves the charge of an end bus between the references.
+   With 100 ohm in each reference line, VREFH saw peaks of 2.1 to 3.2 mA (settle bench) and VREFL moved by
+   up to 0.47 V at a step from code 240 to 0 (function bench, fast_hot). At typ that excursion stays above
+   10 mV for 2.8 ns. The references must be decoupled at the macro if another circuit shares them.
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Resolution
+     -
+     -
+     - 8
+     -
+     - bit
+   * - DNL
+     - 256 codes, four corners and 12 mismatch samples
+     -
+     - 0.14
+     - 0.152
+     - LSB
+   * - INL, endpoint
+     - 256 codes, four corners
+     -
+     - 0.13
+     - 0.134
+     - LSB
+   * - Settled error from the endpoint line
+     - function bench, ten codes, four corners
+     -
+     - 0.13
+     - 0.134
+     - LSB
+   * - Full-scale settling to 0.5 LSB, up
+     - 2 pF, from the registering CLK edge
+     -
+     - 39.6
+     - 47.0
+     - ns
+   * - Full-scale settling to 0.5 LSB, down
+     - 2 pF, from the registering CLK edge
+     -
+     - 44.5
+     - 52.5
+     - ns
+   * - Buffer phase margin
+     - 2 pF, driven by the ladder
+     - 73.1
+     - 74.6
+     -
+     - deg
+   * - Buffer unity-gain frequency
+     - worst code case
+     - 43.3
+     - 56.5
+     - 58.9
+     - MHz
+   * - Slew rate, up and down
+     - core step bench, typ
+     -
+     - 68.9, 48.8
+     -
+     - V/us
+   * - Buffer offset
+     - 3 sigma of 30 samples, typ
+     -
+     -
+     - 8.9
+     - mV
+   * - Wake-up, EN to settled output with READY
+     - stored code 128
+     -
+     - 345
+     - 345
+     - ns
+   * - Power-down current, VDDA and IBIAS
+     - full sequence, clock running
+     -
+     - 0.07
+     - 0.093
+     - uA
+   * - Active power at mid-scale
+     - typ, string, analog and controller
+     -
+     - 1.53
+     -
+     - mW
+   * - Buffer quiescent current
+     - core step bench, typ
+     -
+     - 354
+     -
+     - uA
+
+The typical column is the typ corner; min and max are over the four corners. The slew rate, quiescent
+current and unity-gain frequency come from ``bench/blocks/core_step.sp`` and the loop bench, both run by
+the same signoff run (benches step and loop).

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut by readers who had only the
+specification and the plan. Each finding below is a failing case that they worked through by hand.
+The table keeps the case, its severity, what the design does about it, and the test or run that
+covers it. A run named here is a bench of ``signoff/vdac.toml`` unless it says otherwise. Where the
+covering part is not built yet, it stands in ``signoff/pending`` under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A single-pole model reads full-scale settling 22 to 28 % fast at 55 to 60 degrees of phase
+       margin, and leaves out the half cycle, the level shifter and the string lag.
+     - high
+     - The model adds a dead time and a string lag from block runs and settles as a second-order
+       loop from GBW and phase margin.
+     - Row ``model_settle`` at every corner. The model is not built yet (pending key ``model``).
+   * - 2
+     - With SR = 2 pi GBW (Itail/gm1) r, a pair near its tail limit at slow_cold slews at 13 to
+       20 V/us, so full-scale settling reaches 90 to 118 ns.
+     - high
+     - Buffer targets are derived from the 100 ns row (slow: GBW at least 40 MHz, SR at least
+       30 V/us). The pair runs at about 0.16 V overdrive with a 120 uA tail, which gives 44 to
+       78 V/us without a slew boost.
+     - Rows ``settle_up`` and ``settle_down`` at every corner. Bench ``loop`` prints ``gbw_mhz``
+       and ``tail_margin_mv``. ``bench/blocks/core_step.sp`` prints SR up and down. The C2/C1
+       sweep over 1 to 3 at every corner is not built yet (pending key ``c2c1_sweep``).
+   * - 3
+     - A split mirror device with its drain-side part in triode leaves no low-impedance node, so
+       C2 acts as plain Miller compensation.
+     - high
+     - Source-side device in triode, drain-side in saturation, C2 on the node between them, and
+       the diode side split alike.
+     - Bench ``loop`` prints ``split_vds_mv`` and ``split_vdsat_mv`` at each input case (Vds is
+       about a third of Vdsat at every corner). Row ``phase_margin``.
+   * - 4
+     - A LOAD of 255 at cycle 25 of wake-up with 128 stored is stored but never applied, and READY
+       rises with OUT 127 LSB away.
+     - high
+     - From cycle 19 every LOAD applies its code and restarts the 15-cycle count.
+     - Bench ``function`` loads code 200 at cycle 25 of its second wake and judges the settled
+       level. The logic bench with LOADs at cycles 5, 19, 25 and 33 is not built yet (pending key
+       ``logic``).
+   * - 5
+     - Power-down from code 255 closes the clamp on a driven 2.19 V output. Reset at code 255
+       opens C16 and closes C0 together and shorts the references.
+     - medium
+     - Power-down applies code zero, waits 8 cycles, then clamp, buffer off and bias off. Reset
+       clears the falling-edge copy, so every switch opens and code zero closes on the first
+       falling edge after release.
+     - Bench ``function`` powers down from code 240 and prints ``clamp_peak_ma`` and
+       ``vrefl_excursion_mv``. Bench ``ctrl`` checks the sequence (``controller_sequence``),
+       break-before-make (``controller_break_before_make``) and that code zero closes on the
+       first falling edge after reset (``reset_close_ns``). The reset check of every enable in
+       the logic bench is pending (key ``logic``).
+   * - 6
+     - Power-down pulled the IBIAS diode to VSS, so a 10 uA source hung from VDDA gave 10.36 uA at
+       fast_hot.
+     - medium
+     - A series switch opens the IBIAS pin in power-down. The testbench feeds IBIAS from a kit
+       PMOS mirror with real compliance and counts what it delivers.
+     - Row ``pdown_current`` (``ivdda_ua`` includes ``ibias_pin_ua``).
+   * - 7
+     - A shifter sized at slow_cold slows to about 11 ns at ss, -40 C, VDDA 3.6 V, VDDD 1.08 V, so
+       C16 and C0 share EA on a 255 to 0 step.
+     - medium
+     - Shifters sized at that crossing. Both outputs come from the node that the input-side NMOS
+       pulls down, so opening follows the fast edge.
+     - Bench ``settle`` prints ``overlap_ns`` and ``vrefh_peak_ma``. ``bench/blocks/shifter.sp``
+       was run once at the crossing (1.30 ns up, 1.48 ns down). A kept crossing row is pending
+       (key ``crossing_runs``).
+   * - 8
+     - Minimum-length shifter and driver devices see 3.6 V, beyond the rating that holds for L of
+       0.6 um (NMOS) and 0.5 um (PMOS) at 3.3 V.
+     - medium
+     - Every device that sees full VDDA is at those lengths or longer. Minimum length stays in
+       the transmission gates and in the shifter's input inverter, which sits on VDDD.
+     - ``tests/test_device_lengths.py`` over every file in ``ip/``.
+   * - 9
+     - Smaller figures: 10 ns edge to switch at slow, 0.45 mW of controller power, 6.6 mV offset
+       for a 20 um2 pair, an SNDR record with exactly 10 samples a period, about 150 core-minutes
+       for a whole CI run.
+     - low
+     - Budgets corrected, pair at 40 um2, a prime number of sine cycles, CI time printed.
+     - Row ``active_power``. Stretch row ``offset``. Stretch row ``sndr`` (pending key
+       ``model``). ``.ci/run`` prints its run time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The loop bench drove the core from an ideal source. In the macro a mid-string tap drives
+       the buffer through about 16 kohm of fine string and a 2 kohm tap switch, and the feedback
+       moves the tail node, which couples through Cgs into that weakly held input (about 12
+       degrees at 40 MHz by hand).
+     - high
+     - The loop bench drives the core from the transistor ladder at codes 0, 8, 128, 136, 240
+       and 248 (fine codes 0 and 8 near 1.2, 1.7 and 2.2 V) and reports the least margin. The
+       pair, C1 and C2 were sized against that figure. On the schematic the mid-string codes
+       lower GBW and raise the margin slightly, so the least margin falls at fine code 0.
+     - Row ``phase_margin`` (``case_pm_deg`` lists every code).

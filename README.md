@@ -1,0 +1,99 @@
+# vdac
+
+vdac is an 8-bit voltage DAC macro for a radio transceiver on IHP SG13G2. It sets varactor tuning and
+baseband gain-control voltages between VREFL (1.2 V) and VREFH (2.2 V), settles a full-scale step into
+2 pF well inside 100 ns, and powers down between bursts. The analog part runs on the kit's sg13_hv devices
+from a 3.0 to 3.6 V supply (VDDA), and a SystemVerilog controller on sg13g2_stdcell runs from 1.2 V (VDDD)
+at 100 MHz.
+
+Two resistor strings make the levels. A coarse string of 16 rppd units picks a segment, and a floating
+fine string of 16 units is switched across it by transmission gates. On odd segments the fine code is
+inverted, so one end of the fine string stays on its shared node at each segment boundary. A unity-gain
+class-AB buffer drives the output. It is compensated through a pseudo-cascode: C2 goes from OUT to the
+low-impedance node inside the split PMOS mirror, C1 from OUT to the first-stage output, with
+C2/C1 = 2 (2.1 pF and 1.05 pF of cap_cmim). Level shifters carry the 1.2 V controls to VDDA, a
+mirrored bias takes 10 uA from the IBIAS pin, and a clamp holds OUT at VREFL while powered down.
+
+```
+ CODE[7:0] LOAD EN CLK RST_N                         VREFH
+      |                                                |
+ +----v--------------+  sel_c[16:0]   +---------+  +---+-----------+
+ | vdac_ctrl (SV)    |--sel_f[15:0]-->| 36 level|->| coarse string |--17 end switches--+ EA, EB
+ | code register,    |  bias_en       | shifters|  | 16 x 500 ohm  |                   |
+ | decoder, wake-up  |  buf_en        +---------+  +---+-----------+   fine string ----+
+ | and power-down,   |  clamp              |           |               1/2 + 15 + 1/2 x 4 kohm
+ | ready counter     |                     |         VREFL                    | 16 taps
+ +---------+---------+                     |                       16 tap switches
+      READY                                v                                  | tap bus
+                            +---------------------------------------------------+
+            IBIAS --------->| vdac_core: bias mirrors, buffer with C1 and C2,   |--> OUT (2 pF)
+                            | clamp to VREFL, power-down switches               |
+                            +---------------------------------------------------+
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with the kit's
+models, junction areas and estimated wire loads, by `signoff run signoff/vdac.toml` on this machine. The
+corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot
+(ff, 3.6 V, 85 C). Mismatch runs use fixed seeds at typ.
+
+| Row | Limit | Result | Worst case | Bench |
+|---|---|---|---|---|
+| Function, error from the endpoint line | at most 1 LSB | 0.13 LSB | slow_hot | function |
+| Full-scale settling up, to 0.5 LSB | at most 100 ns | 37.1 to 47.0 ns | slow_hot | settle |
+| Full-scale settling down, to 0.5 LSB | at most 100 ns | 41.4 to 52.5 ns | slow_hot | settle |
+| DNL, 256 codes | at most 0.5 LSB | 0.135 to 0.152 LSB | slow_hot | linearity |
+| DNL, 12 mismatch samples | at most 0.5 LSB | 0.140 to 0.147 LSB | sample 11 | linearity |
+| Monotonic, corners and 12 samples | monotonic | monotonic | | linearity |
+| Endpoint INL | at most 1 LSB | 0.128 to 0.134 LSB | slow_hot | linearity |
+| Phase margin, 2 pF, ladder at codes 0, 8, 128, 136, 240, 248 | at least 55 deg | 73.1 to 77.6 deg | fast_hot | loop |
+| Enable to settled mid-scale with READY | at most 500 ns | 345 ns | slow_cold | wake |
+| Power-down current from VDDA and IBIAS | at most 2 uA | 0.057 to 0.093 uA | slow_hot | pdown |
+| Active power at mid-scale | at most 2.5 mW | 1.53 mW | typ | power |
+| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 8.9 mV | typ | offset |
+
+The whole-macro benches (function, settle, wake, pdown) run the controller's RTL in Icarus through d_cosim,
+with a kit buffer cell at transistor level on every control. The power figure adds the reference string
+(0.12 mW), the analog macro on VDDA and VDDD (1.20 mW) and the synthesised controller at transistor level
+(0.21 mW, taken in the first cycles of wake-up). Not built yet, and so not measured: the real-number model
+(rows model_settle and sndr), the controller's logic bench and reset test, the OpenROAD flow, the drawn
+core and the planted faults. They stand in [signoff/pending](signoff/pending).
+
+![Full-scale steps at the four corners](doc/settle.png)
+
+![DNL and INL at the four corners](doc/linearity.png)
+
+The plots are made by `make plots` (doc/plots.py) from the same signoff run.
+
+## Set-up and use
+
+On a fresh machine of this project's kind, two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make function` | the main job: builds the controller and runs the whole macro converting codes at typical (`signoff sim signoff/vdac.toml function --corner typ`) |
+| `make check` | the tests: Python unit tests, then `signoff run signoff/vdac.toml` over every bench, corner and mismatch sample |
+
+`.ci/run` installs what it uses and calls `make check`, then prints signoff/pending and its run time. A
+whole run takes about 15 minutes on 8 cores. `make test` runs the Python tests alone, and
+`signoff sim signoff/vdac.toml BENCH --corner typ` one bench at one corner.
+
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
+Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
+`signoff`, the sign-off command. signoff judges every row of the locked specification
+(signoff/vdac.limits.toml) from the benches here. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. While items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| ip/ | one SPICE subcircuit a file: vdac_analog, vdac_ladder, vdac_coarse, vdac_fine, vdac_end_switch, vdac_tap_switch, vdac_level_shifter, vdac_core, vdac_buffer, vdac_bias, vdac_clamp |
+| rtl/ | vdac_ctrl.sv, the controller |
+| bench/ | ngspice decks of the sign-off benches, the testbench harness, the d_cosim wrapper, block benches in bench/blocks/, host stimulus in bench/stim/ (written by meas/benches/stimulus.py) |
+| meas/ | measurement code (raw files, linearity, settling, worst-case picks) and the benches' post and command scripts |
+| flow/ | Yosys synthesis of the controller and its conversion to a SPICE netlist of kit cells |
+| signoff/ | configuration, copy of the locked limits, pending list |
+| doc/ | datasheet, design review, design failures, plots |
+| tests/ | pytest cases, with their inputs in tests/cases/ |
