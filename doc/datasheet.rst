@@ -149,8 +149,8 @@ Characteristics
      - 58.9
      - MHz
    * - Slew rate, up and down
-     - core step bench, typ
-     -
+     - 1 V step through the ladder, 2 pF
+     - 61.4, 43.7
      - 68.9, 48.8
      -
      - V/us
@@ -179,12 +179,13 @@ Characteristics
      -
      - mW
    * - Buffer quiescent current
-     - core step bench, typ
+     - from a transient, step bench
      -
      - 354
-     -
+     - 388
      - uA
 
-The typical column is the typ corner; min and max are over the four corners. The slew rate, quiescent
-current and unity-gain frequency come from ``bench/blocks/core_step.sp`` and the loop bench, both run by
-the same signoff run (benches step and loop).
+The typical column is the typ corner, and min and max are over the four corners. The slew rate and
+quiescent current come from the step bench (``bench/blocks/core_step.sp``), run by
+``signoff sim signoff/vdac.toml step`` at each corner, and the unity-gain frequency from the loop
+bench.

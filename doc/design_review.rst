@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut by readers who had only the
-specification and the plan. Each finding below is a failing case that they worked through by hand.
-The table keeps the case, its severity, what the design does about it, and the test or run that
-covers it. A run named here is a bench of ``signoff/vdac.toml`` unless it says otherwise. Where the
-covering part is not built yet, it stands in ``signoff/pending`` under the key given.
+Two reviews of the plan worked concrete cases by hand from the specification and the plan alone,
+the first before any design work and the second during the first cut. Each finding below is one of
+those failing cases. The table keeps the case, its severity, what the design does about it, and the
+test or run that covers it. A run named here is a bench of ``signoff/vdac.toml`` unless it says
+otherwise. Where the covering part is not built yet, it stands in ``signoff/pending`` under the key
+given.
 
 First review
 ------------
@@ -34,7 +35,8 @@ First review
        30 V/us). The pair runs at about 0.16 V overdrive with a 120 uA tail, which gives 44 to
        78 V/us without a slew boost.
      - Rows ``settle_up`` and ``settle_down`` at every corner. Bench ``loop`` prints ``gbw_mhz``
-       and ``tail_margin_mv``. ``bench/blocks/core_step.sp`` prints SR up and down. The C2/C1
+       and ``tail_margin_mv``. Bench ``step`` (``bench/blocks/core_step.sp``) holds SR up and down
+       to at least 30 V/us at every corner (own rows ``slew_up`` and ``slew_down``). The C2/C1
        sweep over 1 to 3 at every corner is not built yet (pending key ``c2c1_sweep``).
    * - 3
      - A split mirror device with its drain-side part in triode leaves no low-impedance node, so

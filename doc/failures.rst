@@ -72,13 +72,15 @@ Power bench ran without its controller
 Gate-level controller too slow for CI
    The synthesised controller at transistor level runs at about 4 s of CPU per simulated ns,
    so a whole wake-up would take nearly an hour. The power bench runs it for 110 ns, into the
-   first cycles of wake-up, where its counter toggles as well as its clock. That reads a little
-   above the idle controller at mid-scale.
+   first cycles of wake-up, where its counter toggles as well as its clock. That should read
+   at or a little above the idle controller at mid-scale.
 
 Slow corners stalled
-   At slow_cold every DC point of the linearity bench fell back to gmin stepping, and the
-   transient benches ran about 20 times slower than at typical (9 minutes for 200 ns). Nodes
-   that are held only through off devices have almost no conductance at -40 C. A shunt of
-   1 Tohm on every node (``rshunt=1e12`` in the sign-off options) restored convergence. By
-   estimate (about a thousand nodes at up to 3.6 V) it adds at most a few nanoamperes to the
-   supply currents, which stays in the power-down figure.
+   At slow_cold a 200 ns piece of the settle bench took 9 minutes, where the whole 1.3 us run takes
+   about 1.5 minutes at typical. We take the cause to be nodes held only through off devices, which
+   have almost no conductance at the slow corners. A shunt of 1 Tohm on every node (``rshunt=1e12`` in the sign-off options)
+   brought the whole slow_cold settle run under 1.5 minutes. By estimate (about a thousand nodes at
+   up to 3.6 V) the shunts add at most a few nanoamperes to the supply currents, which stays in the
+   power-down figure. The shunt did not help the linearity bench: at both ss corners every DC point
+   still falls back to gmin stepping, and each of those runs takes about 11 minutes. Its cause is not
+   found yet.

@@ -34,7 +34,8 @@ mirrored bias takes 10 uA from the IBIAS pin, and a clamp holds OUT at VREFL whi
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with the kit's
-models, junction areas and estimated wire loads, by `signoff run signoff/vdac.toml` on this machine. The
+models, junction areas and estimated wire loads, by `signoff run signoff/vdac.toml` (the slew rates by
+`signoff sim signoff/vdac.toml step` at each corner). The
 corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot
 (ff, 3.6 V, 85 C). Mismatch runs use fixed seeds at typ.
 
@@ -52,9 +53,15 @@ corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3
 | Power-down current from VDDA and IBIAS | at most 2 uA | 0.057 to 0.093 uA | slow_hot | pdown |
 | Active power at mid-scale | at most 2.5 mW | 1.53 mW | typ | power |
 | Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 8.9 mV | typ | offset |
+| Slew rate up, 1 V step into 2 pF (own row) | at least 30 V/us | 61.4 to 77.9 V/us | slow_cold | step |
+| Slew rate down, 1 V step into 2 pF (own row) | at least 30 V/us | 43.7 to 55.5 V/us | slow_cold | step |
+| Controller sequence, break-before-make, stray enables (own rows) | no error | no error | | ctrl |
 
 The whole-macro benches (function, settle, wake, pdown) run the controller's RTL in Icarus through d_cosim,
-with a kit buffer cell at transistor level on every control. The power figure adds the reference string
+with a kit buffer cell at transistor level on every control. Their first operating point does not
+converge, because every level shifter is driven from a controller that has not run yet, so ngspice starts
+them from its transient operating point (signoff notes this). RST_N is low from time zero, which sets
+every control within the first cycle. The power figure adds the reference string
 (0.12 mW), the analog macro on VDDA and VDDD (1.20 mW) and the synthesised controller at transistor level
 (0.21 mW, taken in the first cycles of wake-up). Not built yet, and so not measured: the real-number model
 (rows model_settle and sndr), the controller's logic bench and reset test, the OpenROAD flow, the drawn
