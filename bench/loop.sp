@@ -1,7 +1,5 @@
 vdac buffer loop gain with the ladder on its input
-.include ../ip/vdac_bias.sp
-.include ../ip/vdac_buffer.sp
-.include ../ip/vdac_clamp.sp
+.include ../ip/vdac_core.sp
 .include ../ip/vdac_ladder.sp
 
 * code under test, set per run from the control block
@@ -112,16 +110,22 @@ xladder vrefh vrefl tap
 + vddd vdda 0 vdac_ladder
 xctap tap 0 cparasitic c=15f
 
-* core as wired in vdac_core, with the feedback wire broken
-* The inverting input is tied to OUT inside vdac_core, so the loop is opened here on the
-* same cells: 1 GH carries the DC feedback and 1 F injects the test signal at the gate.
-xbias ibias bias_en bias_en_b nbias pbias vdda 0 vdac_bias
-xbuf tap inn out buf_en buf_en_b nbias pbias vdda 0 vdac_buffer
-xclamp out vrefl clamp 0 vdac_clamp
+* core with its loop opened between OUT and FB
+* 1 GH carries the DC feedback and 1 F injects the test signal at FB.
+xcore tap fb out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
 cload out 0 2p
-lfb out inn 1g
-cinj inj inn 1
+lfb out fb 1g
+cinj inj fb 1
 vinj inj 0 dc 0 ac 1
+
+* replicas of the tail and of the output-side split device, biased from the core's labelled nets
+* Extraction renumbers the core's devices, so their saturation voltages are read here instead.
+etail_d rep_tail_d 0 xcore.tail 0 1
+etail_g rep_tail_g 0 xcore.nbias 0 1
+xrep_tail rep_tail_d rep_tail_g 0 0 sg13_hv_nmos w=48u l=1u ng=12
+esplit_g rep_split_g 0 xcore.dio 0 1
+esplit_d rep_split_d 0 xcore.pc 0 1
+xrep_split rep_split_d rep_split_g vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4
 
 .control
 set num_threads=1
@@ -135,15 +139,15 @@ foreach c 0 8 128 136 240 248
   let vin = v(tap)
   echo "vin_v = $&vin"
   if $c = 0
-    let tail_margin = 1000*(v(xbuf.tail) - @n.xbuf.xmtail.nsg13_hv_nmos[vdss])
+    let tail_margin = 1000*(v(xcore.tail) - @n.xrep_tail.nsg13_hv_nmos[vdss])
     echo "tail_margin_mv = $&tail_margin"
   end
-  let split_vds = 1000*(v(vdda) - v(xbuf.pc))
-  let split_vdsat = 1000*abs(@n.xbuf.xm4a.nsg13_hv_pmos[vdss])
+  let split_vds = 1000*(v(vdda) - v(xcore.pc))
+  let split_vdsat = 1000*abs(@n.xrep_split.nsg13_hv_pmos[vdss])
   echo "split_vds_mv = $&split_vds"
   echo "split_vdsat_mv = $&split_vdsat"
   ac dec 40 10k 2g
-  let loop = -v(out)/v(inn)
+  let loop = -v(out)/v(fb)
   let loop_db = db(loop)
   let loop_ph = 180/pi*cph(loop)
   meas ac ugf when loop_db=0

@@ -25,7 +25,7 @@ vcl cl 0 0
 rcl cl clamp 100
 
 vin inp 0 1.7
-xcore inp out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
+xcore inp out out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
 cload out 0 2p
 
 .control

@@ -25,5 +25,6 @@ xls_bias bias_en bias_on bias_on_b vddd vdda vss vdac_level_shifter
 xls_buf buf_en buf_on buf_on_b vddd vdda vss vdac_level_shifter
 xls_clamp clamp clamp_on clamp_on_b vddd vdda vss vdac_level_shifter
 
-xcore tap out ibias vrefl bias_on bias_on_b buf_on buf_on_b clamp_on vdda vss vdac_core
+* unity gain: FB tied to OUT
+xcore tap out out ibias vrefl bias_on bias_on_b buf_on buf_on_b clamp_on vdda vss vdac_core
 .ends vdac_analog

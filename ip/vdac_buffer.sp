@@ -1,6 +1,7 @@
 * vdac output buffer, two-stage class AB with pseudo-cascode compensation
 
-.subckt vdac_buffer inp inn out buf_en buf_en_b nbias pbias vdda vss
+.subckt vdac_buffer inp inn out buf_en buf_en_b nbias pbias tail dio pc gp gn vdda vss
+* tail, dio, pc, gp and gn are ports so that benches can probe them on the drawn core
 
 * input pair and tail
 * 40 um2 each for offset; W/L 40 at 60 uA gives Vov about 0.16 V, for slew

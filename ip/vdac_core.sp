@@ -3,11 +3,11 @@
 .include vdac_bias.sp
 .include vdac_clamp.sp
 
-.subckt vdac_core inp out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda vss
+.subckt vdac_core inp fb out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda vss
 xbias ibias bias_en bias_en_b nbias pbias vdda vss vdac_bias
 
-* unity gain, inverting input on OUT
-xbuf inp out out buf_en buf_en_b nbias pbias vdda vss vdac_buffer
+* inverting input on FB, tied to OUT one level up
+xbuf inp fb out buf_en buf_en_b nbias pbias tail dio pc gp gn vdda vss vdac_buffer
 
 xclamp out vrefl clamp vss vdac_clamp
 .ends vdac_core

@@ -105,7 +105,7 @@ xladder vrefh vrefl tap
 + vddd vdda_ladder 0 vdac_ladder
 xctap tap 0 cparasitic c=15f
 
-xcore tap out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
+xcore tap out out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
 cload out 0 2p
 
 .control
