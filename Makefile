@@ -3,6 +3,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/vdac.toml
 CORNER ?= typ
+# every configuration in signoff/; check runs them side by side, each with its own log and time
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 RTL := rtl/vdac_ctrl.sv
 COSIM := bench/vdac_ctrl_cosim.sv
@@ -37,7 +39,15 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 check: deps all test
-	$(SIGNOFF) run $(CONFIG)
+	$(MAKE) --no-print-directory -j$(words $(CONFIGS)) -Otarget $(addprefix signoff-,$(CONFIGS))
+
+signoff-%:
+	@mkdir -p build/ci
+	@start=$$(date +%s); status=0; \
+	$(SIGNOFF) run signoff/$*.toml > build/ci/$*.log 2>&1 || status=$$?; \
+	cat build/ci/$*.log; \
+	echo "== signoff/$*.toml: exit $$status after $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 # datasheet plots from the last whole run
 plots:
