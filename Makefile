@@ -7,9 +7,9 @@ CORNER ?= typ
 RTL := rtl/vdac_ctrl.sv
 COSIM := bench/vdac_ctrl_cosim.sv
 
-.PHONY: all deps rtl synth test function check plots clean
+.PHONY: all deps rtl synth layout test function check plots clean
 
-all: rtl synth
+all: rtl synth layout
 
 rtl: build/rtl/vdac_ctrl.vvp
 
@@ -25,6 +25,12 @@ build/synth/vdac_ctrl.spice: $(RTL) flow/synth.tcl flow/spice_netlist.py
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 	$(PYTHON) flow/spice_netlist.py build/synth/vdac_ctrl.json \
 		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
+layout: build/layout/vdac_core.gds
+
+build/layout/vdac_core.gds: layout/vdac_core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vdac_core.py -rd out=$@
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

@@ -15,8 +15,4 @@ xmpref pbias pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 * power-down pulls
 xmoffn nbias bias_en_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xmoffp pbias bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
-
-* wire loads
-xwn nbias vss cparasitic c=20f
-xwp pbias vss cparasitic c=20f
 .ends vdac_bias

@@ -55,11 +55,4 @@ xswgp gp buf_en vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 xswgn gn buf_en_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 xswbp bp buf_en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xswbn bn buf_en_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-
-* wire loads
-xwgp gp vss cparasitic c=10f
-xwgn gn vss cparasitic c=10f
-xwpc pc vss cparasitic c=5f
-xwtail tail vss cparasitic c=10f
-xwout out vss cparasitic c=20f
 .ends vdac_buffer
