@@ -300,40 +300,43 @@ ring(0, pmos_bottom, width, pmos_top, False)
 rect("nwell", -0.8, pmos_bottom - 0.8, width + 0.8, pmos_top + 0.8)
 rect("tgo", -0.8, nmos_bottom - 0.8, width + 0.8, pmos_top + 0.8)
 
-# compensation caps beside the output stage, C2 next to the mirror row
+# compensation caps in a column beside the output stage: C2 level with the mirror row, C1 below
 mirror = pmos_rows[0]
-cap_x = width + 4.0
-cap_y = mirror.straps[("u", "pc")] - 2.0
 c2 = layout.create_cell("cmim", "SG13_dev", {"w": "37.42u", "l": "37.42u"})
 c1 = layout.create_cell("cmim", "SG13_dev", {"w": "26.46u", "l": "26.46u"})
-c2_x = cap_x + 0.6
-c1_x = c2_x + 37.42 + 0.6 + 3.0 + 0.6
-top.insert(pya.DCellInstArray(c2.cell_index(), pya.DTrans(c2_x, cap_y)))
-top.insert(pya.DCellInstArray(c1.cell_index(), pya.DTrans(c1_x, cap_y)))
+cap_x = width + 6.0
+c2_y = mirror.straps[("u", "pc")] - 2.0
+c1_y = c2_y - 0.6 - 2.0 - 0.6 - 26.46
+top.insert(pya.DCellInstArray(c2.cell_index(), pya.DTrans(cap_x, c2_y)))
+top.insert(pya.DCellInstArray(c1.cell_index(), pya.DTrans(cap_x, c1_y)))
 
-# bottom plates down to their straps: pc at C2's near edge, gp across to C1
-pc_stack = (c2_x + 1.0, mirror.straps[("u", "pc")])
-gp_stack = (c1_x + 1.0, mirror.straps[("u", "gp")])
-stack(pc_stack[0], pc_stack[1], 2, 5)
-stack(gp_stack[0], gp_stack[1], 2, 5)
-extend = {"pc": pc_stack[0], "gp": gp_stack[0]}
+# bottom plates down to their straps: C2 on the mirror row's pc strap, C1 on the nearest gp strap
+gp_row = max((row for row in nmos_rows + pmos_rows
+              if ("u", "gp") in row.straps and c1_y + 1.0 < row.straps[("u", "gp")] < c1_y + 25.4),
+             key=lambda row: row.straps[("u", "gp")])
+c2_plate = (mirror, "pc")
+c1_plate = (gp_row, "gp")
+extend = {}
+for row, net in (c2_plate, c1_plate):
+    stack_x = cap_x + 1.0
+    stack(stack_x, row.straps[("u", net)], 2, 5)
+    extend.setdefault(id(row), {})[net] = stack_x
 
-# top plates joined on TopMetal1, down to Metal4 above the caps, then to the OUT track
-cap_top = cap_y + 37.42
-out_y = cap_top + 4.0
-rect("tm1", c2_x + 2.0, cap_top - 2.0, c2_x + 4.0, out_y + 1.0)
-rect("tm1", c1_x + 2.0, cap_y + 24.0, c1_x + 4.0, out_y + 1.0)
-rect("tm1", c2_x + 2.0, out_y - 1.0, c1_x + 4.0, out_y + 1.0)
-rect("m5", c2_x + 2.0, out_y - 0.9, c2_x + 4.0, out_y + 0.9)
-square("topvia1", c2_x + 3.0, out_y, 0.21)
-stack(c2_x + 3.0, out_y, 4, 5, cuts=4)
-rect("m4", tracks["out"] - 0.4, out_y - 0.4, c2_x + 3.6, out_y + 0.4)
+# top plates joined on TopMetal1, down to Metal4 left of C2, then across to the OUT track
+out_x = width + 2.5
+out_y = c2_y + 20.0
+rect("tm1", cap_x + 2.0, c1_y + 24.0, cap_x + 4.0, c2_y + 2.0)
+rect("tm1", out_x - 1.0, out_y - 1.0, cap_x + 2.0, out_y + 1.0)
+rect("m5", out_x - 0.5, out_y - 0.5, out_x + 0.5, out_y + 0.5)
+square("topvia1", out_x, out_y, 0.21)
+stack(out_x, out_y, 4, 5)
+rect("m4", tracks["out"] - 0.4, out_y - 0.2, out_x, out_y + 0.2)
 square("via3", tracks["out"], out_y, 0.095)
 square("m3", tracks["out"], out_y, 0.2)
 
 # straps to the channel
 for row in nmos_rows + pmos_rows:
-    row.wire(tracks, extend if row is mirror else {})
+    row.wire(tracks, extend.get(id(row), {}))
 
 # supply ties: VSS to the substrate ring, VDDA to the NWell ring
 for net, ring_y in (("vss", nmos_bottom + RING / 2), ("vdda", pmos_top - RING / 2)):
@@ -344,7 +347,7 @@ for net, ring_y in (("vss", nmos_bottom + RING / 2), ("vdda", pmos_top - RING / 
 
 # channel tracks over the full height
 track_bottom = nmos_bottom
-track_top = max(pmos_top, out_y + 0.4)
+track_top = pmos_top
 for net, tx in tracks.items():
     rect("m3", tx - 0.2, track_bottom, tx + 0.2, track_top)
 
@@ -359,8 +362,9 @@ for net in PORTS:
 for net in PROBES:
     tx = tracks[net]
     top.shapes(layer["m3text"]).insert(pya.DText(net, pya.DTrans(tx, track_top - 0.5)))
+pc_x = mirror.reach[("u", "pc")]
 pc_y = mirror.straps[("u", "pc")]
-top.shapes(layer["m2text"]).insert(pya.DText("pc", pya.DTrans(pc_stack[0] - 2.0, pc_y)))
+top.shapes(layer["m2text"]).insert(pya.DText("pc", pya.DTrans(pc_x, pc_y)))
 
 top.flatten(True)
 layout.cleanup()
