@@ -6,7 +6,8 @@ resistor ladder sets the level, a class-AB buffer with pseudo-cascode compensati
 a controller on sg13g2_stdcell registers the code, sequences wake-up and power-down and raises READY.
 
 All figures here are from the schematic, simulated in ngspice by ``signoff run signoff/vdac.toml``, unless
-a line names another run. No block is drawn yet, so no figure comes from an extracted layout.
+a line names another run. The core is drawn, and the section Layout gives its figures from the extracted
+layout. The characteristics table below predates the drawn core and comes from the schematic.
 
 Pins
 ----
@@ -189,3 +190,108 @@ The typical column is the typ corner, and min and max are over the four corners.
 quiescent current come from the step bench (``bench/blocks/core_step.sp``), run by
 ``signoff sim signoff/vdac.toml step`` at each corner, and the unity-gain frequency from the loop
 bench.
+
+Layout
+------
+
+The core (buffer, bias, clamp and power-down switches) is drawn by a KLayout script from the kit's PCells.
+``make layout`` writes it to ``build/layout/vdac_core.gds``, and ``layout/render.py`` made the picture
+below from that file. Every net runs on a Metal3 track in a channel at the left. The devices stand in
+rows, each with its source and drain straps on Metal2 above and its gate straps below, and each strap
+drops onto its net's track. The NMOS rows sit in a substrate ring tied to VSS, which is the only
+substrate tie. From the bottom they hold the tail, the input pair's quad (each device in quarters, ABBA
+over BAAB, a dummy finger at each end), the bias mirrors and the output and class-AB devices. The PMOS
+rows sit in one NWell with its own ring: the split mirror (diode and output sides interleaved), the output
+device with its source and power-down switch, and the class-AB stacks. C2 stands level with the mirror
+row, so its bottom plate drops straight onto the pc strap, and C1 sits below it on a gp strap. Their top
+plates are joined on TopMetal1 and reach the OUT track on Metal4.
+
+Every port is a pin label on its track. The probed nets tail, dio, gp, gn and nbias are labelled on
+their tracks, and pc on its strap, so benches read them on the extracted core.
+
+.. image:: vdac_core.png
+   :width: 60%
+
+.. list-table:: Core layout, ``signoff run signoff/vdac_core.toml``
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - Size
+     - 90.1 x 121.6 um, 10,963 um2
+   * - DRC, kit KLayout deck
+     - no violation (density and antenna rules not run)
+   * - LVS, Magic and netgen
+     - 32 devices and 12 ports match
+   * - Wiring capacitance, capacitance only
+     - 622.6 fF
+
+The extracted core replaces the buffer, bias and clamp schematics in every bench of the macro, and its
+schematic no longer carries estimated wire loads. The table compares the core-level figures with the
+schematic ones. Extraction lowers the phase margin by about 5 degrees at typ.
+
+.. list-table:: Extracted core against the schematic, benches of ``signoff/vdac.toml``
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Schematic, typ
+     - Extracted, typ
+     - Extracted, slow_cold
+   * - Phase margin, deg
+     - loop, six codes through the ladder
+     - 74.6
+     - 69.9
+     - 70.3
+   * - Unity-gain frequency at that code, MHz
+     - loop
+     - 56.5
+     - 55.8
+     - 53.5
+   * - Slew rate up, down, V/us
+     - step
+     - 68.9, 48.8
+     - 66.1, 50.2
+     - 59.2, 44.1
+   * - Full-scale settling up, down, ns
+     - settle
+     - 39.6, 44.5
+     - 38.1, 43.9
+     - not run
+   * - Offset, 3 sigma bounds of 30 samples, mV
+     - offset
+     - -8.9, 6.5
+     - -7.7, 5.3
+     - not run
+
+The core's own configuration runs the extracted core alone with 2 pF, its loop opened between OUT and FB
+and its input fed through rppd units equal to 7.5 Rf in parallel with 8.5 Rf (15.9 kohm at typ), the
+source impedance of fine taps 7 and 8. It reads these worst-case figures over inputs at codes 0, 128 and
+255:
+
+.. list-table:: Extracted core alone, loop bench of ``signoff/vdac_core.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin, deg
+     - Unity-gain frequency, MHz
+     - Tail margin at code 0, mV
+   * - typ
+     - 69.2
+     - 47.0
+     - 143
+   * - slow_cold
+     - 69.7
+     - 45.0
+     - 103
+   * - slow_hot
+     - 71.7
+     - 37.5
+     - 97
+   * - fast_hot
+     - 67.3
+     - 49.2
+     - 185
+
+The higher source impedance lowers the unity-gain frequency against the ladder bench, whose worst phase
+margin falls at codes with a lower tap impedance.

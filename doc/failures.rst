@@ -44,6 +44,21 @@ Longer mirror devices cost phase margin
    took the margin at typ from 74.6 to 61 degrees. The change was not kept, so the offset stays at
    8.9 mV (3 sigma of 30 samples) against the 7 mV buffer target.
 
+Core layout
+-----------
+
+Wire loads refused by LVS
+   The buffer and bias schematics still held their estimated wire loads (cparasitic), which LVS refuses
+   as ideal elements that can't be drawn. They were removed once the core was drawn, since extraction
+   now gives those capacitances.
+
+First DRC run of the core
+   Four kinds of error came back: ring contacts drawn twice where two sides of a tap ring meet (read
+   as contact bars), via cuts of the plate stacks 0.21 um apart against 0.22 um, gate contacts off the
+   5 nm grid, and a Metal2 notch where a square stack pad met the neighbouring strap. The ring's
+   vertical sides now stop short of the corners, every coordinate is snapped to 5 nm, and stack cuts
+   sit in one row on pads as tall as a strap.
+
 Controller and co-simulation
 ----------------------------
 
