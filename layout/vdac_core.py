@@ -95,7 +95,7 @@ class Row:
     def up_nets(self):
         nets = []
         for seg in self.segments:
-            for i in range(len(seg.strips) if hasattr(seg, "strips") else seg.ng + 1):
+            for i in range(seg.ng + 1):
                 net = seg.strip_net(i)
                 if net not in nets:
                     nets.append(net)
