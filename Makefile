@@ -30,9 +30,13 @@ build/synth/vdac_ctrl.spice: $(RTL) flow/synth.tcl flow/spice_netlist.py
 
 layout: build/layout/vdac_core.gds
 
+# The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names,
+# so parallel builds (sign-off faults) each get a folder of their own.
+
 build/layout/vdac_core.gds: layout/vdac_core.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vdac_core.py -rd out=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		klayout -zz -r layout/vdac_core.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

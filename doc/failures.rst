@@ -99,3 +99,10 @@ Slow corners stalled
    power-down figure. The shunt did not help the linearity bench: at both ss corners every DC point
    still falls back to gmin stepping, and each of those runs takes about 11 minutes. Its cause is not
    found yet.
+
+Faults built side by side lost their PCells
+   signoff builds each planted fault in its own copy at the same time. The kit's PCell library
+   writes its preprocessed modules to fixed names under TMPDIR and removes them afterwards, so one
+   KLayout run deleted a file that the other was still reading. That layout build logged an error
+   and went on with the old GDS, and the fault was not caught. ``make layout`` now gives every run
+   its own TMPDIR.
