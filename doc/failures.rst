@@ -103,6 +103,6 @@ Slow corners stalled
 Faults built side by side lost their PCells
    signoff builds each planted fault in its own copy at the same time. The kit's PCell library
    writes its preprocessed modules to fixed names under TMPDIR and removes them afterwards, so one
-   KLayout run deleted a file that the other was still reading. That layout build logged an error
-   and went on with the old GDS, and the fault was not caught. ``make layout`` now gives every run
+   KLayout run deleted a file that the other was still reading. That layout build logged the error
+   but exited cleanly, the phase-margin row of the fault run passed, and the fault was not caught. ``make layout`` now gives every run
    its own TMPDIR.
