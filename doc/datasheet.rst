@@ -75,8 +75,13 @@ Power-down mirrors this: EN seen low drops READY and applies code zero, the clam
 then the buffer and the bias turn off. The stored code is kept.
 
 Supply order
-   VDDD must be up before VDDA, with RST_N low until both are up, because nothing defines the level
-   shifters while VDDD is absent.
+   Either supply may come first. A VDDD detector on VDDA (an hv NMOS gated by VDDD against a long PMOS
+   load, then two inverters) holds every level shifter in its safe state while VDDD is below its
+   threshold: every ladder switch open, bias and buffer off, clamp on. The threshold is 0.50 V (fast_hot)
+   to 0.70 V (ss, -40 C, VDDA 3.6 V) from a DC run of the detector alone. The ladder and the core's
+   shifters each have their own detector, and the two draw 0.15 to 0.21 uA each from VDDA while VDDD is
+   present and nothing while it is absent. RST_N must be low until VDDD is up, so that the controller
+   takes over from the held state with every switch open.
 
 Supply rating
    Every device that sees full VDDA is drawn at the lengths at which the kit rates 3.3 V (L of at least

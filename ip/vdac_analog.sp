@@ -21,9 +21,11 @@ xladder vrefh vrefl tap
 xctap tap vss cparasitic c=15f
 
 * core controls at VDDA
-xls_bias bias_en bias_on bias_on_b vddd vdda vss vdac_level_shifter
-xls_buf buf_en buf_on buf_on_b vddd vdda vss vdac_level_shifter
-xls_clamp clamp clamp_on clamp_on_b vddd vdda vss vdac_level_shifter
+* While VDDD is absent the bias and buffer are held off and the clamp on.
+xdetect vddd hold vdda vss vdac_vddd_detect
+xls_bias bias_en bias_on bias_on_b hold vss vddd vdda vss vdac_level_shifter
+xls_buf buf_en buf_on buf_on_b hold vss vddd vdda vss vdac_level_shifter
+xls_clamp clamp clamp_on clamp_on_b vss hold vddd vdda vss vdac_level_shifter
 
 * unity gain: FB tied to OUT
 xcore tap out out ibias vrefl bias_on bias_on_b buf_on buf_on_b clamp_on vdda vss vdac_core

@@ -2,6 +2,15 @@
 
 .subckt vdac_end_switch a b on on_b vdda vss
 * Minimum L is allowed here because the channel sees 2.4 V at most.
-XN a on b vss sg13_hv_nmos w=72u l=0.45u ng=8       ; Ron at most 85 ohm (ss 85 C, 2.0 V), so b below 0.0024
-XP a on_b b vdda sg13_hv_pmos w=144u l=0.4u ng=16   ; twice XN, covers the upper half of the range
+* Equal widths, so the gate overlap charges of the two devices cancel when the switch
+* opens and the floating end bus takes only the channel-charge difference.
+XN a gn b vss sg13_hv_nmos w=24u l=0.45u ng=3       ; Ron at most 490 ohm (ss 85 C), so b stays below 0.0070
+XP a gp b vdda sg13_hv_pmos w=24u l=0.4u ng=3       ; as wide as XN, carries the upper half of the range
+
+* gate resistors
+* The gates turn off over about a nanosecond, so most of the channel charge leaves through
+* the coarse node while the switch still conducts, and the tap switch, driven without
+* them, is open before the end bus is kicked.
+XRN on gn vss rppd w=0.5u l=19u     ; about 10 kohm
+XRP on_b gp vss rppd w=0.5u l=19u   ; same as XRN
 .ends vdac_end_switch

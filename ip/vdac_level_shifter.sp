@@ -1,6 +1,6 @@
 * vdac level shifter, VDDD logic to VDDA switch drive
 
-.subckt vdac_level_shifter in out out_b vddd vdda vss
+.subckt vdac_level_shifter in out out_b hold_off hold_on vddd vdda vss
 
 * input complement on VDDD
 XNI in_b in vss vss sg13_hv_nmos w=2u l=0.45u          ; sees VDDD only, so minimum L
@@ -11,6 +11,12 @@ XN1 set_b in vss vss sg13_hv_nmos w=8u l=0.6u ng=2     ; wide, must win at ss -4
 XN2 set in_b vss vss sg13_hv_nmos w=8u l=0.6u ng=2     ; same as XN1
 XP1 set_b set vdda vdda sg13_hv_pmos w=0.5u l=1u       ; long and weak, loses to XN1
 XP2 set set_b vdda vdda sg13_hv_pmos w=0.5u l=1u       ; same as XP1
+
+* safe state while VDDD is absent
+* With VDDD at 0 neither pull-down conducts and the latch would settle with out high.
+* hold_off forces out low and hold_on forces out high; the unused one is tied to vss.
+XNH1 set hold_off vss vss sg13_hv_nmos w=1u l=0.6u     ; beats XP2 easily, gate at full VDDA
+XNH2 set_b hold_on vss vss sg13_hv_nmos w=1u l=0.6u    ; same as XNH1
 
 * output drivers
 * Both outputs are taken from node set, which XN2 pulls down as soon as

@@ -2,7 +2,9 @@
 // enables, and sequences the analog part through wake-up and power-down. The
 // enables are registered on the rising edge and ANDed with a falling-edge copy,
 // so a switch opens on the edge that takes a code and closes half a cycle
-// later. READY rises once the applied code has had 15 cycles to settle.
+// later. Every change of segment also opens the tap for that half cycle, even
+// when its index stays. READY rises once the applied code has had 15 cycles to
+// settle.
 
 module vdac_ctrl (
   input  logic        clk,
@@ -43,6 +45,7 @@ module vdac_ctrl (
   logic [7:0]  apply_code;
   logic [16:0] coarse_rise, coarse_fall;
   logic [15:0] tap_rise, tap_fall;
+  logic        toggle_rise, toggle_fall;
   logic [16:0] coarse_decoded;
   logic [15:0] tap_decoded;
   logic [3:0]  segment;
@@ -130,8 +133,10 @@ module vdac_ctrl (
     apply      = 1'b0;
     apply_code = '0;
     case (state)
+      // Off holds code zero, which power-down applied, and never applies
+      // it again: a tap reopened every cycle would draw current from VDDA.
       Off: begin
-        apply = 1'b1;
+        apply = 1'b0;
       end
 
       Wake: begin
@@ -182,6 +187,16 @@ module vdac_ctrl (
     end
   end
 
+  // The toggle flips on every edge that changes the segment, back-to-back
+  // loads included. Until its falling-edge copy follows, the tap stays open,
+  // so the end buses' switching kick never reaches the buffer.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      toggle_rise <= 1'b0;
+    else if (apply && coarse_decoded != coarse_rise)
+      toggle_rise <= ~toggle_rise;
+  end
+
   // Reset clears the falling-edge copy rather than loading code zero, so every
   // switch opens at once and none can close until the first falling edge after
   // RST_N is released.
@@ -189,13 +204,17 @@ module vdac_ctrl (
     if (!rst_n) begin
       coarse_fall <= '0;
       tap_fall    <= '0;
+      toggle_fall <= 1'b0;
     end else begin
       coarse_fall <= coarse_rise;
       tap_fall    <= tap_rise;
+      toggle_fall <= toggle_rise;
     end
   end
 
+  // Two gate levels whose inputs never change on the same edge, so no glitch
+  // reaches a switch.
   assign sel_c = coarse_rise & coarse_fall;
-  assign sel_f = tap_rise & tap_fall;
+  assign sel_f = tap_rise & tap_fall & {16{~(toggle_rise ^ toggle_fall)}};
 
 endmodule

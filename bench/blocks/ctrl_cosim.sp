@@ -1,4 +1,4 @@
-* vdac_ctrl alone in d_cosim: wake-up at code 128, a load, power-down
+* vdac_ctrl alone in d_cosim: wake-up at code 128, loads, power-down, Off with the clock running
 .include $ROOT/bench/vdac_ctrl_cosim.inc
 
 * supply
@@ -12,23 +12,42 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 16.95n 0 17.05n {vddd})
 rrst rst_src rst_n 50
 
-* control inputs: code 128 loaded at 35 ns, EN at 52 ns, code 37 loaded at 505 ns, EN low at 602 ns
+* control inputs, each change 3 ns ahead of the edge that samples it
+* code 128 loaded at 35 ns, EN at 55 ns; after READY, codes 37 (505 ns), 58 (525 ns, a new
+* segment on the same tap), 255 and 0 back to back (545 and 555 ns) and 37 (575 ns);
+* EN low at 605 ns, then Off until 1000 ns with code 200 loaded at 805 ns
 ven en_src 0 pwl(0 0 51.95n 0 52.05n {vddd} 601.95n {vddd} 602.05n 0)
 ren en_src en 50
 vload load_src 0 pwl(0 0 31.95n 0 32.05n {vddd} 37.95n {vddd} 38.05n 0
-+ 501.95n 0 502.05n {vddd} 507.95n {vddd} 508.05n 0)
++ 501.95n 0 502.05n {vddd} 507.95n {vddd} 508.05n 0
++ 521.95n 0 522.05n {vddd} 527.95n {vddd} 528.05n 0
++ 541.95n 0 542.05n {vddd} 557.95n {vddd} 558.05n 0
++ 571.95n 0 572.05n {vddd} 577.95n {vddd} 578.05n 0
++ 801.95n 0 802.05n {vddd} 807.95n {vddd} 808.05n 0)
 rload load_src load 50
-vhigh high_src 0 pwl(0 0 29.95n 0 30.05n {vddd} 479.95n {vddd} 480.05n 0)
-rcode7 high_src code7 50
-vlow low_src 0 pwl(0 0 479.95n 0 480.05n {vddd})
-rcode0 low_src code0 50
-rcode2 low_src code2 50
-rcode5 low_src code5 50
-vzero zero_src 0 0
-rcode1 zero_src code1 50
-rcode3 zero_src code3 50
-rcode4 zero_src code4 50
-rcode6 zero_src code6 50
+
+* code bits: 128 from 30 ns, 37 from 480 ns, 58 from 520 ns, 255 from 540 ns, 0 from 550 ns,
+* 37 from 570 ns, 200 from 780 ns
+vcode0 code0_src 0 pwl(0 0 479.95n 0 480.05n {vddd} 519.95n {vddd} 520.05n 0
++ 539.95n 0 540.05n {vddd} 549.95n {vddd} 550.05n 0 569.95n 0 570.05n {vddd} 779.95n {vddd} 780.05n 0)
+rcode0 code0_src code0 50
+vcode1 code1_src 0 pwl(0 0 519.95n 0 520.05n {vddd} 549.95n {vddd} 550.05n 0)
+rcode1 code1_src code1 50
+vcode2 code2_src 0 pwl(0 0 479.95n 0 480.05n {vddd} 519.95n {vddd} 520.05n 0
++ 539.95n 0 540.05n {vddd} 549.95n {vddd} 550.05n 0 569.95n 0 570.05n {vddd} 779.95n {vddd} 780.05n 0)
+rcode2 code2_src code2 50
+vcode3 code3_src 0 pwl(0 0 519.95n 0 520.05n {vddd} 549.95n {vddd} 550.05n 0 779.95n 0 780.05n {vddd})
+rcode3 code3_src code3 50
+vcode4 code4_src 0 pwl(0 0 519.95n 0 520.05n {vddd} 549.95n {vddd} 550.05n 0)
+rcode4 code4_src code4 50
+vcode5 code5_src 0 pwl(0 0 479.95n 0 480.05n {vddd} 549.95n {vddd} 550.05n 0
++ 569.95n 0 570.05n {vddd} 779.95n {vddd} 780.05n 0)
+rcode5 code5_src code5 50
+vcode6 code6_src 0 pwl(0 0 539.95n 0 540.05n {vddd} 549.95n {vddd} 550.05n 0 779.95n 0 780.05n {vddd})
+rcode6 code6_src code6 50
+vcode7 code7_src 0 pwl(0 0 29.95n 0 30.05n {vddd} 479.95n {vddd} 480.05n 0
++ 539.95n 0 540.05n {vddd} 549.95n {vddd} 550.05n 0 779.95n 0 780.05n {vddd})
+rcode7 code7_src code7 50
 
 xctrl clk rst_n en load code0 code1 code2 code3 code4 code5 code6 code7
 + sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10
@@ -77,7 +96,11 @@ cready ready 0 20f
 
 .control
 save vddd clk en ready clamp buf_en bias_en sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11 sel_c12 sel_c13 sel_c14 sel_c15 sel_c16 sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11 sel_f12 sel_f13 sel_f14 sel_f15
-tran 20p 750n
+tran 20p 1000n
+
+* uniform 20 ps grid, so that samples can be taken by index
+linearize
+let step = 20p
 let mid = vecmax(v(vddd)) / 2
 let period = 10n
 
@@ -168,16 +191,63 @@ let bbm_errors = bbm_errors + (abs(reset_close_ns - 20) gt 1)
 
 * enables that no code of this run selects
 let stray_enables = 0
-foreach node sel_c4 sel_c5 sel_c6 sel_c7 sel_c10 sel_c11 sel_c12 sel_c13 sel_c14 sel_c15 sel_c16 sel_f1 sel_f2 sel_f3 sel_f4 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11 sel_f12 sel_f13 sel_f14 sel_f15
+foreach node sel_c5 sel_c6 sel_c7 sel_c10 sel_c11 sel_c12 sel_c13 sel_c14 sel_f1 sel_f2 sel_f3 sel_f4 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11 sel_f12 sel_f13 sel_f14 sel_f15
   let peak = vecmax(v($node))
   if peak gt mid
     let stray_enables = stray_enables + 1
   end
 end
 
+* Enable edges in Off: after the first close from reset until EN is seen (25 to 55 ns), and
+* from bias off until the end (706 to 1000 ns), with a LOAD at 805 ns that must only store.
+let off_edges = 0
+foreach node sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11 sel_c12 sel_c13 sel_c14 sel_c15 sel_c16 sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11 sel_f12 sel_f13 sel_f14 sel_f15
+  let high = v($node) gt mid
+  let first = high[floor(25n / step), floor(55n / step)]
+  let last = high[floor(706n / step), length(high) - 1]
+  let off_edges = off_edges + mean(abs(first[1, length(first) - 1] - first[0, length(first) - 2])) * (length(first) - 1)
+  let off_edges = off_edges + mean(abs(last[1, length(last) - 1] - last[0, length(last) - 2])) * (length(last) - 1)
+end
+
+* Every edge that changes the segment must hold every tap open until the next falling edge.
+* Such an edge leaves all end-switch enables low until that falling edge.
+let segment_edges = 0
+let tap_misses = 0
+let edge = 1
+while edge lt 99
+  let at = 5.05n + edge * period
+  let before = floor((at - 0.5n) / step)
+  let during = floor((at + 4n) / step)
+  let changed = 0
+  foreach node sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11 sel_c12 sel_c13 sel_c14 sel_c15 sel_c16
+    if v($node)[before] gt mid
+      if v($node)[during] lt mid
+        let changed = 1
+      end
+    end
+  end
+  if changed gt 0
+    let segment_edges = segment_edges + 1
+    let open_from = floor((at + 0.8n) / step)
+    let open_to = floor((at + 5n) / step)
+    let missed = 0
+    foreach node sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11 sel_f12 sel_f13 sel_f14 sel_f15
+      if vecmax(v($node)[open_from, open_to]) gt mid
+        let missed = 1
+      end
+    end
+    let tap_misses = tap_misses + missed
+  end
+  let edge = edge + 1
+end
+
+* Seven edges change the segment: 245, 505, 525, 545, 555, 575 and 605 ns. A count that
+* differs is a miss too, so the row cannot pass on edges that were never seen.
+let tap_misses = tap_misses + abs(segment_edges - 7)
+
 print wake_ready_ns bias_on_cycles buf_on_cycles clamp_off_cycles apply_cycles ready_cycles
 print pd_ready_cycles pd_zero_cycles pd_clamp_cycles pd_buf_cycles pd_bias_cycles load_cycles
-print bbm_wake_ns bbm_load_ns bbm_pdown_ns reset_close_ns
-print sequence_errors bbm_errors stray_enables
+print bbm_wake_ns bbm_load_ns bbm_pdown_ns reset_close_ns segment_edges
+print sequence_errors bbm_errors stray_enables off_edges tap_misses
 .endc
 .end

@@ -51,7 +51,7 @@ Xbuffer_input tap 0 cparasitic c=100f
 Vunit_c unit_c 0 1
 Xunit_c unit_c 0 0 rppd w=4u l=7.45u
 Vunit_f unit_f 0 1
-Xunit_f unit_f 0 0 rppd w=2u l=30.7u
+Xunit_f unit_f 0 0 rppd w=2u l=61.4u
 Vswitch_a switch_a 0 1.7
 Vswitch_b switch_b 0 1.69
 Xswitch switch_a switch_b vdda 0 vdda 0 vdac_end_switch

@@ -12,7 +12,7 @@ Rsource source in 200
 Xwire_in in 0 cparasitic c=10f
 
 * shifter loaded with one end switch and its gate wiring
-Xshifter in on on_b vddd vdda 0 vdac_level_shifter
+Xshifter in on on_b 0 0 vddd vdda 0 vdac_level_shifter
 Xwire_on on 0 cparasitic c=30f
 Xwire_on_b on_b 0 cparasitic c=30f
 Xswitch node_a node_b on on_b vdda 0 vdac_end_switch

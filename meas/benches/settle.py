@@ -4,13 +4,59 @@ import numpy
 from meas import settling
 from meas.benches import common, stimulus
 
+# settled levels are averaged over the last 20 ns of each hold
+SETTLED_NS = 20.0
+
 
 def step_ns(time, out, load_cycle, end_cycle):
     start = stimulus.edge_ns(load_cycle)
     stop = stimulus.change_ns(end_cycle)
-    final = common.mean_over(time, out, stop - 20, stop)
+    final = common.mean_over(time, out, stop - SETTLED_NS, stop)
     inside = time <= stop
     return settling.settling_time(time[inside], out[inside], start, final, common.LSB_V / 2)
+
+
+def wrong_way_v(time, out, start_ns, stop_ns):
+    """Largest excursion of a step against its own direction, in volts (zero if none).
+
+    The direction comes from the levels settled before start_ns and before stop_ns.
+    """
+    time, out = _checked(time, out, start_ns, stop_ns)
+    initial = common.mean_over(time, out, start_ns - SETTLED_NS, start_ns)
+    final = common.mean_over(time, out, stop_ns - SETTLED_NS, stop_ns)
+    if abs(final - initial) < 10 * common.LSB_V:
+        raise ValueError(f"no step between {start_ns:g} and {stop_ns:g} ns: {initial:.4f} V to {final:.4f} V")
+    inside = (time >= start_ns) & (time <= stop_ns)
+    against = (initial - out[inside]) if final > initial else (out[inside] - initial)
+    return float(max(against.max(), 0.0))
+
+
+def charge_pc(time, current, start_ns, stop_ns):
+    """Charge a reference source delivers from start_ns to stop_ns beyond its settled current, in pC.
+
+    A source delivers a negative branch current, so the sign is turned here.
+    """
+    time, current = _checked(time, current, start_ns, stop_ns)
+    settled = common.mean_over(time, current, stop_ns - SETTLED_NS, stop_ns)
+    inside = (time > start_ns) & (time < stop_ns)
+    points = numpy.concatenate(([start_ns], time[inside], [stop_ns]))
+    excess = numpy.interp(points, time, current) - settled
+    return float(-numpy.trapezoid(excess, points) * 1e3)
+
+
+def _checked(time, values, start_ns, stop_ns):
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be one-dimensional, of equal length, with two or more points")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
+        raise ValueError("the record contains NaN or infinity")
+    if not numpy.all(numpy.diff(time) > 0):
+        raise ValueError("time must rise strictly")
+    # the simulator may stop a rounding step short of its final time
+    if not time[0] <= start_ns - SETTLED_NS < stop_ns <= time[-1] + 1e-3:
+        raise ValueError(f"the window {start_ns:g} to {stop_ns:g} ns is not inside the record")
+    return time, values
 
 
 def main():
@@ -19,12 +65,29 @@ def main():
     print(f"up_ns = {step_ns(time, out, stimulus.SETTLE_UP, stimulus.SETTLE_DOWN):.3f}")
     print(f"down_ns = {step_ns(time, out, stimulus.SETTLE_DOWN, stimulus.SETTLE_END):.3f}")
 
+    # wrong-way excursion and reference charge of each step
+    steps = {"up": (stimulus.SETTLE_UP, stimulus.SETTLE_DOWN), "down": (stimulus.SETTLE_DOWN, stimulus.SETTLE_END)}
+    glitch = []
+    for name, (load_cycle, end_cycle) in steps.items():
+        start, stop = stimulus.change_ns(load_cycle), stimulus.change_ns(end_cycle)
+        glitch.append(wrong_way_v(time, out, start, stop) / common.LSB_V)
+        print(f"glitch_{name}_lsb = {glitch[-1]:.3f}")
+        print(f"qrefh_{name}_pc = {charge_pc(time, wave['i(vrefh_src)'], start, stop):.4f}")
+        print(f"qrefl_{name}_pc = {charge_pc(time, wave['i(vrefl_src)'], start, stop):.4f}")
+    print(f"glitch_lsb = {max(glitch):.3f}")
+
     # VREFH current beyond its string current
     start = stimulus.change_ns(stimulus.SETTLE_UP)
     before = common.value_at(time, wave["i(vrefh_src)"], start)
     inside = time > start
     print(f"vrefh_peak_ma = {numpy.abs(wave['i(vrefh_src)'][inside] - before).max() * 1e3:.4f}")
     print(f"overlap_ns = {overlap_ns(wave):.3f}")
+
+    # highest and lowest end-bus level once awake, against VREFH and VREFL
+    awake = time > stimulus.change_ns(stimulus.SETTLE_UP)
+    buses = [wave[f"v(xdut.xladder.{bus})"][awake] for bus in ("ea", "eb")]
+    print(f"bus_max_v = {max(bus.max() for bus in buses):.4f}")
+    print(f"bus_min_v = {min(bus.min() for bus in buses):.4f}")
 
 
 def overlap_ns(wave):

@@ -1,0 +1,61 @@
+"""Post script of the supply bench: currents and switch states with VDDD absent, then present."""
+import numpy
+
+from meas.benches import common
+
+# settled windows, in ns: VDDA up and VDDD absent, then both up with the controls at reset
+ABSENT_NS = (3000.0, 4000.0)
+PRESENT_NS = (7000.0, 8000.0)
+
+END_GATES = [f"v(xdut.xladder.on_c{node})" for node in range(17)]
+TAP_GATES = [f"v(xdut.xladder.on_f{tap})" for tap in range(16)]
+
+
+def _vector(wave, name):
+    if name not in wave:
+        raise ValueError(f"the supply raw file lacks {name}")
+    values = numpy.asarray(wave[name], dtype=float)
+    if not numpy.all(numpy.isfinite(values)):
+        raise ValueError(f"{name} contains NaN or infinity")
+    return values
+
+
+def mean_in(wave, name, window):
+    time = _vector(wave, "time")
+    if not time[0] <= window[0] < window[1] <= time[-1]:
+        raise ValueError(f"the window {window[0]:g} to {window[1]:g} ns is not inside the record")
+    return common.mean_over(time, _vector(wave, name), *window)
+
+
+def high_count(wave, names, window):
+    """How many of the nodes sit above half of VDDA, averaged over the window."""
+    half = mean_in(wave, "v(vdda)", window) / 2
+    return sum(mean_in(wave, name, window) > half for name in names)
+
+
+def supply_ua(wave, window):
+    """VDDA pin current plus what the bench's IBIAS source delivers, in uA."""
+    return (-mean_in(wave, "i(vvdda)", window) + mean_in(wave, "i(vibias)", window)) * 1e6
+
+
+def main():
+    wave = common.waveforms("supply")
+    print(f"ivdda_ua = {supply_ua(wave, ABSENT_NS):.4f}")
+    print(f"ivdda_present_ua = {supply_ua(wave, PRESENT_NS):.4f}")
+    print(f"ibias_ua = {mean_in(wave, 'i(vibias)', ABSENT_NS) * 1e6:.4f}")
+
+    # VREFH current beyond the string current, which it draws with every switch open
+    absent = -mean_in(wave, "i(vrefh_src)", ABSENT_NS)
+    present = -mean_in(wave, "i(vrefh_src)", PRESENT_NS)
+    print(f"ivrefh_ua = {(absent - present) * 1e6:.4f}")
+
+    print(f"closed_switches = {high_count(wave, END_GATES, ABSENT_NS)}")
+    print(f"closed_taps = {high_count(wave, TAP_GATES, ABSENT_NS)}")
+    print(f"closed_switches_present = {high_count(wave, END_GATES, PRESENT_NS)}")
+    for name in ("clamp_on", "bias_on", "buf_on"):
+        print(f"{name} = {high_count(wave, [f'v(xdut.{name})'], ABSENT_NS)}")
+    print(f"clamp_on_present = {high_count(wave, ['v(xdut.clamp_on)'], PRESENT_NS)}")
+
+
+if __name__ == "__main__":
+    main()
