@@ -88,10 +88,17 @@ Supply rating
    0.6 um for NMOS and 0.5 um for PMOS). VDDA may reach 3.6 V, which is 0.3 V above that rating.
 
 Reference currents
-   Each code change across a segment boundary moves the charge of an end bus between the references.
-   With 100 ohm in each reference line, VREFH saw peaks of 2.1 to 3.2 mA (settle bench) and VREFL moved by
-   up to 0.47 V at a step from code 240 to 0 (function bench, fast_hot). At typ that excursion stays above
-   10 mV for 2.8 ns. The references must be decoupled at the macro if another circuit shares them.
+   Each change of segment moves the charge of an end bus between the references. On a full-scale
+   step up VREFH delivers 0.81 to 0.90 pC more than its string current, and on the step down VREFL
+   takes back 0.94 to 0.96 pC. With 100 ohm in each reference line the VREFH current peaks at 0.68
+   to 1.04 mA (settle bench, four corners). The references must be decoupled at the macro if
+   another circuit shares them.
+
+Wrong-way excursion
+   On a change of segment the tap switch opens with the old end switches and closes with the new
+   ones on the falling edge, so the buffer holds the old level while the end buses switch. A tap
+   whose index stays (codes 0 and 255 both use tap 0) opens as well. What is left is the tap
+   switch's own charge, at most 2.14 LSB against the step's direction (settle bench, fast_hot).
 
 Characteristics
 ---------------
@@ -132,15 +139,21 @@ Characteristics
    * - Full-scale settling to 0.5 LSB, up
      - 2 pF, from the registering CLK edge
      -
-     - 39.6
-     - 47.0
+     - 36.1
+     - 41.1
      - ns
    * - Full-scale settling to 0.5 LSB, down
      - 2 pF, from the registering CLK edge
      -
-     - 44.5
-     - 52.5
+     - 41.0
+     - 48.3
      - ns
+   * - Wrong-way excursion
+     - full-scale steps up and down
+     -
+     - 1.77
+     - 2.14
+     - LSB
    * - Buffer phase margin
      - 2 pF, driven by the ladder
      - 73.1

@@ -26,6 +26,30 @@ Monotonic flag misread
    ``let monotonic = vecmin(steps) > 0`` took ``>`` as output redirection and wrote a file named ``0``.
    The deck uses ``gt`` and ``lt``.
 
+Wrong-way step at full scale
+   Codes 0 and 255 both use tap 0, so on a full-scale step the tap switch stayed closed while the
+   old end switches opened. Their channel charge kicked the floating end buses (EA to 2.40 V) and
+   the buffer followed, 170 mV the wrong way at typ. The tap now opens on every edge that changes
+   the segment, through a toggle flop and its falling-edge copy, and closes with the new end
+   switches. With the tap opened, the step still went 4.96 LSB the wrong way at typ (settle
+   bench). The tap bus fell 25 mV when its own 2/4 um switch opened, and took part of the end-bus
+   kick while both were turning off. A larger Rf (8 kohm) let the end switches shrink from 72/144
+   to 24/24 um, with 10 kohm gate resistors so that most of their charge leaves through the
+   coarse node, and the tap switch went to 0.5/0.5 um. The excursion is now 1.77 LSB at typ and
+   2.14 LSB at fast_hot.
+
+Tap bus capacitor broke the operating point
+   A 150 fF cap_cmim on the tap bus, to dilute the tap switch's charge, made the settle bench's
+   transient operating point fail at typ (timestep too small). The capacitor was taken out and the
+   tap switch made smaller instead.
+
+Shifters latched high with VDDD absent
+   With VDDD at 0 the cross-coupled shifters settle with their outputs high. With the resized
+   ladder and no hold devices, the supply bench at typ read 17 end switches and 16 taps closed,
+   431 uA from VDDA, 2.1 mA of extra VREFH current and the whole 10 uA of IBIAS. A VDDD detector
+   now drives hold devices in every shifter (switches open, bias and buffer off, clamp on). The
+   ladder has a detector of its own, because benches use it alone and its ports stay as they are.
+
 Core
 ----
 
@@ -59,6 +83,11 @@ Bits in the wrong order
 One-nanosecond bridges
    d_cosim and adc_bridge default to 1 ns of delay. Every bridge and the co-simulation now have
    their delays and edges set (10 ps and 100 ps).
+
+Controller bench lost its vectors after linearize
+   The tap and Off checks sample the enables by index, so the bench linearizes the transient.
+   ``linearize`` opens a new plot, and vectors made with ``let`` before it were no longer found. It
+   now runs right after ``tran``, ahead of every measurement.
 
 Integration
 -----------

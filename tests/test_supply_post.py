@@ -1,0 +1,48 @@
+import numpy
+import pytest
+
+from meas.benches.supply import high_count, mean_in, supply_ua
+
+TIME = numpy.linspace(0.0, 8000.0, 8001)
+
+
+def record():
+    """VDDA at 3.3 V, the pin drawing 0.25 uA and the IBIAS source delivering 0.5 uA, two gates high."""
+    wave = {"time": TIME, "v(vdda)": numpy.full_like(TIME, 3.3),
+            "i(vvdda)": numpy.full_like(TIME, -0.25e-6), "i(vibias)": numpy.full_like(TIME, 0.5e-6)}
+    for node, level in enumerate([3.3, 0.0, 3.3, 1.0]):
+        wave[f"v(g{node})"] = numpy.full_like(TIME, level)
+    return wave
+
+
+def test_supply_current_adds_the_bias_source():
+    assert supply_ua(record(), (3000.0, 4000.0)) == pytest.approx(0.75, rel=1e-6)
+
+
+def test_high_gates_are_counted():
+    names = [f"v(g{node})" for node in range(4)]
+    assert high_count(record(), names, (3000.0, 4000.0)) == 2
+
+
+def test_a_gate_that_rises_late_in_the_window_is_not_counted():
+    wave = record()
+    wave["v(g1)"] = numpy.where(TIME > 3900.0, 3.3, 0.0)
+    assert high_count(wave, ["v(g1)"], (3000.0, 4000.0)) == 0
+    assert high_count(wave, ["v(g1)"], (3900.0, 4000.0)) == 1
+
+
+def test_missing_vector_fails():
+    with pytest.raises(ValueError):
+        high_count(record(), ["v(g9)"], (3000.0, 4000.0))
+
+
+def test_window_outside_the_record_fails():
+    with pytest.raises(ValueError):
+        mean_in(record(), "i(vvdda)", (7000.0, 9000.0))
+
+
+def test_garbled_vector_fails():
+    wave = record()
+    wave["i(vvdda)"][10] = numpy.nan
+    with pytest.raises(ValueError):
+        supply_ua(wave, (0.0, 1000.0))
