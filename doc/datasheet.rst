@@ -79,7 +79,7 @@ Supply order
    load, then two inverters) holds every level shifter in its safe state while VDDD is below its
    threshold: every ladder switch open, bias and buffer off, clamp on. The threshold is 0.50 V (fast_hot)
    to 0.70 V (ss, -40 C, VDDA 3.6 V) from a DC run of the detector alone. The ladder and the core's
-   shifters each have their own detector, and the two draw 0.15 to 0.21 uA each from VDDA while VDDD is
+   shifters each have their own detector, and each draws 0.09 to 0.21 uA from VDDA while VDDD is
    present and nothing while it is absent. RST_N must be low until VDDD is up, so that the controller
    takes over from the held state with every switch open.
 
@@ -187,8 +187,14 @@ Characteristics
    * - Power-down current, VDDA and IBIAS
      - full sequence, clock running
      -
-     - 0.07
-     - 0.093
+     - 0.37
+     - 0.41
+     - uA
+   * - VDDA and IBIAS current with VDDD absent
+     - supply bench, controls at reset
+     -
+     - 0.049
+     - 0.088
      - uA
    * - Active power at mid-scale
      - typ, string, analog and controller
@@ -203,7 +209,11 @@ Characteristics
      - 388
      - uA
 
-The typical column is the typ corner, and min and max are over the four corners. The slew rate and
+The typical column is the typ corner, and min and max are over the four corners. The settling,
+wrong-way and supply rows come from ``signoff sim`` runs of the settle and supply benches at each
+corner after the ladder switches were resized, and the power-down row from the pdown bench at typ and
+fast_hot. The other rows are from the whole run before that change; the ladder's DNL (0.118 LSB) and
+INL (0.114 LSB) were run again at typ only. The slew rate and
 quiescent current come from the step bench (``bench/blocks/core_step.sp``), run by
 ``signoff sim signoff/vdac.toml step`` at each corner, and the unity-gain frequency from the loop
 bench.

@@ -189,7 +189,7 @@ module vdac_ctrl (
 
   // The toggle flips on every edge that changes the segment, back-to-back
   // loads included. Until its falling-edge copy follows, the tap stays open,
-  // so the end buses' switching kick never reaches the buffer.
+  // so the buffer holds the old level while the end buses switch.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       toggle_rise <= 1'b0;
