@@ -76,18 +76,30 @@ Power-down mirrors this: EN seen low drops READY and applies code zero, the clam
 then the buffer and the bias turn off. The stored code is kept.
 
 Supply order
-   VDDD must be up before VDDA, with RST_N low until both are up, because nothing defines the level
-   shifters while VDDD is absent.
+   Either supply may come first. A VDDD detector on VDDA (an hv NMOS gated by VDDD against a long PMOS
+   load, then two inverters) holds every level shifter in its safe state while VDDD is below its
+   threshold: every ladder switch open, bias and buffer off, clamp on. The threshold is 0.50 V (fast_hot)
+   to 0.70 V (ss, -40 C, VDDA 3.6 V) from a DC run of the detector alone. The ladder and the core's
+   shifters each have their own detector, and each draws 0.09 to 0.21 uA from VDDA while VDDD is
+   present and nothing while it is absent. RST_N must be low until VDDD is up, so that the controller
+   takes over from the held state with every switch open.
 
 Supply rating
    Every device that sees full VDDA is drawn at the lengths at which the kit rates 3.3 V (L of at least
    0.6 um for NMOS and 0.5 um for PMOS). VDDA may reach 3.6 V, which is 0.3 V above that rating.
 
 Reference currents
-   Each code change across a segment boundary moves the charge of an end bus between the references.
-   With 100 ohm in each reference line, VREFH saw peaks of 2.1 to 3.2 mA (settle bench) and VREFL moved by
-   up to 0.47 V at a step from code 240 to 0 (function bench, fast_hot). At typ that excursion stays above
-   10 mV for 2.8 ns. The references must be decoupled at the macro if another circuit shares them.
+   Each change of segment moves the charge of an end bus between the references. On a full-scale
+   step up VREFH delivers 0.81 to 0.90 pC more than its string current, and on the step down VREFL
+   takes back 0.94 to 0.96 pC. With 100 ohm in each reference line the VREFH current peaks at 0.68
+   to 1.04 mA (settle bench, four corners). The references must be decoupled at the macro if
+   another circuit shares them.
+
+Wrong-way excursion
+   On a change of segment the tap switch opens with the old end switches and closes with the new
+   ones on the falling edge, so the buffer holds the old level while the end buses switch. A tap
+   whose index stays (codes 0 and 255 both use tap 0) opens as well. What is left is the tap
+   switch's own charge, at most 2.14 LSB against the step's direction (settle bench, fast_hot).
 
 Characteristics
 ---------------
@@ -128,15 +140,21 @@ Characteristics
    * - Full-scale settling to 0.5 LSB, up
      - 2 pF, from the registering CLK edge
      -
-     - 39.6
-     - 47.0
+     - 36.1
+     - 41.1
      - ns
    * - Full-scale settling to 0.5 LSB, down
      - 2 pF, from the registering CLK edge
      -
-     - 44.5
-     - 52.5
+     - 41.0
+     - 48.3
      - ns
+   * - Wrong-way excursion
+     - full-scale steps up and down
+     -
+     - 1.77
+     - 2.14
+     - LSB
    * - Buffer phase margin
      - 2 pF, driven by the ladder
      - 73.1
@@ -170,8 +188,14 @@ Characteristics
    * - Power-down current, VDDA and IBIAS
      - full sequence, clock running
      -
-     - 0.07
-     - 0.093
+     - 0.37
+     - 0.41
+     - uA
+   * - VDDA and IBIAS current with VDDD absent
+     - supply bench, controls at reset
+     -
+     - 0.049
+     - 0.088
      - uA
    * - Active power at mid-scale
      - typ, string, analog and controller
@@ -186,7 +210,11 @@ Characteristics
      - 388
      - uA
 
-The typical column is the typ corner, and min and max are over the four corners. The slew rate and
+The typical column is the typ corner, and min and max are over the four corners. The settling,
+wrong-way and supply rows come from ``signoff sim`` runs of the settle and supply benches at each
+corner after the ladder switches were resized, and the power-down row from the pdown bench at typ and
+fast_hot. The other rows are from the whole run before that change; the ladder's DNL (0.118 LSB) and
+INL (0.114 LSB) were run again at typ only. The slew rate and
 quiescent current come from the step bench (``bench/blocks/core_step.sp``), run by
 ``signoff sim signoff/vdac.toml step`` at each corner, and the unity-gain frequency from the loop
 bench.
