@@ -28,27 +28,27 @@ vcl cl 0 0
 rcl cl clamp 100
 
 * source impedance of fine taps 7 and 8, the worst: 7.5 Rf in parallel with 8.5 Rf,
-* 3.98 Rf or 15.9 kohm at tt with the fine unit of the ladder (rppd 2u x 30.7u)
+* 3.98 Rf or 31.9 kohm at tt with the fine unit of the ladder (rppd 2u x 61.4u)
 vsrc src 0 {vin}
-xra0 src ra1 0 rppd w=2u l=30.7u
-xra1 ra1 ra2 0 rppd w=2u l=30.7u
-xra2 ra2 ra3 0 rppd w=2u l=30.7u
-xra3 ra3 ra4 0 rppd w=2u l=30.7u
-xra4 ra4 ra5 0 rppd w=2u l=30.7u
-xra5 ra5 ra6 0 rppd w=2u l=30.7u
-xra6 ra6 ra7 0 rppd w=2u l=30.7u
-xrah0 ra7 inp 0 rppd w=2u l=30.7u
-xrah1 ra7 inp 0 rppd w=2u l=30.7u
-xrb0 src rb1 0 rppd w=2u l=30.7u
-xrb1 rb1 rb2 0 rppd w=2u l=30.7u
-xrb2 rb2 rb3 0 rppd w=2u l=30.7u
-xrb3 rb3 rb4 0 rppd w=2u l=30.7u
-xrb4 rb4 rb5 0 rppd w=2u l=30.7u
-xrb5 rb5 rb6 0 rppd w=2u l=30.7u
-xrb6 rb6 rb7 0 rppd w=2u l=30.7u
-xrb7 rb7 rb8 0 rppd w=2u l=30.7u
-xrbh0 rb8 inp 0 rppd w=2u l=30.7u
-xrbh1 rb8 inp 0 rppd w=2u l=30.7u
+xra0 src ra1 0 rppd w=2u l=61.4u
+xra1 ra1 ra2 0 rppd w=2u l=61.4u
+xra2 ra2 ra3 0 rppd w=2u l=61.4u
+xra3 ra3 ra4 0 rppd w=2u l=61.4u
+xra4 ra4 ra5 0 rppd w=2u l=61.4u
+xra5 ra5 ra6 0 rppd w=2u l=61.4u
+xra6 ra6 ra7 0 rppd w=2u l=61.4u
+xrah0 ra7 inp 0 rppd w=2u l=61.4u
+xrah1 ra7 inp 0 rppd w=2u l=61.4u
+xrb0 src rb1 0 rppd w=2u l=61.4u
+xrb1 rb1 rb2 0 rppd w=2u l=61.4u
+xrb2 rb2 rb3 0 rppd w=2u l=61.4u
+xrb3 rb3 rb4 0 rppd w=2u l=61.4u
+xrb4 rb4 rb5 0 rppd w=2u l=61.4u
+xrb5 rb5 rb6 0 rppd w=2u l=61.4u
+xrb6 rb6 rb7 0 rppd w=2u l=61.4u
+xrb7 rb7 rb8 0 rppd w=2u l=61.4u
+xrbh0 rb8 inp 0 rppd w=2u l=61.4u
+xrbh1 rb8 inp 0 rppd w=2u l=61.4u
 * tap bus
 xctap inp 0 cparasitic c=15f
 
