@@ -91,7 +91,8 @@ Reference currents
    Each change of segment moves the charge of an end bus between the references. On a full-scale
    step up VREFH delivers 0.81 to 0.90 pC more than its string current, and on the step down VREFL
    takes back 0.94 to 0.96 pC. With 100 ohm in each reference line the VREFH current peaks at 0.68
-   to 1.04 mA (settle bench, four corners). The references must be decoupled at the macro if
+   to 1.04 mA (settle bench, four corners), and VREFL moves by up to 111 mV at the step from code 240
+   to 0 that starts power-down (function bench, typ). The references must be decoupled at the macro if
    another circuit shares them.
 
 Wrong-way excursion
@@ -212,8 +213,9 @@ Characteristics
 The typical column is the typ corner, and min and max are over the four corners. The settling,
 wrong-way and supply rows come from ``signoff sim`` runs of the settle and supply benches at each
 corner after the ladder switches were resized, and the power-down row from the pdown bench at typ and
-fast_hot. The other rows are from the whole run before that change; the ladder's DNL (0.118 LSB) and
-INL (0.114 LSB) were run again at typ only. The slew rate and
+fast_hot. The other rows are from the whole run before that change. The linearity bench was run
+again at typ (DNL 0.118 LSB, INL 0.114 LSB) and at slow_hot (DNL 0.161 LSB, 0.166 LSB in 12 mismatch
+samples, INL 0.141 LSB), and the function bench at typ (0.114 LSB). The slew rate and
 quiescent current come from the step bench (``bench/blocks/core_step.sp``), run by
 ``signoff sim signoff/vdac.toml step`` at each corner, and the unity-gain frequency from the loop
 bench.
