@@ -7,8 +7,8 @@ XNI in_b in vss vss sg13_hv_nmos w=2u l=0.45u          ; sees VDDD only, so mini
 XPI in_b in vddd vddd sg13_hv_pmos w=10u l=0.4u ng=2   ; wide, hv PMOS has little overdrive at 1.08 V
 
 * cross-coupled core
-XN1 set_b in vss vss sg13_hv_nmos w=8u l=0.6u ng=2     ; wide, must win at ss -40 C, VDDA 3.6 V, VDDD 1.08 V
-XN2 set in_b vss vss sg13_hv_nmos w=8u l=0.6u ng=2     ; same as XN1
+XN1 set_b in vss vss sg13_hv_nmos w=16u l=0.6u ng=4    ; wide, must win at ss -40 C, VDDA 3.6 V, VDDD 1.08 V, and lets DC sweeps at 1.08 V converge without gmin stepping
+XN2 set in_b vss vss sg13_hv_nmos w=16u l=0.6u ng=4    ; same as XN1
 XP1 set_b set vdda vdda sg13_hv_pmos w=0.5u l=1u       ; long and weak, loses to XN1
 XP2 set set_b vdda vdda sg13_hv_pmos w=0.5u l=1u       ; same as XP1
 
