@@ -7,7 +7,7 @@ CORNER ?= typ
 RTL := rtl/vdac_ctrl.sv
 COSIM := bench/vdac_ctrl_cosim.sv
 
-.PHONY: all deps rtl synth test function check plots clean
+.PHONY: all deps rtl synth test function check plots c2c1 crossings clean
 
 all: rtl synth
 
@@ -43,6 +43,15 @@ check: deps all test
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py build/signoff/vdac
+
+# runs outside CI, recorded in doc/c2c1.rst and doc/crossings.rst
+c2c1: deps
+	$(PYTHON) -m meas.sweeps.c2c1
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -m meas.sweeps.c2c1 --plot doc/c2c1.png
+
+crossings: deps all
+	$(PYTHON) -m meas.sweeps.crossings
 
 clean:
 	rm -rf build

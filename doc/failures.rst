@@ -82,5 +82,21 @@ Slow corners stalled
    brought the whole slow_cold settle run under 1.5 minutes. By estimate (about a thousand nodes at
    up to 3.6 V) the shunts add at most a few nanoamperes to the supply currents, which stays in the
    power-down figure. The shunt did not help the linearity bench: at both ss corners every DC point
-   still falls back to gmin stepping, and each of those runs takes about 11 minutes. Its cause is not
-   found yet.
+   still falls back to gmin stepping, and each of those runs takes about 11 minutes. The cause is in the
+   level shifters (next entry).
+
+Every DC point of the ss linearity runs fell back to gmin stepping
+   At VDDD 1.08 V (both ss corners) the ``dc vcode 0 255 1`` sweep of the linearity bench fell back to
+   gmin stepping at all 256 points, about 670 Newton iterations a point against some 20 at typ, so
+   the runs took 695 s (slow_cold) and 620 s (slow_hot). At VDDD 1.2 V the same sweep at ss, -40 C
+   converges directly, so the logic supply sets it, not the process or the temperature. Every code
+   flips two or more shifter latches, whose pull-downs (XN1 and XN2, 8/0.6 um) are driven from
+   1.08 V against the cross-coupled PMOS. The kit's PSP Verilog-A has no ``$limit``, so Newton's
+   steps across the flip are not limited, and from the previous point it cycles (3000 iterations
+   were not enough). No simulator option cured it. Raising itl1 and itl2, gmin, abstol and vntol,
+   rshunt from 1e12 down to 1e9, gminfactor, source stepping and noopiter all left every point on
+   gmin stepping, and KLU with noopiter saved only 23 %. With XN1 and XN2 doubled (16/0.6 um, ng=4,
+   in a scratch copy) every point converges directly: slow_cold takes 24 s and slow_hot 19 s, with
+   DNL, INL and monotonicity unchanged to the fourth decimal, and the shifter still switches within
+   3.0 ns at the crossings. Lengthening XP1 and XP2 to 2 um also cured slow_cold (54 s), but the first
+   operating point at slow_hot then failed outright, so that change was dropped.
