@@ -1,7 +1,7 @@
 import pytest
 
 from meas.sweeps.c2c1 import buffer_copy, capacitors_pf, recommend, side_um
-from meas.sweeps.common import figure, parse_summary
+from meas.sweeps.common import figure, parse_printed, parse_summary
 from meas.sweeps.crossings import judge, shifter_edges
 
 SUMMARY = """loop typ: code=0..248, case_pm_deg=74.596..77.785, pm_deg=74.596, gbw_mhz=56.48
@@ -63,7 +63,26 @@ def test_garbled_summary_fails():
     with pytest.raises(ValueError):
         parse_summary("loop typ: pm_deg=74.5, gbw_mhz=")
     with pytest.raises(ValueError):
-        parse_summary("loop typ: pm_deg=seventy")
+        figure(parse_summary("loop typ: pm_deg=seventy"), "loop", "typ", "pm_deg")
+    with pytest.raises(ValueError):
+        figure(parse_summary("ctrl typ: t_en=5.2e-08, c0=6.1e-07 and 21 more"), "ctrl", "typ", "c0")
+
+
+def test_voided_run_gives_no_figures():
+    figures = parse_summary("linearity slow_hot: ngspice: Error: Transient op failed, timestep too small")
+    assert "dnl_lsb" not in figures[("linearity", "slow_hot")]
+    rows = {r["figure"]: r for r in judge(parse_summary("loop x: ngspice: Error: singular matrix"), "x")}
+    assert rows["pm_deg"]["status"] == "FAILED"
+
+
+def test_printed_figures():
+    values = parse_printed("case_pm_deg = 77.8\ncase_pm_deg = 74.6\npm_deg = 7.46e+01\n"
+                           "sequence_errors = 0.0000000000e+00\nrc_ohm = 544.61 \nnot a = figure\n")
+    assert values["pm_deg"] == 74.6
+    assert values["case_pm_deg"] == (74.6, 77.8)
+    assert values["sequence_errors"] == 0.0
+    assert values["rc_ohm"] == 544.61
+    assert "not" not in values
 
 
 def row(ratio, corner, pm, up, down):

@@ -3,30 +3,59 @@ import re
 import subprocess
 
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def parse_summary(text):
     """Figures per (bench, corner) from the summary lines of signoff sim.
 
-    A range "a..b" (a figure printed more than once) is kept as a pair.
+    A range "a..b" (a figure printed more than once) is kept as a pair, and a value
+    that is not a number (a shortened list, a garbled figure) as its text, which
+    figure() refuses. A run that ngspice voided gets only an "error" entry.
     """
     figures = {}
     for line in text.splitlines():
         match = SUMMARY.match(line.strip())
-        if not match or "=" not in match.group(3):
+        if not match:
+            continue
+        key = (match.group(1), match.group(2))
+        if match.group(3).startswith("ngspice:"):
+            figures[key] = {"error": match.group(3)}
+            continue
+        if "=" not in match.group(3):
             continue
         values = {}
         for item in match.group(3).split(", "):
             name, _, value = item.partition("=")
             if not name or not value:
                 raise ValueError(f"garbled figure {item!r} in {line!r}")
-            if ".." in value:
-                low, high = value.split("..")
-                values[name] = (float(low), float(high))
-            else:
-                values[name] = float(value)
-        figures[(match.group(1), match.group(2))] = values
+            try:
+                if ".." in value:
+                    low, high = value.split("..")
+                    values[name] = (float(low), float(high))
+                else:
+                    values[name] = float(value)
+            except ValueError:
+                values[name] = value
+        figures[key] = values
     return figures
+
+
+def parse_printed(text):
+    """Figures a deck printed as "name = value"; repeated names become (least, greatest)."""
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name in values:
+            old = values[name]
+            low, high = old if isinstance(old, tuple) else (old, old)
+            values[name] = (min(low, value), max(high, value))
+        else:
+            values[name] = value
+    return values
 
 
 def figure(figures, bench, corner, name):
@@ -37,6 +66,8 @@ def figure(figures, bench, corner, name):
         raise KeyError(f"no {name} from {bench} at {corner}") from None
     if isinstance(value, tuple):
         raise ValueError(f"{name} from {bench} at {corner} was printed more than once")
+    if not isinstance(value, float):
+        raise ValueError(f"{name} from {bench} at {corner} is not a number: {value!r}")
     return value
 
 

@@ -4,7 +4,7 @@ import csv
 import os
 import sys
 
-from meas.sweeps.common import parse_summary, signoff_sim
+from meas.sweeps.common import parse_printed, parse_summary, signoff_sim
 
 CONFIG = "bench/sweeps/crossings.toml"
 OUT = "build/sweeps/crossings"
@@ -56,7 +56,7 @@ def judge(figures, corner):
             except KeyError:
                 pass
         value = values.get(name)
-        if isinstance(value, tuple) or value is None:
+        if not isinstance(value, float):
             result, passed = "no result", False
         else:
             passed = value <= limit if kind == "max" else value >= limit
@@ -103,6 +103,13 @@ def main(argv=None):
         text = signoff_sim(CONFIG, args.benches.split(","), [corner], f"build/signoff/crossings_{corner}",
                            jobs=args.jobs, log=f"{OUT}/sim_{corner}.log", check=False)
         figures = parse_summary(text)
+        for bench in args.benches.split(","):
+            # the summary shortens long lists, so the figures come from the deck's own log
+            values = figures.get((bench, corner))
+            if values is None or "error" in values:
+                continue
+            with open(f"build/signoff/crossings_{corner}/spec/{bench}/{corner}/run.log") as handle:
+                figures[(bench, corner)] = parse_printed(handle.read())
         for row in judge(figures, corner):
             if row["bench"] in args.benches.split(","):
                 rows.append(row)

@@ -1,0 +1,164 @@
+Crossing runs
+=============
+
+The sign-off corners move process, supply and temperature together: slow parts at low VDDA, fast parts
+at high VDDA, and each transistor corner with the passive corner that goes with it. The
+specification's ranges (VDDA 3.0 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 85 C) also allow the
+combinations in between, and some blocks are hardest there. Before the corners count as closed, each
+block's shortest testbench is run once at these crossings. The runs are outside CI.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - res, cap, hbt
+     - Temperature
+     - VDDA
+     - VDDD
+     - Why
+   * - ss_cold_vdda_high
+     - ss
+     - wcs
+     - -40 C
+     - 3.6 V
+     - 1.08 V
+     - the shifter's cross-coupled PMOS is strongest against a barely driven pull-down
+   * - ff_hot_vdda_low
+     - ff
+     - bcs
+     - 85 C
+     - 3.0 V
+     - 1.32 V
+     - fast devices with the least VDDA headroom
+   * - ss_passives_bcs
+     - ss
+     - bcs
+     - 85 C
+     - 3.0 V
+     - 1.08 V
+     - the largest switch Ron against the smallest Rf (ratio b), slow core with the smallest capacitors
+   * - ff_passives_wcs
+     - ff
+     - wcs
+     - -40 C
+     - 3.6 V
+     - 1.32 V
+     - the highest GBW against the largest capacitors and string resistance
+
+Each passive corner is set against the opposite transistor corner at the temperature and supplies
+that make that pairing worst for the ladder, as stated in the last column.
+
+Testbenches and limits
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Testbench
+     - Figures and limits
+   * - level shifter
+     - bench/blocks/shifter.sp
+     - The opening edge (out falling, out_b rising, the later of the two) must trail the closing edge
+       (the earlier of out rising and out_b falling) by less than 5 ns, the controller's half cycle,
+       and every edge must be within 5 ns.
+   * - ladder
+     - bench/blocks/ladder_dc.sp
+     - a + b at most 0.012, DNL at most 0.5 LSB, endpoint INL at most 1 LSB, monotonic
+   * - core
+     - bench/loop.sp, bench/blocks/core_step.sp
+     - phase margin at least 55 deg, slew rate up and down at least 30 V/us, full-scale settling
+       through the ladder at most 100 ns
+   * - controller
+     - bench/blocks/ctrl_cosim.sp
+     - sequence errors, break-before-make errors and stray enables all zero
+
+How it runs
+-----------
+
+``make crossings`` runs meas/sweeps/crossings.py, which calls ``signoff sim
+bench/sweeps/crossings.toml`` once per crossing with all five testbenches, reads each testbench's
+printed figures from its log, and judges them against the limits above. A testbench that ngspice
+voids, or a figure that is missing, counts as missed. The table goes to
+build/sweeps/crossings/results.csv, and ``--table`` prints it as below. The configuration holds its
+own corners and cell list, mirrors the [spice] options of signoff/vdac.toml, and lists the product's
+ip/ files, so the target can simply be run again after the blocks change.
+
+Results
+-------
+
+All figures come from the schematic (no block is drawn), by ``make crossings`` on the tree of this
+page, with the level shifters, ladder, core and controller of that tree. The run took 7.2 minutes, two
+simulations at a time. A negative opening_lag_ns means that the opening edge leads the closing edge.
+
+=================  =============  ===============  ================  ========
+Crossing           Block          Figure           Limit             Result
+=================  =============  ===============  ================  ========
+ss_cold_vdda_high  level shifter  opening_lag_ns   at most 5 ns      0.4081
+ss_cold_vdda_high  level shifter  slowest_edge_ns  at most 5 ns      1.71
+ss_cold_vdda_high  ladder         ratio_sum        at most 0.012     0.009049
+ss_cold_vdda_high  ladder         dnl_lsb          at most 0.5 LSB   0.1338
+ss_cold_vdda_high  ladder         inl_lsb          at most 1 LSB     0.1262
+ss_cold_vdda_high  ladder         monotonic        at least 1        1
+ss_cold_vdda_high  core           pm_deg           at least 55 deg   76.81
+ss_cold_vdda_high  core           sr_up_vus        at least 30 V/us  60.9
+ss_cold_vdda_high  core           sr_down_vus      at least 30 V/us  44.39
+ss_cold_vdda_high  core           settle_up_ns     at most 100 ns    38.01
+ss_cold_vdda_high  core           settle_down_ns   at most 100 ns    41.19
+ss_cold_vdda_high  controller     sequence_errors  at most 0         0
+ss_cold_vdda_high  controller     bbm_errors       at most 0         0
+ss_cold_vdda_high  controller     stray_enables    at most 0         0
+ff_hot_vdda_low    level shifter  opening_lag_ns   at most 5 ns      -0.3663
+ff_hot_vdda_low    level shifter  slowest_edge_ns  at most 5 ns      2.058
+ff_hot_vdda_low    ladder         ratio_sum        at most 0.012     0.009724
+ff_hot_vdda_low    ladder         dnl_lsb          at most 0.5 LSB   0.1452
+ff_hot_vdda_low    ladder         inl_lsb          at most 1 LSB     0.1356
+ff_hot_vdda_low    ladder         monotonic        at least 1        1
+ff_hot_vdda_low    core           pm_deg           at least 55 deg   71.57
+ff_hot_vdda_low    core           sr_up_vus        at least 30 V/us  78.1
+ff_hot_vdda_low    core           sr_down_vus      at least 30 V/us  54.53
+ff_hot_vdda_low    core           settle_up_ns     at most 100 ns    32.8
+ff_hot_vdda_low    core           settle_down_ns   at most 100 ns    37.37
+ff_hot_vdda_low    controller     sequence_errors  at most 0         0
+ff_hot_vdda_low    controller     bbm_errors       at most 0         0
+ff_hot_vdda_low    controller     stray_enables    at most 0         0
+ss_passives_bcs    level shifter  opening_lag_ns   at most 5 ns      -0.07808
+ss_passives_bcs    level shifter  slowest_edge_ns  at most 5 ns      2.524
+ss_passives_bcs    ladder         ratio_sum        at most 0.012     0.01072
+ss_passives_bcs    ladder         dnl_lsb          at most 0.5 LSB   0.1599
+ss_passives_bcs    ladder         inl_lsb          at most 1 LSB     0.1457
+ss_passives_bcs    ladder         monotonic        at least 1        1
+ss_passives_bcs    core           pm_deg           at least 55 deg   72.11
+ss_passives_bcs    core           sr_up_vus        at least 30 V/us  76.82
+ss_passives_bcs    core           sr_down_vus      at least 30 V/us  54.75
+ss_passives_bcs    core           settle_up_ns     at most 100 ns    34.67
+ss_passives_bcs    core           settle_down_ns   at most 100 ns    39.05
+ss_passives_bcs    controller     sequence_errors  at most 0         0
+ss_passives_bcs    controller     bbm_errors       at most 0         0
+ss_passives_bcs    controller     stray_enables    at most 0         0
+ff_passives_wcs    level shifter  opening_lag_ns   at most 5 ns      -0.1262
+ff_passives_wcs    level shifter  slowest_edge_ns  at most 5 ns      1.22
+ff_passives_wcs    ladder         ratio_sum        at most 0.012     0.008611
+ff_passives_wcs    ladder         dnl_lsb          at most 0.5 LSB   0.1281
+ff_passives_wcs    ladder         inl_lsb          at most 1 LSB     0.1204
+ff_passives_wcs    ladder         monotonic        at least 1        1
+ff_passives_wcs    core           pm_deg           at least 55 deg   76.6
+ff_passives_wcs    core           sr_up_vus        at least 30 V/us  61.95
+ff_passives_wcs    core           sr_down_vus      at least 30 V/us  44.68
+ff_passives_wcs    core           settle_up_ns     at most 100 ns    36.36
+ff_passives_wcs    core           settle_down_ns   at most 100 ns    39.28
+ff_passives_wcs    controller     sequence_errors  at most 0         0
+ff_passives_wcs    controller     bbm_errors       at most 0         0
+ff_passives_wcs    controller     stray_enables    at most 0         0
+=================  =============  ===============  ================  ========
+
+Every block met every limit at every crossing (56 of 56 checks). The closest figures are the ladder's
+a + b at ss_passives_bcs (0.0107 against 0.012), where the end switch reaches 84 ohm against the
+smaller Rf, and the shifter's slowest edge at the same crossing (2.5 ns against 5 ns). At
+ss_cold_vdda_high, the crossing that the shifter was sized for, its opening edge trails the closing
+edge by 0.41 ns. Not run at the crossings: the whole-macro testbenches (function, settle, wake, pdown)
+and the mismatch samples.
