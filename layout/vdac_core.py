@@ -302,17 +302,19 @@ rect("tgo", -0.8, nmos_bottom - 0.8, width + 0.8, pmos_top + 0.8)
 
 # compensation caps in a column beside the output stage: C2 level with the mirror row, C1 below
 mirror = pmos_rows[0]
-c2 = layout.create_cell("cmim", "SG13_dev", {"w": "37.42u", "l": "37.42u"})
-c1 = layout.create_cell("cmim", "SG13_dev", {"w": "26.46u", "l": "26.46u"})
+C1_SIDE = 29.58
+C2_SIDE = 35.00
+c2 = layout.create_cell("cmim", "SG13_dev", {"w": f"{C2_SIDE}u", "l": f"{C2_SIDE}u"})
+c1 = layout.create_cell("cmim", "SG13_dev", {"w": f"{C1_SIDE}u", "l": f"{C1_SIDE}u"})
 cap_x = width + 6.0
 c2_y = mirror.straps[("u", "pc")] - 2.0
-c1_y = c2_y - 0.6 - 2.0 - 0.6 - 26.46
+c1_y = c2_y - 0.6 - 2.0 - 0.6 - C1_SIDE
 top.insert(pya.DCellInstArray(c2.cell_index(), pya.DTrans(cap_x, c2_y)))
 top.insert(pya.DCellInstArray(c1.cell_index(), pya.DTrans(cap_x, c1_y)))
 
 # bottom plates down to their straps: C2 on the mirror row's pc strap, C1 on the nearest gp strap
 gp_row = max((row for row in nmos_rows + pmos_rows
-              if ("u", "gp") in row.straps and c1_y + 1.0 < row.straps[("u", "gp")] < c1_y + 25.4),
+              if ("u", "gp") in row.straps and c1_y + 1.0 < row.straps[("u", "gp")] < c1_y + C1_SIDE - 1.0),
              key=lambda row: row.straps[("u", "gp")])
 c2_plate = (mirror, "pc")
 c1_plate = (gp_row, "gp")
@@ -325,7 +327,7 @@ for row, net in (c2_plate, c1_plate):
 # top plates joined on TopMetal1, down to Metal4 left of C2, then across to the OUT track
 out_x = width + 2.5
 out_y = c2_y + 20.0
-rect("tm1", cap_x + 2.0, c1_y + 24.0, cap_x + 4.0, c2_y + 2.0)
+rect("tm1", cap_x + 2.0, c1_y + C1_SIDE - 2.5, cap_x + 4.0, c2_y + 2.0)
 rect("tm1", out_x - 1.0, out_y - 1.0, cap_x + 2.0, out_y + 1.0)
 rect("m5", out_x - 0.5, out_y - 0.5, out_x + 0.5, out_y + 0.5)
 square("topvia1", out_x, out_y, 0.21)
