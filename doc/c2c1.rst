@@ -3,8 +3,8 @@ C2/C1 sweep
 
 The buffer is compensated through its pseudo-cascode. C1 runs from OUT to the first-stage output (gp)
 and C2 from OUT to the low-impedance node inside the split PMOS mirror (pc), both cap_cmim. The
-product has C2/C1 = 2 (C1 1.05 pF, C2 2.1 pF). This page records the sweep that tests that choice at
-every corner.
+first cut had C2/C1 = 2 (C1 1.05 pF, C2 2.1 pF). This page records the sweep that tested that choice
+at every corner and moved the product to C2/C1 = 1.4 (C1 1.31 pF, C2 1.84 pF).
 
 What is held
 ------------
@@ -19,7 +19,7 @@ by that sum. Holding C1
 instead would keep GBW but grow the area to 4.2 pF at C2/C1 = 3.
 
 Each capacitor is a square cap_cmim sized from its area term (1.5 fF/um2), as in the product netlist,
-so the copy at C2/C1 = 2 is the product buffer line for line.
+so the copy at C2/C1 = 1.4 is the product buffer line for line.
 
 How it runs
 -----------
@@ -38,39 +38,42 @@ corners, 56 runs, 2 at a time) took 13.5 minutes.
 Results
 -------
 
-All figures come from the schematic (no block is drawn), by ``make c2c1`` on the tree of this page.
+All figures come from the schematic of the buffer and the ladder, with the 8 kohm fine unit and the
+small end and tap switches, by ``make c2c1`` (3 runs at a time, 13 minutes beside a whole sign-off
+run). The core is drawn, but the sweep resizes the capacitors in a copy of the schematic, so no figure
+here is extracted.
 
 =====  ===========  =========  ========  =========  ==================  ====================
 C2/C1  C1, C2 (pF)  Corner     PM (deg)  GBW (MHz)  SR up, down (V/us)  Settle up, down (ns)
 =====  ===========  =========  ========  =========  ==================  ====================
-1.0    1.57, 1.57   typ        68.1      38.8       55.9, 44.5          34.3, 37.4
-1.0    1.57, 1.57   slow_cold  67.7      41.8       50.0, 39.7          36.1, 40.1
-1.0    1.57, 1.57   slow_hot   69.7      30.9       50.0, 40.3          40.5, 44.5
-1.0    1.57, 1.57   fast_hot   67.0      40.5       62.8, 50.0          32.0, 34.2
-1.4    1.31, 1.84   typ        71.7      48.1       61.6, 46.5          34.8, 38.5
-1.4    1.31, 1.84   slow_cold  71.1      46.6       55.0, 41.2          36.7, 40.9
-1.4    1.31, 1.84   slow_hot   73.5      33.7       55.1, 42.2          41.6, 45.7
-1.4    1.31, 1.84   fast_hot   70.4      44.4       69.4, 52.4          32.6, 36.0
-1.7    1.17, 1.98   typ        73.4      52.1       65.5, 47.8          35.1, 38.7
-1.7    1.17, 1.98   slow_cold  73.1      50.3       58.4, 42.5          36.8, 41.3
-1.7    1.17, 1.98   slow_hot   76.0      40.2       58.5, 43.5          42.5, 46.3
-1.7    1.17, 1.98   fast_hot   72.1      54.2       73.8, 54.0          32.9, 36.5
-2.0    1.05, 2.10   typ        74.6      56.5       68.9, 48.8          35.7, 38.8
-2.0    1.05, 2.10   slow_cold  74.5      54.4       61.4, 43.7          37.4, 41.6
-2.0    1.05, 2.10   slow_hot   77.6      43.3       61.6, 44.6          43.2, 47.1
-2.0    1.05, 2.10   fast_hot   73.1      58.9       77.9, 55.5          33.2, 36.5
-2.2    0.98, 2.17   typ        75.1      59.6       71.1, 49.5          36.3, 39.1
-2.2    0.98, 2.17   slow_cold  75.2      57.3       63.3, 44.5          38.0, 41.8
-2.2    0.98, 2.17   slow_hot   78.5      45.4       63.5, 45.2          43.5, 47.6
-2.2    0.98, 2.17   fast_hot   73.4      62.2       80.3, 56.5          33.7, 36.5
-2.5    0.90, 2.25   typ        75.3      64.8       74.2, 50.3          36.6, 40.9
-2.5    0.90, 2.25   slow_cold  75.8      61.9       65.9, 45.5          38.3, 42.0
-2.5    0.90, 2.25   slow_hot   79.5      48.9       66.1, 46.1          43.6, 48.0
-2.5    0.90, 2.25   fast_hot   73.2      67.7       83.8, 58.0          34.6, 36.4
-3.0    0.79, 2.36   typ        74.0      74.7       78.6, 51.5          36.5, 41.2
-3.0    0.79, 2.36   slow_cold  75.5      70.7       69.9, 46.9          38.2, 41.8
-3.0    0.79, 2.36   slow_hot   80.0      55.3       69.8, 47.4          44.0, 48.2
-3.0    0.79, 2.36   fast_hot   71.1      78.3       89.0, 60.8          34.6, 36.7
+1.0    1.57, 1.57   typ        66.1      39.7       56.1, 45.0          34.0, 34.9
+1.0    1.57, 1.57   slow_cold  65.5      37.4       50.2, 40.0          41.0, 37.6
+1.0    1.57, 1.57   slow_hot   67.9      30.2       49.5, 40.7          46.2, 41.0
+1.0    1.57, 1.57   fast_hot   65.7      42.3       63.1, 50.7          28.1, 32.0
+1.4    1.31, 1.84   typ        69.5      43.6       61.8, 47.2          31.1, 36.4
+1.4    1.31, 1.84   slow_cold  69.3      40.7       55.0, 41.7          31.8, 39.3
+1.4    1.31, 1.84   slow_hot   71.6      32.9       53.6, 42.8          36.1, 43.3
+1.4    1.31, 1.84   fast_hot   68.7      46.6       69.6, 53.5          31.1, 33.2
+1.7    1.17, 1.98   typ        71.7      46.4       65.5, 48.7          32.5, 37.3
+1.7    1.17, 1.98   slow_cold  71.9      43.1       58.2, 43.0          32.9, 40.0
+1.7    1.17, 1.98   slow_hot   74.1      34.8       56.0, 44.1          37.2, 44.4
+1.7    1.17, 1.98   fast_hot   70.5      49.9       73.8, 55.3          31.8, 34.5
+2.0    1.05, 2.10   typ        73.6      49.3       68.8, 49.9          33.0, 37.8
+2.0    1.05, 2.10   slow_cold  74.1      45.5       61.0, 44.2          33.7, 40.6
+2.0    1.05, 2.10   slow_hot   76.3      36.7       57.7, 45.3          38.0, 45.3
+2.0    1.05, 2.10   fast_hot   72.1      53.3       77.7, 57.0          32.1, 35.5
+2.2    0.98, 2.17   typ        74.7      51.3       70.9, 50.6          33.2, 38.0
+2.2    0.98, 2.17   slow_cold  75.5      47.1       62.7, 45.0          34.0, 40.8
+2.2    0.98, 2.17   slow_hot   77.7      37.9       58.4, 46.0          38.5, 45.8
+2.2    0.98, 2.17   fast_hot   72.9      55.7       80.0, 58.1          32.2, 35.7
+2.5    0.90, 2.25   typ        76.2      54.3       73.7, 51.6          33.5, 38.3
+2.5    0.90, 2.25   slow_cold  77.3      49.6       65.0, 46.1          34.3, 41.1
+2.5    0.90, 2.25   slow_hot   79.6      39.8       59.1, 47.0          39.3, 46.5
+2.5    0.90, 2.25   fast_hot   73.8      59.3       83.3, 59.8          32.5, 35.9
+3.0    0.79, 2.36   typ        78.1      59.4       77.5, 53.0          34.6, 39.9
+3.0    0.79, 2.36   slow_cold  79.4      62.0       68.1, 47.7          35.0, 41.4
+3.0    0.79, 2.36   slow_hot   82.3      42.9       59.5, 48.3          40.4, 47.3
+3.0    0.79, 2.36   fast_hot   74.7      65.6       87.9, 62.7          33.8, 36.0
 =====  ===========  =========  ========  =========  ==================  ====================
 
 .. figure:: c2c1.png
@@ -78,22 +81,21 @@ C2/C1  C1, C2 (pF)  Corner     PM (deg)  GBW (MHz)  SR up, down (V/us)  Settle u
    Slower of the two full-scale settling times (left) and phase margin (right) against C2/C1, made by
    ``make c2c1`` from the same run.
 
-Phase margin stays between 67.0 deg (C2/C1 = 1, fast_hot) and 80.0 deg, so every ratio keeps the
+Phase margin stays between 65.5 deg (C2/C1 = 1, slow_cold) and 82.3 deg, so every ratio keeps the
 55 deg limit at every corner. GBW and slew rate rise with the ratio, as C1 shrinks. Settling does not
-follow them. It is slowest at slow_hot everywhere and grows from 44.5 ns at C2/C1 = 1 to 48.2 ns at 3,
-only 3.7 ns over the whole range. We take the settling tail to be set by the pole-zero pair at pc,
-which C2 pulls down, rather than by GBW.
+follow them. The slower step is slowest at slow_hot for every ratio, from 43.3 ns at C2/C1 = 1.4 to
+47.3 ns at 3, and at C2/C1 = 1 the step up slows again (46.2 ns) as GBW falls to 30 MHz. We take the
+settling tail above 1.4 to be set by the pole-zero pair at pc, which C2 pulls down, rather than by
+GBW.
 
-Recommendation
---------------
+Choice
+------
 
 By the rule set for this sweep (best settling at the worst corner, with at least 55 deg of phase margin
-at every corner) the best ratio is C2/C1 = 1: C1 = C2 = 1.575 pF, each a 32.40 um square of cap_cmim,
-with 44.5 ns at slow_hot against 47.1 ns for the product's ratio of 2. Note that 1 is the end of the
-swept range, so the optimum may lie below it, and that this ratio costs GBW: 30.9 MHz at slow_hot,
-below the 40 MHz that the buffer targets at the slow corners, and 39.7 V/us of slew down at
-slow_cold. If that GBW target is kept, the lowest ratio that meets it at every corner is 1.7 (C1
-1.17 pF, C2 1.98 pF, 27.89 and 36.36 um squares), with 46.3 ns at slow_hot. Either gains only 1 to
-3 ns against the 100 ns limit. The product netlist still has C2/C1 = 2, and the sweep should be run
-again on the extracted core before the ratio is changed, since extraction adds capacitance on gp and
-pc.
+at every corner) the best ratio is C2/C1 = 1.4: C1 1.312 pF and C2 1.837 pF, squares of 29.58 and
+35.00 um, with 43.3 ns at slow_hot against 45.3 ns for the old ratio of 2. It is the low end of the
+range that the paper reports. Its GBW at slow_hot is 32.9 MHz, below the 40 MHz that the buffer
+targets at the slow corners, but the settling rows it serves are met with the most margin here, and
+its slew rate stays above 41 V/us. ip/vdac_buffer.sp and the layout script carry this ratio. The
+sweep of an earlier tree (4 kohm fine unit, 2/4 um tap switch) put the best ratio at 1.0, within
+4 ns of every other ratio, so the choice is a shallow one.
