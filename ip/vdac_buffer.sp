@@ -43,11 +43,11 @@ xmdp2 bpmid bpmid vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1
 xmpo out gp vdda vdda sg13_hv_pmos w=72u l=0.5u ng=12
 xmno out gn vss vss sg13_hv_nmos w=36u l=0.6u ng=6
 
-* compensation, C2/C1 = 1.4 and C1 + C2 = 3.15 pF, the best settling of the C2/C1 sweep
-* C1 1.31 pF from OUT to the first-stage output, sets GBW with the pair's gm
-xc1 out gp cap_cmim w=29.58u l=29.58u
-* C2 1.84 pF from OUT to the pseudo-cascode node, buys phase margin
-xc2 out pc cap_cmim w=35.00u l=35.00u
+* compensation, C2/C1 = 2 and C1 + C2 = 3.15 pF
+* C1 1.05 pF from OUT to the first-stage output, sets GBW with the pair's gm
+xc1 out gp cap_cmim w=26.46u l=26.46u
+* C2 2.1 pF from OUT to the pseudo-cascode node, buys phase margin
+xc2 out pc cap_cmim w=37.42u l=37.42u
 
 * power-down: both output gates and the class AB stacks to their rails
 * small, since they only hold nodes

@@ -4,8 +4,8 @@
 * Minimum L is allowed here because the channel sees 2.4 V at most.
 * Equal widths, so the gate overlap charges of the two devices cancel when the switch
 * opens and the floating end bus takes only the channel-charge difference.
-XN a gn b vss sg13_hv_nmos w=24u l=0.45u ng=3       ; Ron at most 490 ohm (ss 85 C), so b stays below 0.0070
-XP a gp b vdda sg13_hv_pmos w=24u l=0.4u ng=3       ; as wide as XN, carries the upper half of the range
+XN a gn b vss sg13_hv_nmos w=27u l=0.45u ng=3       ; Ron about 440 ohm at worst (ss 85 C), keeps a + b below 0.012 with bcs resistors too
+XP a gp b vdda sg13_hv_pmos w=27u l=0.4u ng=3       ; as wide as XN, carries the upper half of the range
 
 * gate resistors
 * The gates turn off over about a nanosecond, so most of the channel charge leaves through

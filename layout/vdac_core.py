@@ -302,8 +302,8 @@ rect("tgo", -0.8, nmos_bottom - 0.8, width + 0.8, pmos_top + 0.8)
 
 # compensation caps in a column beside the output stage: C2 level with the mirror row, C1 below
 mirror = pmos_rows[0]
-C1_SIDE = 29.58
-C2_SIDE = 35.00
+C1_SIDE = 26.46
+C2_SIDE = 37.42
 c2 = layout.create_cell("cmim", "SG13_dev", {"w": f"{C2_SIDE}u", "l": f"{C2_SIDE}u"})
 c1 = layout.create_cell("cmim", "SG13_dev", {"w": f"{C1_SIDE}u", "l": f"{C1_SIDE}u"})
 cap_x = width + 6.0

@@ -11,8 +11,11 @@ fine string of 16 units is switched across it by transmission gates. On odd segm
 inverted, so one end of the fine string stays on its shared node at each segment boundary. A unity-gain
 class-AB buffer drives the output. It is compensated through a pseudo-cascode: C2 goes from OUT to the
 low-impedance node inside the split PMOS mirror, C1 from OUT to the first-stage output, with
-C2/C1 = 2 (2.1 pF and 1.05 pF of cap_cmim). Level shifters carry the 1.2 V controls to VDDA, a
-mirrored bias takes 10 uA from the IBIAS pin, and a clamp holds OUT at VREFL while powered down.
+C2/C1 = 1.4 (1.84 pF and 1.31 pF of cap_cmim, chosen by the sweep in doc/c2c1.rst). Level shifters
+carry the 1.2 V controls to VDDA, a VDDD detector holds them in a safe state while VDDD is absent, a
+mirrored bias takes 10 uA from the IBIAS pin, and a clamp holds OUT at VREFL while powered down. The
+core (buffer, bias, clamp and power-down switches) is drawn, and every bench simulates its extracted
+layout.
 
 ```
  CODE[7:0] LOAD EN CLK RST_N                         VREFH
@@ -21,7 +24,7 @@ mirrored bias takes 10 uA from the IBIAS pin, and a clamp holds OUT at VREFL whi
  | vdac_ctrl (SV)    |--sel_f[15:0]-->| 36 level|->| coarse string |--17 end switches--+ EA, EB
  | code register,    |  bias_en       | shifters|  | 16 x 500 ohm  |                   |
  | decoder, wake-up  |  buf_en        +---------+  +---+-----------+   fine string ----+
- | and power-down,   |  clamp              |           |               1/2 + 15 + 1/2 x 4 kohm
+ | and power-down,   |  clamp              |           |               1/2 + 15 + 1/2 x 8 kohm
  | ready counter     |                     |         VREFL                    | 16 taps
  +---------+---------+                     |                       16 tap switches
       READY                                v                                  | tap bus
@@ -80,14 +83,24 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make function` | the main job: builds the controller and runs the whole macro converting codes at typical (`signoff sim signoff/vdac.toml function --corner typ`) |
-| `make check` | the tests: Python unit tests, then `signoff run signoff/vdac.toml` over every bench, corner and mismatch sample |
+| `make check` | the tests: Python unit tests, then `signoff run` on every configuration in signoff/, side by side, each with its own log in build/ci/ and its time |
 
 `.ci/run` installs what it uses and calls `make check`, then prints signoff/pending and its run time. A
-whole run takes about 15 minutes on 8 cores. `make test` runs the Python tests alone, and
+whole run takes about 17 minutes on 8 cores. `make test` runs the Python tests alone, and
 `signoff sim signoff/vdac.toml BENCH --corner typ` one bench at one corner.
 
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/vdac.toml | models | the whole macro: ladder and shifters from their schematics, the core from its extracted layout |
+| signoff/vdac_core.toml | analog | the drawn core: DRC, LVS, extraction, and its phase margin alone with 2 pF, extracted |
+
+Targets outside CI, whose results are recorded in doc/: `make c2c1` (the C2/C1 sweep, doc/c2c1.rst),
+`make crossings` (each block's shortest bench at the crossings of the specification's ranges,
+doc/crossings.rst) and `make plots`. `make layout` draws the core into build/layout/.
+
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
-Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
+Yosys with read_slang, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+numpy and pytest, and
 `signoff`, the sign-off command. signoff judges every row of the locked specification
 (signoff/vdac.limits.toml) from the benches here. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. While items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
@@ -96,11 +109,12 @@ signed off. While items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a file: vdac_analog, vdac_ladder, vdac_coarse, vdac_fine, vdac_end_switch, vdac_tap_switch, vdac_level_shifter, vdac_core, vdac_buffer, vdac_bias, vdac_clamp |
+| ip/ | one SPICE subcircuit a file: vdac_analog, vdac_ladder, vdac_coarse, vdac_fine, vdac_end_switch, vdac_tap_switch, vdac_level_shifter, vdac_vddd_detect, vdac_core, vdac_buffer, vdac_bias, vdac_clamp |
+| layout/ | vdac_core.py, the KLayout script that draws the core from the kit's PCells, and render.py for its picture |
 | rtl/ | vdac_ctrl.sv, the controller |
-| bench/ | ngspice decks of the sign-off benches, the testbench harness, the d_cosim wrapper, block benches in bench/blocks/, host stimulus in bench/stim/ (written by meas/benches/stimulus.py) |
-| meas/ | measurement code (raw files, linearity, settling, worst-case picks) and the benches' post and command scripts |
+| bench/ | ngspice decks of the sign-off benches, the testbench harness, the d_cosim wrapper, block benches in bench/blocks/, host stimulus in bench/stim/ (written by meas/benches/stimulus.py), configurations of the sweeps outside CI in bench/sweeps/ |
+| meas/ | measurement code (raw files, linearity, settling, worst-case picks) and the benches' post and command scripts, and the sweep scripts in meas/sweeps/ |
 | flow/ | Yosys synthesis of the controller and its conversion to a SPICE netlist of kit cells |
-| signoff/ | configuration, copy of the locked limits, pending list |
+| signoff/ | configurations, copies of the locked limits, pending list |
 | doc/ | datasheet, design review, design failures, plots |
-| tests/ | pytest cases, with their inputs in tests/cases/ |
+| tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
