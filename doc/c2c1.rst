@@ -3,8 +3,8 @@ C2/C1 sweep
 
 The buffer is compensated through its pseudo-cascode. C1 runs from OUT to the first-stage output (gp)
 and C2 from OUT to the low-impedance node inside the split PMOS mirror (pc), both cap_cmim. The
-first cut had C2/C1 = 2 (C1 1.05 pF, C2 2.1 pF). This page records the sweep that tested that choice
-at every corner and moved the product to C2/C1 = 1.4 (C1 1.31 pF, C2 1.84 pF).
+product has C2/C1 = 2 (C1 1.05 pF, C2 2.1 pF). This page records the sweep that tests that choice at
+every corner, and the whole-macro runs that decided it.
 
 What is held
 ------------
@@ -19,7 +19,7 @@ by that sum. Holding C1
 instead would keep GBW but grow the area to 4.2 pF at C2/C1 = 3.
 
 Each capacitor is a square cap_cmim sized from its area term (1.5 fF/um2), as in the product netlist,
-so the copy at C2/C1 = 1.4 is the product buffer line for line.
+so the copy at C2/C1 = 2 is the product buffer line for line.
 
 How it runs
 -----------
@@ -92,10 +92,16 @@ Choice
 ------
 
 By the rule set for this sweep (best settling at the worst corner, with at least 55 deg of phase margin
-at every corner) the best ratio is C2/C1 = 1.4: C1 1.312 pF and C2 1.837 pF, squares of 29.58 and
-35.00 um, with 43.3 ns at slow_hot against 45.3 ns for the old ratio of 2. It is the low end of the
-range that the paper reports. Its GBW at slow_hot is 32.9 MHz, below the 40 MHz that the buffer
-targets at the slow corners, but the settling rows it serves are met with the most margin here, and
-its slew rate stays above 41 V/us. ip/vdac_buffer.sp and the layout script carry this ratio. The
-sweep of an earlier tree (4 kohm fine unit, 2/4 um tap switch) put the best ratio at 1.0, within
-4 ns of every other ratio, so the choice is a shallow one.
+at every corner) the sweep points to C2/C1 = 1.4: C1 1.312 pF and C2 1.837 pF, squares of 29.58 and
+35.00 um, with 43.3 ns at slow_hot against 45.3 ns at 2. We built that ratio, in the netlist and in the
+layout, and ran ``signoff run signoff/vdac.toml`` whole on it. With the extracted core in the macro the
+result turned round. Settling up at slow_hot went from 50.3 ns at C2/C1 = 2 to 53.0 ns at 1.4, settling
+down from 45.9 to 43.2 ns, and the least phase margin (fast_hot) from 66.9 to 64.0 deg. The slower step
+is the one that the settle rows judge, so the product keeps C2/C1 = 2.
+
+The sweep and the whole macro disagree by a few nanoseconds because the sweep resizes a schematic copy
+of the core and drives it from ideal selects, while the macro runs the extracted core (about 0.6 pF of
+wiring, part of it on gp and pc) behind the controller and level shifters. Over the whole swept range
+the sweep's settling moves by only 4 ns, which is smaller than that difference, so the choice is a
+shallow one either way. The earlier sweep on the 4 kohm fine unit put the best ratio at 1.0 within the
+same few nanoseconds.

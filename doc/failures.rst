@@ -152,3 +152,11 @@ Faults built side by side lost their PCells
    KLayout run deleted a file that the other was still reading. That layout build logged the error
    but exited cleanly, the phase-margin row of the fault run passed, and the fault was not caught.
    ``make layout`` now gives every run its own TMPDIR.
+
+C2/C1 of the sweep settled slower in the macro
+   The C2/C1 sweep, which resizes a schematic copy of the buffer and drives it through the ladder
+   from ideal selects, put the best settling at C2/C1 = 1.4 (43.3 ns at slow_hot against 45.3 ns at
+   2). Built in the netlist and the layout, that ratio made the whole macro on the extracted core
+   slower: settling up at slow_hot went from 50.3 to 53.0 ns, and the least phase margin from 66.9
+   to 64.0 deg. The extracted wiring on gp and pc counts for more against the smaller C1. The ratio
+   went back to 2, and doc/c2c1.rst keeps both results.

@@ -11,7 +11,7 @@ fine string of 16 units is switched across it by transmission gates. On odd segm
 inverted, so one end of the fine string stays on its shared node at each segment boundary. A unity-gain
 class-AB buffer drives the output. It is compensated through a pseudo-cascode: C2 goes from OUT to the
 low-impedance node inside the split PMOS mirror, C1 from OUT to the first-stage output, with
-C2/C1 = 1.4 (1.84 pF and 1.31 pF of cap_cmim, chosen by the sweep in doc/c2c1.rst). Level shifters
+C2/C1 = 2 (2.1 pF and 1.05 pF of cap_cmim, defended by the sweep in doc/c2c1.rst). Level shifters
 carry the 1.2 V controls to VDDA, a VDDD detector holds them in a safe state while VDDD is absent, a
 mirrored bias takes 10 uA from the IBIAS pin, and a clamp holds OUT at VREFL while powered down. The
 core (buffer, bias, clamp and power-down switches) is drawn, and every bench simulates its extracted
