@@ -158,5 +158,6 @@ C2/C1 of the sweep settled slower in the macro
    from ideal selects, put the best settling at C2/C1 = 1.4 (43.3 ns at slow_hot against 45.3 ns at
    2). Built in the netlist and the layout, that ratio made the whole macro on the extracted core
    slower: settling up at slow_hot went from 50.3 to 53.0 ns, and the least phase margin from 66.9
-   to 64.0 deg. The extracted wiring on gp and pc counts for more against the smaller C1. The ratio
-   went back to 2, and doc/c2c1.rst keeps both results.
+   to 64.0 deg. We take the cause to be the extracted wiring on gp and pc, which counts for more
+   against the smaller C1, but no run separates it. The ratio went back to 2, and doc/c2c1.rst keeps
+   both results.
