@@ -91,74 +91,83 @@ ip/ files, so the target can simply be run again after the blocks change.
 Results
 -------
 
-All figures come from the schematic (no block is drawn), by ``make crossings`` on the tree of this
-page, with the level shifters, ladder, core and controller of that tree. The run took 7.2 minutes, two
-simulations at a time. A negative opening_lag_ns means that the opening edge leads the closing edge.
+All figures come from the schematic of every block, by ``make crossings`` on the tree of this page
+(the core is drawn, but this configuration lists the schematics). The run took about 8 minutes, two
+simulations at a time, beside a whole sign-off run. A negative opening_lag_ns means that the opening
+edge leads the closing edge.
 
 =================  =============  ===============  ================  ========
 Crossing           Block          Figure           Limit             Result
 =================  =============  ===============  ================  ========
-ss_cold_vdda_high  level shifter  opening_lag_ns   at most 5 ns      0.4081
-ss_cold_vdda_high  level shifter  slowest_edge_ns  at most 5 ns      1.71
-ss_cold_vdda_high  ladder         ratio_sum        at most 0.012     0.009049
-ss_cold_vdda_high  ladder         dnl_lsb          at most 0.5 LSB   0.1338
-ss_cold_vdda_high  ladder         inl_lsb          at most 1 LSB     0.1262
+ss_cold_vdda_high  level shifter  opening_lag_ns   at most 5 ns      0.1962
+ss_cold_vdda_high  level shifter  slowest_edge_ns  at most 5 ns      1.772
+ss_cold_vdda_high  ladder         ratio_sum        at most 0.012     0.006301
+ss_cold_vdda_high  ladder         dnl_lsb          at most 0.5 LSB   0.09003
+ss_cold_vdda_high  ladder         inl_lsb          at most 1 LSB     0.08672
 ss_cold_vdda_high  ladder         monotonic        at least 1        1
-ss_cold_vdda_high  core           pm_deg           at least 55 deg   76.81
-ss_cold_vdda_high  core           sr_up_vus        at least 30 V/us  60.9
-ss_cold_vdda_high  core           sr_down_vus      at least 30 V/us  44.39
-ss_cold_vdda_high  core           settle_up_ns     at most 100 ns    38.01
-ss_cold_vdda_high  core           settle_down_ns   at most 100 ns    41.19
+ss_cold_vdda_high  core           pm_deg           at least 55 deg   75.67
+ss_cold_vdda_high  core           sr_up_vus        at least 30 V/us  60.96
+ss_cold_vdda_high  core           sr_down_vus      at least 30 V/us  44.72
+ss_cold_vdda_high  core           settle_up_ns     at most 100 ns    36.45
+ss_cold_vdda_high  core           settle_down_ns   at most 100 ns    40.38
 ss_cold_vdda_high  controller     sequence_errors  at most 0         0
 ss_cold_vdda_high  controller     bbm_errors       at most 0         0
 ss_cold_vdda_high  controller     stray_enables    at most 0         0
-ff_hot_vdda_low    level shifter  opening_lag_ns   at most 5 ns      -0.3663
-ff_hot_vdda_low    level shifter  slowest_edge_ns  at most 5 ns      2.058
-ff_hot_vdda_low    ladder         ratio_sum        at most 0.012     0.009724
-ff_hot_vdda_low    ladder         dnl_lsb          at most 0.5 LSB   0.1452
-ff_hot_vdda_low    ladder         inl_lsb          at most 1 LSB     0.1356
+ff_hot_vdda_low    level shifter  opening_lag_ns   at most 5 ns      -0.7487
+ff_hot_vdda_low    level shifter  slowest_edge_ns  at most 5 ns      2.361
+ff_hot_vdda_low    ladder         ratio_sum        at most 0.012     0.008801
+ff_hot_vdda_low    ladder         dnl_lsb          at most 0.5 LSB   0.1321
+ff_hot_vdda_low    ladder         inl_lsb          at most 1 LSB     0.1247
 ff_hot_vdda_low    ladder         monotonic        at least 1        1
-ff_hot_vdda_low    core           pm_deg           at least 55 deg   71.57
-ff_hot_vdda_low    core           sr_up_vus        at least 30 V/us  78.1
-ff_hot_vdda_low    core           sr_down_vus      at least 30 V/us  54.53
-ff_hot_vdda_low    core           settle_up_ns     at most 100 ns    32.8
-ff_hot_vdda_low    core           settle_down_ns   at most 100 ns    37.37
+ff_hot_vdda_low    core           pm_deg           at least 55 deg   70.97
+ff_hot_vdda_low    core           sr_up_vus        at least 30 V/us  77.25
+ff_hot_vdda_low    core           sr_down_vus      at least 30 V/us  56.37
+ff_hot_vdda_low    core           settle_up_ns     at most 100 ns    29.89
+ff_hot_vdda_low    core           settle_down_ns   at most 100 ns    35.49
 ff_hot_vdda_low    controller     sequence_errors  at most 0         0
 ff_hot_vdda_low    controller     bbm_errors       at most 0         0
 ff_hot_vdda_low    controller     stray_enables    at most 0         0
-ss_passives_bcs    level shifter  opening_lag_ns   at most 5 ns      -0.07808
-ss_passives_bcs    level shifter  slowest_edge_ns  at most 5 ns      2.524
-ss_passives_bcs    ladder         ratio_sum        at most 0.012     0.01072
-ss_passives_bcs    ladder         dnl_lsb          at most 0.5 LSB   0.1599
-ss_passives_bcs    ladder         inl_lsb          at most 1 LSB     0.1457
+ss_passives_bcs    level shifter  opening_lag_ns   at most 5 ns      -0.5951
+ss_passives_bcs    level shifter  slowest_edge_ns  at most 5 ns      2.956
+ss_passives_bcs    ladder         ratio_sum        at most 0.012     0.0114
+ss_passives_bcs    ladder         dnl_lsb          at most 0.5 LSB   0.1702
+ss_passives_bcs    ladder         inl_lsb          at most 1 LSB     0.1534
 ss_passives_bcs    ladder         monotonic        at least 1        1
-ss_passives_bcs    core           pm_deg           at least 55 deg   72.11
-ss_passives_bcs    core           sr_up_vus        at least 30 V/us  76.82
-ss_passives_bcs    core           sr_down_vus      at least 30 V/us  54.75
-ss_passives_bcs    core           settle_up_ns     at most 100 ns    34.67
-ss_passives_bcs    core           settle_down_ns   at most 100 ns    39.05
+ss_passives_bcs    core           pm_deg           at least 55 deg   72.02
+ss_passives_bcs    core           sr_up_vus        at least 30 V/us  72.84
+ss_passives_bcs    core           sr_down_vus      at least 30 V/us  55.61
+ss_passives_bcs    core           settle_up_ns     at most 100 ns    30.03
+ss_passives_bcs    core           settle_down_ns   at most 100 ns    37.31
 ss_passives_bcs    controller     sequence_errors  at most 0         0
 ss_passives_bcs    controller     bbm_errors       at most 0         0
 ss_passives_bcs    controller     stray_enables    at most 0         0
-ff_passives_wcs    level shifter  opening_lag_ns   at most 5 ns      -0.1262
-ff_passives_wcs    level shifter  slowest_edge_ns  at most 5 ns      1.22
-ff_passives_wcs    ladder         ratio_sum        at most 0.012     0.008611
-ff_passives_wcs    ladder         dnl_lsb          at most 0.5 LSB   0.1281
-ff_passives_wcs    ladder         inl_lsb          at most 1 LSB     0.1204
+ff_passives_wcs    level shifter  opening_lag_ns   at most 5 ns      -0.3103
+ff_passives_wcs    level shifter  slowest_edge_ns  at most 5 ns      1.396
+ff_passives_wcs    ladder         ratio_sum        at most 0.012     0.005399
+ff_passives_wcs    ladder         dnl_lsb          at most 0.5 LSB   0.07905
+ff_passives_wcs    ladder         inl_lsb          at most 1 LSB     0.07512
 ff_passives_wcs    ladder         monotonic        at least 1        1
-ff_passives_wcs    core           pm_deg           at least 55 deg   76.6
-ff_passives_wcs    core           sr_up_vus        at least 30 V/us  61.95
-ff_passives_wcs    core           sr_down_vus      at least 30 V/us  44.68
-ff_passives_wcs    core           settle_up_ns     at most 100 ns    36.36
-ff_passives_wcs    core           settle_down_ns   at most 100 ns    39.28
+ff_passives_wcs    core           pm_deg           at least 55 deg   75.55
+ff_passives_wcs    core           sr_up_vus        at least 30 V/us  62.06
+ff_passives_wcs    core           sr_down_vus      at least 30 V/us  45.59
+ff_passives_wcs    core           settle_up_ns     at most 100 ns    35.22
+ff_passives_wcs    core           settle_down_ns   at most 100 ns    38.13
 ff_passives_wcs    controller     sequence_errors  at most 0         0
 ff_passives_wcs    controller     bbm_errors       at most 0         0
 ff_passives_wcs    controller     stray_enables    at most 0         0
 =================  =============  ===============  ================  ========
 
 Every block met every limit at every crossing (56 of 56 checks). The closest figures are the ladder's
-a + b at ss_passives_bcs (0.0107 against 0.012), where the end switch reaches 84 ohm against the
-smaller Rf, and the shifter's slowest edge at the same crossing (2.5 ns against 5 ns). At
-ss_cold_vdda_high, the crossing that the shifter was sized for, its opening edge trails the closing
-edge by 0.41 ns. Not run at the crossings: the whole-macro testbenches (function, settle, wake, pdown)
-and the mismatch samples.
+a + b at ss_passives_bcs (0.0114 against 0.012), where the end switch is weakest against the smallest
+Rf, and the shifter's slowest edge at the same crossing (3.0 ns against 5 ns). At ss_cold_vdda_high,
+the crossing that the shifter was sized for, its opening edge trails the closing edge by 0.20 ns. Not
+run at the crossings: the whole-macro testbenches (function, settle, wake, pdown) and the mismatch
+samples.
+
+Earlier runs
+------------
+
+The first run, before the ladder change, met all 56 checks (a + b at most 0.0107). After the fine unit
+went to 8 kohm and the end switches to 24/24 um, the ladder missed at ss_passives_bcs: a + b was
+0.01231 against 0.012, although DNL and INL there stayed at 0.18 and 0.17 LSB. The end switches were
+widened to 27/27 um, which gives the 0.0114 above, and the whole run was repeated.

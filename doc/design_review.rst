@@ -2,7 +2,8 @@ Design review
 =============
 
 Two reviews of the plan worked concrete cases by hand from the specification and the plan alone,
-the first before any design work and the second during the first cut. Each finding below is one of
+the first before any design work and the second during the first cut. A third review read the
+first cut itself, with short runs of its own, and then the revised plan. Each finding below is one of
 those failing cases. The table keeps the case, its severity, what the design does about it, and the
 test or run that covers it. A run named here is a bench of ``signoff/vdac.toml`` unless it says
 otherwise. Where the covering part is not built yet, it stands in ``signoff/pending`` under the key
@@ -121,3 +122,94 @@ Second review
        pair, C1 and C2 were sized against that figure. On the schematic the mid-string codes
        lower GBW and raise the margin slightly, so the least margin falls at fine code 0.
      - Row ``phase_margin`` (``case_pm_deg`` lists every code).
+
+Third review
+------------
+
+This review read the first cut's netlists and the waveforms of a whole sign-off run, and made short
+runs of its own. The figures in the last column come from ``signoff run signoff/vdac.toml`` on the
+macro with the extracted core (@RUN@), unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Settle bench at typ, 255 to 0: OUT first rose 170 mV (45 LSB). The opening end switches
+       kicked the floating end buses (EA to 2.40 V) during the 5 ns gap, and the closed tap 0
+       passed the kick to the buffer. The closing switches then dumped the bus into VREFL
+       (0.39 V at typ, 0.47 V at fast_hot).
+     - high
+     - The tap switch opens on every edge that changes the segment and closes with the new end
+       switches. The fine unit went to 8 kohm, so the end switches shrank to 27/27 um (equal
+       widths, so the overlap charges cancel) with 10 kohm rppd gate resistors, and the tap switch
+       to 0.5/0.5 um.
+     - Own row ``settle_glitch`` (at most 4 LSB): @GLITCH@ LSB over the four corners. The settle
+       bench prints the charge drawn from VREFH and VREFL per full-scale step.
+   * - 2
+     - With VDDD at 0 every level shifter settled with its output high: all end switches closed,
+       3.6 mA from VREFH, 0.39 mA from VDDA, the whole IBIAS, the buffer against the clamp.
+     - high
+     - A VDDD detector (1/1 um hv NMOS against a 0.3/200 um PMOS, then two VDDA inverters) in the
+       ladder and in vdac_analog drives hold devices in all 36 shifters: switches open, bias and
+       buffer off, clamp on. It trips at 0.50 to 0.70 V of VDDD (DC runs of the detector alone).
+     - Bench ``supply``, own rows ``supply_current`` (@SUPPLY@ uA) and ``supply_switches`` (none
+       closed) at every corner. With the hold devices taken out the same bench read 17 switches
+       closed and 431 uA at typ. Row ``pdown_current`` with the detectors in it: @PDOWN@ uA.
+   * - 3
+     - The inverting input was wired to OUT inside vdac_core, so the loop of a drawn core could not
+       be opened at its ports.
+     - medium
+     - vdac_core has a port FB, tied to OUT in vdac_analog. Both loop benches open the loop between
+       OUT and FB on vdac_core itself.
+     - Row ``phase_margin`` of ``signoff/vdac.toml`` (ladder at six codes, @PMMACRO@ deg) and of
+       ``signoff/vdac_core.toml`` (the core alone through the fine string's worst tap impedance,
+       extracted, @PMCORE@ deg).
+   * - 4
+     - The two ss linearity runs took 12 to 14 minutes each, every DC point falling back to gmin
+       stepping, and were the critical path of CI.
+     - medium
+     - At VDDD 1.08 V the shifter latches did not flip in Newton's iterations. No simulator option
+       cured it. The shifter pull-downs were doubled (16/0.6 um), and every point converges directly,
+       with DNL and INL unchanged to the fourth decimal.
+     - Linearity at slow_cold and slow_hot take @LINTIME@ each in the whole run. ``.ci/run`` runs
+       both configurations side by side and prints each one's time.
+   * - 5
+     - With the tap opening on every applied code, the Off state (code zero applied every cycle)
+       would toggle tap 0 at 100 MHz, about 186 uA from VDDA at fast_hot.
+     - high
+     - Off holds code zero without applying it again, and the tap's toggle flop flips only when the
+       coarse enables change.
+     - Own row ``controller_off_edges`` (no switch-enable edge over about 330 ns of Off with a LOAD
+       inside), 0 at every corner. Row ``pdown_current``.
+   * - 6
+     - A registered one-hot enable ANDed with its falling-edge copy never opens a tap whose index
+       stays (255 and 0 both use tap 0), and a plain apply flag misses back-to-back loads.
+     - medium
+     - A toggle flop on the rising edge and its falling-edge copy open the tap:
+       sel_f = tap_rise & tap_fall & ~(toggle_rise ^ toggle_fall).
+     - Own row ``controller_tap_open`` (tap enable low from every segment-changing edge to the next
+       falling edge, over seven such edges with a back-to-back 255 then 0), 0 at every corner. The
+       first cut's RTL gives 3 misses on the same bench.
+   * - 7
+     - Once the core is extracted, @device reads into it raise an ngspice error, and under a layout
+       fault only labelled nets can be probed.
+     - medium
+     - tail, dio, pc, gp, gn and nbias are nets of the core's own level, labelled in the layout. The
+       loop benches take the tail margin and the split device's Vds and Vdsat from node voltages
+       against kit replica devices biased from those nets.
+     - Bench ``loop`` in both configurations prints ``tail_margin_mv``, ``split_vds_mv`` and
+       ``split_vdsat_mv`` on the extracted core.
+   * - 8
+     - With the tap held, the closing switches still kicked EA to 2.46 V and the tap closed on the
+       same edge, leaving 2.9 LSB at typ.
+     - low
+     - Not built. The tap still closes on the same falling edge as the new end switches. The smaller
+       switches and their gate resistors took the excursion below 2 LSB, under the 4 LSB row, so
+       the delayed close was not needed.
+     - Own row ``settle_glitch``.
