@@ -5,9 +5,11 @@ vdac is an 8-bit voltage DAC macro on IHP SG13G2 with a buffered output from 1.2
 resistor ladder sets the level, a class-AB buffer with pseudo-cascode compensation drives up to 2 pF, and
 a controller on sg13g2_stdcell registers the code, sequences wake-up and power-down and raises READY.
 
-All figures here are from the schematic, simulated in ngspice by ``signoff run signoff/vdac.toml``, unless
-a line names another run. The core is drawn, and the section Layout gives its figures from the extracted
-layout. The characteristics table below predates the drawn core and comes from the schematic.
+The figures here come from one whole run of ``signoff run signoff/vdac.toml``, unless a line names
+another run. In that run the core (buffer, bias, clamp and power-down switches) is simulated from its
+extracted layout, and the ladder, level shifters, VDDD detector and the kit buffers that carry the
+controls from the controller are simulated from their schematics. signoff labels these rows
+"schematic" because not every cell of the macro is drawn.
 
 Pins
 ----
@@ -90,17 +92,17 @@ Supply rating
 
 Reference currents
    Each change of segment moves the charge of an end bus between the references. On a full-scale
-   step up VREFH delivers 0.81 to 0.90 pC more than its string current, and on the step down VREFL
-   takes back 0.94 to 0.96 pC. With 100 ohm in each reference line the VREFH current peaks at 0.68
-   to 1.04 mA (settle bench, four corners), and VREFL moves by up to 111 mV at the step from code 240
-   to 0 that starts power-down (function bench, typ). The references must be decoupled at the macro if
-   another circuit shares them.
+   step up VREFH delivers 0.87 to 0.97 pC more than its string current, and on the step down VREFL
+   takes back 1.00 to 1.01 pC. With 100 ohm in each reference line the VREFH current peaks at 0.71
+   to 1.07 mA (settle bench, four corners), and VREFL moves by 81 to 132 mV at the step from code 240
+   to 0 that starts power-down (function bench, four corners). The references must be decoupled at
+   the macro if another circuit shares them.
 
 Wrong-way excursion
    On a change of segment the tap switch opens with the old end switches and closes with the new
    ones on the falling edge, so the buffer holds the old level while the end buses switch. A tap
-   whose index stays (codes 0 and 255 both use tap 0) opens as well. What is left is the tap
-   switch's own charge, at most 2.14 LSB against the step's direction (settle bench, fast_hot).
+   whose index stays (codes 0 and 255 both use tap 0) opens as well. What is left is mostly the tap
+   switch's own charge, at most 1.68 LSB against the step's direction (settle bench, fast_hot).
 
 Characteristics
 ---------------
@@ -121,64 +123,70 @@ Characteristics
      -
      - bit
    * - DNL
-     - 256 codes, four corners and 12 mismatch samples
+     - 256 codes, four corners
      -
-     - 0.14
-     - 0.152
+     - 0.111
+     - 0.150
+     - LSB
+   * - DNL, mismatch
+     - 256 codes, 12 samples at typ
+     - 0.106
+     -
+     - 0.115
      - LSB
    * - INL, endpoint
      - 256 codes, four corners
      -
-     - 0.13
-     - 0.134
+     - 0.107
+     - 0.131
      - LSB
    * - Settled error from the endpoint line
      - function bench, ten codes, four corners
      -
-     - 0.13
-     - 0.134
+     - 0.107
+     - 0.131
      - LSB
    * - Full-scale settling to 0.5 LSB, up
      - 2 pF, from the registering CLK edge
      -
-     - 36.1
-     - 41.1
+     - 32.5
+     - 50.3
      - ns
    * - Full-scale settling to 0.5 LSB, down
      - 2 pF, from the registering CLK edge
      -
-     - 41.0
-     - 48.3
+     - 38.6
+     - 46.0
      - ns
    * - Wrong-way excursion
      - full-scale steps up and down
      -
-     - 1.77
-     - 2.14
+     - 1.25
+     - 1.68
      - LSB
    * - Buffer phase margin
-     - 2 pF, driven by the ladder
-     - 73.1
-     - 74.6
+     - 2 pF, driven by the ladder at six codes
+     - 66.9
+     - 69.4
      -
      - deg
    * - Buffer unity-gain frequency
-     - worst code case
-     - 43.3
-     - 56.5
-     - 58.9
+     - at the code of least phase margin
+     - 35.2
+     - 47.6
+     - 51.8
      - MHz
    * - Slew rate, up and down
      - 1 V step through the ladder, 2 pF
-     - 61.4, 43.7
-     - 68.9, 48.8
+     - 57.5, 44.5
+     - 67.4, 51.1
      -
      - V/us
    * - Buffer offset
-     - 3 sigma of 30 samples, typ
+     - 3 sigma bounds of 30 samples, typ
+     - -7.7
      -
-     -
-     - 8.9
+     - 5.3
      - mV
    * - Wake-up, EN to settled output with READY
      - stored code 128
@@ -189,19 +197,19 @@ Characteristics
    * - Power-down current, VDDA and IBIAS
      - full sequence, clock running
      -
-     - 0.37
-     - 0.41
+     - 0.38
+     - 0.42
      - uA
    * - VDDA and IBIAS current with VDDD absent
      - supply bench, controls at reset
      -
-     - 0.049
-     - 0.088
+     - 0.051
+     - 0.091
      - uA
    * - Active power at mid-scale
-     - typ, string, analog and controller
+     - typ: string 0.12, analog 1.20, controller 0.22
      -
-     - 1.53
+     - 1.54
      -
      - mW
    * - Buffer quiescent current
@@ -211,15 +219,10 @@ Characteristics
      - 388
      - uA
 
-The typical column is the typ corner, and min and max are over the four corners. The settling,
-wrong-way and supply rows come from ``signoff sim`` runs of the settle and supply benches at each
-corner after the ladder switches were resized, and the power-down row from the pdown bench at typ and
-fast_hot. The other rows are from the whole run before that change. The linearity bench was run
-again at typ (DNL 0.118 LSB, INL 0.114 LSB) and at slow_hot (DNL 0.161 LSB, 0.166 LSB in 12 mismatch
-samples, INL 0.141 LSB), and the function bench at typ (0.114 LSB). The slew rate and
-quiescent current come from the step bench (``bench/blocks/core_step.sp``), run by
-``signoff sim signoff/vdac.toml step`` at each corner, and the unity-gain frequency from the loop
-bench.
+The typical column is the typ corner, and min and max are over the four corners. The slew rate and
+quiescent current come from the step bench (``bench/blocks/core_step.sp``) and the unity-gain frequency
+from the loop bench, both benches of the same run. The worst settling, 50.3 ns up at slow_hot, leaves
+half of the 100 ns budget.
 
 Layout
 ------
@@ -257,47 +260,38 @@ their tracks, and pc on its strap, so benches read them on the extracted core.
      - 622.6 fF
 
 The extracted core replaces the buffer, bias and clamp schematics in every bench of the macro, and its
-schematic no longer carries estimated wire loads. The table compares the core-level figures with the
-schematic ones. Extraction lowers the phase margin by about 5 degrees at typ.
+schematic no longer carries estimated wire loads. The table sets the core-level figures of the whole
+run at typ against the same benches run on the schematic core (``signoff sim ... --corner typ
+--schematic``). Extraction lowers the phase margin by about 4 degrees.
 
-.. list-table:: Extracted core against the schematic, benches of ``signoff/vdac.toml``
+.. list-table:: Extracted core against the schematic at typ
    :header-rows: 1
 
    * - Figure
      - Bench
-     - Schematic, typ
-     - Extracted, typ
-     - Extracted, slow_cold
+     - Schematic
+     - Extracted
    * - Phase margin, deg
-     - loop, six codes through the ladder
-     - 74.6
-     - 69.9
-     - 70.3
+     - loop of ``signoff/vdac.toml``, six codes through the ladder
+     - 73.6
+     - 69.4
    * - Unity-gain frequency at that code, MHz
-     - loop
-     - 56.5
-     - 55.8
-     - 53.5
+     - same
+     - 49.3
+     - 47.6
+   * - Phase margin, deg
+     - loop of ``signoff/vdac_core.toml``, core alone
+     - 77.6
+     - 74.4
    * - Slew rate up, down, V/us
      - step
-     - 68.9, 48.8
-     - 66.1, 50.2
-     - 59.2, 44.1
-   * - Full-scale settling up, down, ns
-     - settle
-     - 39.6, 44.5
-     - 38.1, 43.9
-     - not run
-   * - Offset, 3 sigma bounds of 30 samples, mV
-     - offset
-     - -8.9, 6.5
-     - -7.7, 5.3
-     - not run
+     - 68.8, 49.9
+     - 67.4, 51.1
 
 The core's own configuration runs the extracted core alone with 2 pF, its loop opened between OUT and FB
-and its input fed through rppd units equal to 7.5 Rf in parallel with 8.5 Rf (15.9 kohm at typ), the
-source impedance of fine taps 7 and 8. It reads these worst-case figures over inputs at codes 0, 128 and
-255:
+and its input fed through rppd units equal to 7.5 Rf in parallel with 8.5 Rf (31.9 kohm at typ), the
+source impedance of fine taps 7 and 8 without the tap switch. Over inputs at codes 0, 128 and 255 it
+reads:
 
 .. list-table:: Extracted core alone, loop bench of ``signoff/vdac_core.toml``
    :header-rows: 1
@@ -307,21 +301,21 @@ source impedance of fine taps 7 and 8. It reads these worst-case figures over in
      - Unity-gain frequency, MHz
      - Tail margin at code 0, mV
    * - typ
-     - 69.2
-     - 47.0
+     - 74.4
+     - 43.1
      - 143
    * - slow_cold
-     - 69.7
-     - 45.0
+     - 74.8
+     - 41.6
      - 103
    * - slow_hot
-     - 71.7
-     - 37.5
+     - 76.0
+     - 34.2
      - 97
    * - fast_hot
-     - 67.3
-     - 49.2
+     - 72.6
+     - 44.9
      - 185
 
-The higher source impedance lowers the unity-gain frequency against the ladder bench, whose worst phase
-margin falls at codes with a lower tap impedance.
+The macro's loop bench drives the core through the whole ladder, tap switch included, and its least
+margin falls at a code with a lower tap impedance.

@@ -128,7 +128,7 @@ Third review
 
 This review read the first cut's netlists and the waveforms of a whole sign-off run, and made short
 runs of its own. The figures in the last column come from ``signoff run signoff/vdac.toml`` on the
-macro with the extracted core (@RUN@), unless the entry names another run.
+macro with the extracted core, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ macro with the extracted core (@RUN@), unless the entry names another run.
        switches. The fine unit went to 8 kohm, so the end switches shrank to 27/27 um (equal
        widths, so the overlap charges cancel) with 10 kohm rppd gate resistors, and the tap switch
        to 0.5/0.5 um.
-     - Own row ``settle_glitch`` (at most 4 LSB): @GLITCH@ LSB over the four corners. The settle
+     - Own row ``settle_glitch`` (at most 4 LSB): 0.84 to 1.68 LSB over the four corners. The settle
        bench prints the charge drawn from VREFH and VREFL per full-scale step.
    * - 2
      - With VDDD at 0 every level shifter settled with its output high: all end switches closed,
@@ -158,18 +158,18 @@ macro with the extracted core (@RUN@), unless the entry names another run.
      - A VDDD detector (1/1 um hv NMOS against a 0.3/200 um PMOS, then two VDDA inverters) in the
        ladder and in vdac_analog drives hold devices in all 36 shifters: switches open, bias and
        buffer off, clamp on. It trips at 0.50 to 0.70 V of VDDD (DC runs of the detector alone).
-     - Bench ``supply``, own rows ``supply_current`` (@SUPPLY@ uA) and ``supply_switches`` (none
+     - Bench ``supply``, own rows ``supply_current`` (0.036 to 0.091 uA) and ``supply_switches`` (none
        closed) at every corner. With the hold devices taken out the same bench read 17 switches
-       closed and 431 uA at typ. Row ``pdown_current`` with the detectors in it: @PDOWN@ uA.
+       closed and 431 uA at typ. Row ``pdown_current`` with the detectors in it: 0.29 to 0.42 uA.
    * - 3
      - The inverting input was wired to OUT inside vdac_core, so the loop of a drawn core could not
        be opened at its ports.
      - medium
      - vdac_core has a port FB, tied to OUT in vdac_analog. Both loop benches open the loop between
        OUT and FB on vdac_core itself.
-     - Row ``phase_margin`` of ``signoff/vdac.toml`` (ladder at six codes, @PMMACRO@ deg) and of
+     - Row ``phase_margin`` of ``signoff/vdac.toml`` (ladder at six codes, 66.9 to 72.9 deg) and of
        ``signoff/vdac_core.toml`` (the core alone through the fine string's worst tap impedance,
-       extracted, @PMCORE@ deg).
+       extracted, 72.6 to 76.0 deg).
    * - 4
      - The two ss linearity runs took 12 to 14 minutes each, every DC point falling back to gmin
        stepping, and were the critical path of CI.
@@ -177,7 +177,7 @@ macro with the extracted core (@RUN@), unless the entry names another run.
      - At VDDD 1.08 V the shifter latches did not flip in Newton's iterations. No simulator option
        cured it. The shifter pull-downs were doubled (16/0.6 um), and every point converges directly,
        with DNL and INL unchanged to the fourth decimal.
-     - Linearity at slow_cold and slow_hot take @LINTIME@ each in the whole run. ``.ci/run`` runs
+     - Linearity at slow_cold and slow_hot took 84 s and 36 s in the whole run. ``.ci/run`` runs
        both configurations side by side and prints each one's time.
    * - 5
      - With the tap opening on every applied code, the Off state (code zero applied every cycle)
