@@ -11,7 +11,8 @@ fine string of 16 units is switched across it by transmission gates. On odd segm
 inverted, so one end of the fine string stays on its shared node at each segment boundary. A unity-gain
 class-AB buffer drives the output. It is compensated through a pseudo-cascode: C2 goes from OUT to the
 low-impedance node inside the split PMOS mirror, C1 from OUT to the first-stage output, with
-C2/C1 = 2 (2.1 pF and 1.05 pF of cap_cmim, defended by the sweep in doc/c2c1.rst). Level shifters
+C2/C1 = 2 (2.1 pF and 1.05 pF of cap_cmim, chosen with the sweep and whole-macro runs of
+doc/c2c1.rst). Level shifters
 carry the 1.2 V controls to VDDA, a VDDD detector holds them in a safe state while VDDD is absent, a
 mirrored bias takes 10 uA from the IBIAS pin, and a clamp holds OUT at VREFL while powered down. The
 core (buffer, bias, clamp and power-down switches) is drawn, and every bench simulates its extracted
@@ -36,29 +37,36 @@ layout.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with the kit's
-models, junction areas and estimated wire loads, by `signoff run signoff/vdac.toml` (the slew rates by
-`signoff sim signoff/vdac.toml step` at each corner). The
-corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot
-(ff, 3.6 V, 85 C). Mismatch runs use fixed seeds at typ.
+Every figure below comes from one whole run of `signoff run signoff/vdac.toml` and
+`signoff run signoff/vdac_core.toml`, simulated in ngspice with the kit's models. The core is simulated
+from its extracted layout (capacitance only), and the ladder, level shifters, VDDD detector and the kit
+buffers on the controls from their schematics, with junction areas and estimated wire loads. signoff
+labels the macro's rows "schematic", since not every cell is drawn. The corners are typ (tt, 3.3 V,
+27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot (ff, 3.6 V, 85 C).
+Mismatch runs use fixed seeds at typ.
 
 | Row | Limit | Result | Worst case | Bench |
 |---|---|---|---|---|
-| Function, error from the endpoint line | at most 1 LSB | 0.13 LSB | slow_hot | function |
-| Full-scale settling up, to 0.5 LSB | at most 100 ns | 37.1 to 47.0 ns | slow_hot | settle |
-| Full-scale settling down, to 0.5 LSB | at most 100 ns | 41.4 to 52.5 ns | slow_hot | settle |
-| DNL, 256 codes | at most 0.5 LSB | 0.135 to 0.152 LSB | slow_hot | linearity |
-| DNL, 12 mismatch samples | at most 0.5 LSB | 0.140 to 0.147 LSB | sample 11 | linearity |
+| Function, error from the endpoint line | at most 1 LSB | 0.089 to 0.131 LSB | slow_hot | function |
+| Full-scale settling up, to 0.5 LSB | at most 100 ns | 32.5 to 50.3 ns | slow_hot | settle |
+| Full-scale settling down, to 0.5 LSB | at most 100 ns | 36.0 to 46.0 ns | slow_hot | settle |
+| DNL, 256 codes | at most 0.5 LSB | 0.093 to 0.150 LSB | slow_hot | linearity |
+| DNL, 12 mismatch samples | at most 0.5 LSB | 0.106 to 0.115 LSB | | linearity |
 | Monotonic, corners and 12 samples | monotonic | monotonic | | linearity |
-| Endpoint INL | at most 1 LSB | 0.128 to 0.134 LSB | slow_hot | linearity |
-| Phase margin, 2 pF, ladder at codes 0, 8, 128, 136, 240, 248 | at least 55 deg | 73.1 to 77.6 deg | fast_hot | loop |
+| Endpoint INL | at most 1 LSB | 0.089 to 0.131 LSB | slow_hot | linearity |
+| Phase margin, 2 pF, ladder at codes 0, 8, 128, 136, 240, 248 | at least 55 deg | 66.9 to 72.9 deg | fast_hot | loop |
+| Phase margin, core alone, extracted (vdac_core.toml) | at least 55 deg | 72.6 to 76.0 deg | fast_hot | loop |
 | Enable to settled mid-scale with READY | at most 500 ns | 345 ns | slow_cold | wake |
-| Power-down current from VDDA and IBIAS | at most 2 uA | 0.057 to 0.093 uA | slow_hot | pdown |
-| Active power at mid-scale | at most 2.5 mW | 1.53 mW | typ | power |
-| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 8.9 mV | typ | offset |
-| Slew rate up, 1 V step into 2 pF (own row) | at least 30 V/us | 61.4 to 77.9 V/us | slow_cold | step |
-| Slew rate down, 1 V step into 2 pF (own row) | at least 30 V/us | 43.7 to 55.5 V/us | slow_cold | step |
-| Controller sequence, break-before-make, stray enables (own rows) | no error | no error | | ctrl |
+| Power-down current from VDDA and IBIAS | at most 2 uA | 0.29 to 0.42 uA | fast_hot | pdown |
+| Active power at mid-scale | at most 2.5 mW | 1.54 mW | typ | power |
+| Offset, 3 sigma bounds of 30 samples (stretch) | within 10 mV | -7.7 to 5.3 mV | typ | offset |
+| Slew rate up, 1 V step into 2 pF (own row) | at least 30 V/us | 57.5 to 75.6 V/us | slow_hot | step |
+| Slew rate down, 1 V step into 2 pF (own row) | at least 30 V/us | 44.5 to 59.1 V/us | slow_cold | step |
+| Wrong-way excursion on full-scale steps (own row) | at most 4 LSB | 0.84 to 1.68 LSB | fast_hot | settle |
+| VDDA and IBIAS current with VDDD absent (own row) | at most 2 uA | 0.036 to 0.091 uA | fast_hot | supply |
+| End switches closed with VDDD absent (own row) | none | none | | supply |
+| Controller sequence, break-before-make, stray enables, edges while Off, tap open on segment changes (own rows) | no error | no error | | ctrl |
+| Core DRC, LVS (vdac_core.toml) | clean, match | clean, match | | |
 
 The whole-macro benches (function, settle, wake, pdown) run the controller's RTL in Icarus through d_cosim,
 with a kit buffer cell at transistor level on every control. Their first operating point does not
@@ -66,15 +74,21 @@ converge, because every level shifter is driven from a controller that has not r
 them from its transient operating point (signoff notes this). RST_N is low from time zero, which sets
 every control within the first cycle. The power figure adds the reference string
 (0.12 mW), the analog macro on VDDA and VDDD (1.20 mW) and the synthesised controller at transistor level
-(0.21 mW, taken in the first cycles of wake-up). Not built yet, and so not measured: the real-number model
-(rows model_settle and sndr), the controller's logic bench and reset test, the OpenROAD flow, the drawn
-core and the planted faults. They stand in [signoff/pending](signoff/pending).
+(0.22 mW, taken in the first cycles of wake-up). Not built yet, and so not measured: the real-number model
+(rows model_settle and sndr), the controller's logic bench and reset test, the OpenROAD flow, and the
+planted faults that need the model and the logic bench. They stand in [signoff/pending](signoff/pending).
+Both planted faults of the core (C2 on the wrong node in the layout alone, caught by LVS, and in
+schematic and layout alike, caught by the phase-margin row) are [[fault]] entries of
+signoff/vdac_core.toml.
 
 ![Full-scale steps at the four corners](doc/settle.png)
 
 ![DNL and INL at the four corners](doc/linearity.png)
 
-The plots are made by `make plots` (doc/plots.py) from the same signoff run.
+![The drawn core](doc/vdac_core.png)
+
+The first two plots are made by `make plots` (doc/plots.py) from the same signoff run, and the layout
+picture by layout/render.py from the built GDS.
 
 ## Set-up and use
 
