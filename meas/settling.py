@@ -2,8 +2,8 @@
 import numpy
 
 
-def settling_time(t, v, t_start, final, band):
-    """Time from t_start until v last leaves final +/- band, rising or falling."""
+def record(t, v):
+    """A waveform as float arrays, refused if it is not one finite record on a strictly rising time axis."""
     t = numpy.asarray(t, dtype=float)
     v = numpy.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -12,6 +12,12 @@ def settling_time(t, v, t_start, final, band):
         raise ValueError("t or v contains NaN or infinity")
     if not numpy.all(numpy.diff(t) > 0):
         raise ValueError("t must rise strictly")
+    return t, v
+
+
+def settling_time(t, v, t_start, final, band):
+    """Time from t_start until v last leaves final +/- band, rising or falling."""
+    t, v = record(t, v)
     if not (numpy.isfinite(final) and numpy.isfinite(band) and band > 0):
         raise ValueError(f"final {final} and band {band} must be finite, with band > 0")
     if not t[0] <= t_start < t[-1]:

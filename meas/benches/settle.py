@@ -45,14 +45,7 @@ def charge_pc(time, current, start_ns, stop_ns):
 
 
 def _checked(time, values, start_ns, stop_ns):
-    time = numpy.asarray(time, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be one-dimensional, of equal length, with two or more points")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
-        raise ValueError("the record contains NaN or infinity")
-    if not numpy.all(numpy.diff(time) > 0):
-        raise ValueError("time must rise strictly")
+    time, values = settling.record(time, values)
     # the simulator may stop a rounding step short of its final time
     if not time[0] <= start_ns - SETTLED_NS < stop_ns <= time[-1] + 1e-3:
         raise ValueError(f"the window {start_ns:g} to {stop_ns:g} ns is not inside the record")

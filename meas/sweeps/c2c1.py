@@ -11,7 +11,7 @@ import os
 import re
 import sys
 
-from meas.sweeps.common import figure, parse_summary, signoff_sim
+from meas.sweeps.common import figure, parse_summary, rst_grid, signoff_sim
 
 CONFIG = "bench/sweeps/c2c1.toml"
 BUFFER = "ip/vdac_buffer.sp"
@@ -156,11 +156,7 @@ def table(rows):
                       f"{row['pm_deg']:.1f}", f"{row['gbw_mhz']:.1f}",
                       f"{row['sr_up_vus']:.1f}, {row['sr_down_vus']:.1f}",
                       f"{row['settle_up_ns']:.1f}, {row['settle_down_ns']:.1f}"])
-    widths = [max(len(line[i]) for line in lines) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(c.ljust(w) for c, w in zip(line, widths)).rstrip() for line in lines[1:]]
-    return "\n".join(text + [rule])
+    return rst_grid(header, lines[1:])
 
 
 def main(argv=None):

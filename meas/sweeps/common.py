@@ -85,3 +85,13 @@ def signoff_sim(config, benches, corners, out, defines=(), jobs=3, log=None, che
     if check and result.returncode != 0:
         raise RuntimeError(f"{' '.join(command)} failed ({result.returncode}):\n{text[-2000:]}")
     return text
+
+
+def rst_grid(header, lines):
+    """Rows of strings as a simple RST table."""
+    rows = [header] + lines
+    widths = [max(len(row[i]) for row in rows) for i in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
+    text += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in lines]
+    return "\n".join(text + [rule])

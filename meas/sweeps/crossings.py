@@ -4,7 +4,7 @@ import csv
 import os
 import sys
 
-from meas.sweeps.common import parse_printed, parse_summary, signoff_sim
+from meas.sweeps.common import parse_printed, parse_summary, rst_grid, signoff_sim
 
 CONFIG = "bench/sweeps/crossings.toml"
 OUT = "build/sweeps/crossings"
@@ -74,11 +74,7 @@ def table(rows):
     lines = [header] + [[row["crossing"], row["block"], row["figure"], row["limit"],
                          row["result"] if row["status"] == "met" else f"{row['result']} (missed)"]
                         for row in rows]
-    widths = [max(len(line[i]) for line in lines) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(c.ljust(w) for c, w in zip(line, widths)).rstrip() for line in lines[1:]]
-    return "\n".join(text + [rule])
+    return rst_grid(header, lines[1:])
 
 
 def main(argv=None):
