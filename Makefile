@@ -32,7 +32,6 @@ layout: build/layout/vdac_core.gds
 
 # The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names,
 # so parallel builds (sign-off faults) each get a folder of their own.
-
 build/layout/vdac_core.gds: layout/vdac_core.py
 	mkdir -p $(dir $@)
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \

@@ -8,8 +8,8 @@
 .include vdac_vddd_detect.sp
 
 .subckt vdac_ladder vrefh vrefl tap sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11 sel_c12 sel_c13 sel_c14 sel_c15 sel_c16 sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11 sel_f12 sel_f13 sel_f14 sel_f15 vddd vdda vss
-* Ratios reached: a = Rc / 16 Rf = 0.0039 at every corner, b = 2 Ron / 16 Rf
-* at most 0.0070 (ss, 85 C), so a + b is at most 0.0109 against 0.012.
+* Ratios reached: a = Rc / 16 Rf = 0.0039 at every corner, b = 2 Ron / 16 Rf.
+* a + b is at most 0.0114 against 0.012, at ss, 85 C with bcs resistors (crossing runs).
 
 * Every switch is held open while VDDD is absent. The detector is the ladder's own, so that
 * the ladder keeps its ports for the benches that use it alone.

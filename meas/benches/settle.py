@@ -38,10 +38,8 @@ def charge_pc(time, current, start_ns, stop_ns):
     """
     time, current = _checked(time, current, start_ns, stop_ns)
     settled = common.mean_over(time, current, stop_ns - SETTLED_NS, stop_ns)
-    inside = (time > start_ns) & (time < stop_ns)
-    points = numpy.concatenate(([start_ns], time[inside], [stop_ns]))
-    excess = numpy.interp(points, time, current) - settled
-    return float(-numpy.trapezoid(excess, points) * 1e3)
+    excess = common.mean_over(time, current, start_ns, stop_ns) - settled
+    return float(-excess * (stop_ns - start_ns) * 1e3)
 
 
 def _checked(time, values, start_ns, stop_ns):
