@@ -1,0 +1,164 @@
+// Real-number model of vdac's analog part: ladder, level shifters, buffer and clamp.
+// The enables select a code whose level comes from the ladder's DC run. After the
+// level-shifter delay the tap bus moves to that level with the string's time
+// constant, and OUT follows the bus: it slews while the error is beyond
+// SR/(2 pi GBW), then settles as a two-pole loop set by GBW and phase margin.
+
+`timescale 1ns / 1ps
+
+module vdac_model (
+  input  logic [16:0] sel_c,
+  input  logic [15:0] sel_f,
+  input  logic        bias_en,
+  input  logic        buf_en,
+  input  logic        clamp,
+  output real         out
+);
+
+  localparam real StepNs = 0.05;
+  localparam real Pi = 3.14159265358979;
+
+  // parameters from the model bench's file
+  real shifter_ns, lag_ns;
+  real sr_up_vus, sr_down_vus;
+  real gbw_low_mhz, pm_low_deg, gbw_high_mhz, pm_high_deg;
+  real offset_mv, vrefl_v, clamp_ns;
+  real level [0:255];
+
+  real target;
+  int  code;
+  real lsb;
+
+  // parameter file
+  initial begin : read_parameters
+    string  path, line, key;
+    integer file, number, status;
+    real    value;
+    bit     seen_level [0:255];
+    int     seen_keys;
+
+    if (!$value$plusargs("vdac_params=%s", path))
+      $fatal(1, "vdac_model: no +vdac_params=FILE");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "vdac_model: cannot open %s", path);
+
+    seen_keys = 0;
+    foreach (seen_level[i]) seen_level[i] = 1'b0;
+    while (!$feof(file)) begin
+      status = $fgets(line, file);
+      if (status == 0 || line.len() < 2 || line[0] == "#")
+        continue;
+      if ($sscanf(line, "level %d %f", number, value) == 2) begin
+        if (number < 0 || number > 255)
+          $fatal(1, "vdac_model: level %0d out of range", number);
+        level[number] = value;
+        seen_level[number] = 1'b1;
+        continue;
+      end
+      if ($sscanf(line, "%s %f", key, value) != 2)
+        $fatal(1, "vdac_model: cannot read '%s'", line);
+      seen_keys++;
+      if (key == "shifter_ns") shifter_ns = value;
+      else if (key == "lag_ns") lag_ns = value;
+      else if (key == "sr_up_vus") sr_up_vus = value;
+      else if (key == "sr_down_vus") sr_down_vus = value;
+      else if (key == "gbw_low_mhz") gbw_low_mhz = value;
+      else if (key == "pm_low_deg") pm_low_deg = value;
+      else if (key == "gbw_high_mhz") gbw_high_mhz = value;
+      else if (key == "pm_high_deg") pm_high_deg = value;
+      else if (key == "offset_mv") offset_mv = value;
+      else if (key == "vrefl_v") vrefl_v = value;
+      else if (key == "clamp_ns") clamp_ns = value;
+      else $fatal(1, "vdac_model: unknown key %s", key);
+    end
+    $fclose(file);
+
+    if (seen_keys != 11)
+      $fatal(1, "vdac_model: %0d of 11 keys in %s", seen_keys, path);
+    foreach (seen_level[i])
+      if (!seen_level[i])
+        $fatal(1, "vdac_model: level %0d missing in %s", i, path);
+    lsb = (level[255] - level[0]) / 255.0;
+  end
+
+  // enables after the level shifters
+  logic [16:0] coarse;
+  logic [15:0] taps;
+  logic        buffer_on, clamp_on;
+
+  always @(sel_c) coarse <= #(shifter_ns) sel_c;
+  always @(sel_f) taps <= #(shifter_ns) sel_f;
+  always @(bias_en, buf_en) buffer_on <= #(shifter_ns) bias_en & buf_en;
+  always @(clamp) clamp_on <= #(shifter_ns) clamp;
+
+  // Decode: a code is selected with two adjacent end switches and one tap closed.
+  // Odd segments run the fine string the other way round.
+  function automatic int selected(logic [16:0] ends, logic [15:0] tap_enables);
+    int segment, tap;
+    segment = -1;
+    tap = -1;
+    for (int i = 0; i < 16; i++)
+      if (ends == (17'b11 << i)) segment = i;
+    for (int i = 0; i < 16; i++)
+      if (tap_enables == (16'b1 << i)) tap = i;
+    if (segment < 0 || tap < 0)
+      return -1;
+    return 16 * segment + (segment % 2 ? 15 - tap : tap);
+  endfunction
+
+  always @(coarse, taps) begin
+    code = selected(coarse, taps);
+    if (code >= 0)
+      target = level[code] + offset_mv * 1e-3;
+  end
+
+  // loop figures at the present target, between the code-0 and code-255 runs
+  function automatic real between(real low, real high);
+    real share;
+    share = (target - level[0]) / (level[255] - level[0]);
+    if (share < 0.0) share = 0.0;
+    if (share > 1.0) share = 1.0;
+    return low + share * (high - low);
+  endfunction
+
+  // Two-pole loop with crossover wc and phase margin pm: the second pole sits at
+  // wc tan(pm), so wn = wc / sqrt(cos pm) and zeta = sin(pm) / (2 sqrt(cos pm)).
+  real bus, velocity, error, wc, pm, wn, zeta, linear_range, slew;
+
+  initial begin
+    code = -1;
+    out = 0.0;
+    velocity = 0.0;
+    #0;
+    target = level[0] + offset_mv * 1e-3;
+    bus = target;
+    out = vrefl_v;
+  end
+
+  always #(StepNs) begin
+    if (code >= 0)
+      bus = bus + (target - bus) * (1.0 - $exp(-StepNs / lag_ns));
+
+    if (clamp_on) begin
+      out = out + (vrefl_v - out) * (1.0 - $exp(-StepNs / clamp_ns));
+      velocity = 0.0;
+    end else if (buffer_on) begin
+      wc = 2.0 * Pi * 1e-3 * between(gbw_low_mhz, gbw_high_mhz);
+      pm = Pi / 180.0 * between(pm_low_deg, pm_high_deg);
+      wn = wc / $sqrt($cos(pm));
+      zeta = $sin(pm) / (2.0 * $sqrt($cos(pm)));
+      error = bus - out;
+      slew = 1e-3 * (error > 0.0 ? sr_up_vus : sr_down_vus);
+      linear_range = slew / wc;
+
+      if (error > linear_range || error < -linear_range)
+        velocity = error > 0.0 ? slew : -slew;
+      else
+        velocity = velocity + StepNs * (wn * wn * error - 2.0 * zeta * wn * velocity);
+      out = out + StepNs * velocity;
+    end else
+      velocity = 0.0;
+  end
+
+endmodule
