@@ -129,6 +129,7 @@ xrep_split rep_split_d rep_split_g vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4
 
 .control
 set num_threads=1
+set filetype=binary
 set worst_pm = 1000
 set worst_gbw = 0
 foreach c 0 8 128 136 240 248
@@ -156,6 +157,7 @@ foreach c 0 8 128 136 240 248
   let gbw = ugf/1e6
   echo "case_pm_deg = $&pm"
   echo "case_gbw_mhz = $&gbw"
+  write loop_{$c}.raw loop_db loop_ph
   if $&pm < $worst_pm
     set worst_pm = $&pm
     set worst_gbw = $&gbw

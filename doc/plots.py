@@ -41,15 +41,17 @@ def settle_plot(run):
 
 
 def linearity_plot(run):
-    figure, axes = plt.subplots(2, 1, figsize=(8, 4.5), sharex=True)
+    figure, axes = plt.subplots(3, 1, figsize=(8, 6.5), sharex=True)
     for corner in CORNERS:
         wave = raw.read(run / "spec/linearity" / corner / "linearity.raw")
         levels = wave["v(out)"]
-        axes[0].plot(numpy.arange(1, 256), linearity.dnl(levels), label=corner, linewidth=0.8)
-        axes[1].plot(numpy.arange(256), linearity.inl(levels), label=corner, linewidth=0.8)
-    axes[0].set_ylabel("DNL (LSB)")
-    axes[1].set_ylabel("INL (LSB)")
-    axes[1].set_xlabel("code")
+        axes[0].plot(numpy.arange(256), levels, label=corner, linewidth=0.8)
+        axes[1].plot(numpy.arange(1, 256), linearity.dnl(levels), label=corner, linewidth=0.8)
+        axes[2].plot(numpy.arange(256), linearity.inl(levels), label=corner, linewidth=0.8)
+    axes[0].set_ylabel("OUT (V)")
+    axes[1].set_ylabel("DNL (LSB)")
+    axes[2].set_ylabel("INL (LSB)")
+    axes[2].set_xlabel("code")
     axes[0].legend(fontsize=8, ncol=4)
     for axis in axes:
         axis.grid(alpha=0.3)
@@ -57,10 +59,63 @@ def linearity_plot(run):
     figure.savefig(DOC / "linearity.png", dpi=90)
 
 
+def loop_plot(run):
+    """Loop gain and phase at each corner, at the code of least phase margin."""
+    figure, axes = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
+    for corner in CORNERS:
+        folder = run / "spec/loop" / corner
+        worst = None
+        for path in sorted(folder.glob("loop_*.raw")):
+            wave = raw.read(path)
+            gain, phase = wave["loop_db"].real, wave["loop_ph"].real
+            crossing = numpy.flatnonzero((gain[:-1] >= 0) & (gain[1:] < 0))
+            if not len(crossing):
+                raise SystemExit(f"{path}: the loop gain never crosses 0 dB")
+            margin = 180 + phase[crossing[0]]
+            if worst is None or margin < worst[0]:
+                worst = (margin, path.stem.split("_")[1], wave)
+        if worst is None:
+            raise SystemExit(f"{folder}: no loop_CODE.raw")
+        margin, code, wave = worst
+        frequency = wave["frequency"].real
+        label = f"{corner}, code {code}, {margin:.1f} deg"
+        axes[0].semilogx(frequency, wave["loop_db"].real, label=label, linewidth=1)
+        axes[1].semilogx(frequency, wave["loop_ph"].real, label=label, linewidth=1)
+    axes[0].set_ylabel("loop gain (dB)")
+    axes[1].set_ylabel("loop phase (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[0].legend(fontsize=8)
+    for axis in axes:
+        axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(DOC / "loop.png", dpi=90)
+
+
+def wake_plot(run):
+    figure, axis = plt.subplots(figsize=(8, 3.2))
+    start = stimulus.edge_ns(stimulus.WAKE_EN)
+    for corner in CORNERS:
+        wave = raw.read(run / "spec/wake" / corner / "wake.raw")
+        time = wave["time"] * 1e9 - start
+        line, = axis.plot(time, wave["v(out)"], label=corner, linewidth=1)
+        ready = numpy.flatnonzero(wave["v(ready)"] > wave["v(ready)"].max() / 2)
+        if len(ready):
+            axis.axvline(time[ready[0]], color=line.get_color(), linestyle=":", linewidth=1)
+    axis.set_xlim(-20, 420)
+    axis.set_xlabel("time from the CLK edge that sees EN (ns); dotted: READY rises")
+    axis.set_ylabel("OUT (V)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "wake.png", dpi=90)
+
+
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vdac")
     settle_plot(run)
     linearity_plot(run)
+    loop_plot(run)
+    wake_plot(run)
 
 
 if __name__ == "__main__":
