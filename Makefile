@@ -8,8 +8,9 @@ CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.t
 
 RTL := rtl/vdac_ctrl.sv
 COSIM := bench/vdac_ctrl_cosim.sv
+FLOW_MAKE = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=2
 
-.PHONY: all deps rtl synth layout test function check plots c2c1 crossings clean
+.PHONY: all deps rtl synth flow layout test function check plots c2c1 crossings clean
 
 all: rtl synth layout
 
@@ -21,12 +22,19 @@ build/rtl/vdac_ctrl.vvp: $(RTL) $(COSIM)
 
 synth: build/synth/vdac_ctrl.spice
 
-# Yosys's abc hangs on a long TMPDIR
-build/synth/vdac_ctrl.spice: $(RTL) flow/synth.tcl flow/spice_netlist.py
+# The stock flow's synthesis step alone, into the work folder that flow/run.py places and routes from,
+# then its netlist as a SPICE subcircuit of kit cells for the power bench. Yosys's abc hangs on a
+# long TMPDIR.
+build/synth/vdac_ctrl.spice: $(RTL) flow/config.mk flow/vdac_ctrl.sdc flow/spice.tcl
 	mkdir -p $(dir $@)
-	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c flow/synth.tcl
-	$(PYTHON) flow/spice_netlist.py build/synth/vdac_ctrl.json \
-		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+	$(FLOW_MAKE) clean_synth > build/synth/flow_synth.log 2>&1
+	TMPDIR=/tmp $(FLOW_MAKE) synth >> build/synth/flow_synth.log 2>&1 \
+		|| { tail -30 build/synth/flow_synth.log; exit 1; }
+	TMPDIR=/tmp yosys -q -l build/synth/spice.log -c flow/spice.tcl
+
+# the controller placed, routed and timed, as the flow bench runs it
+flow: synth
+	$(PYTHON) flow/run.py
 
 layout: build/layout/vdac_core.gds
 

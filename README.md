@@ -112,12 +112,32 @@ Targets outside CI, whose results are recorded in doc/: `make c2c1` (the C2/C1 s
 `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
 doc/crossings.rst) and `make plots`. `make layout` draws the core into build/layout/.
 
+### Controller flow
+
+The controller goes through the kit's stock OpenROAD flow (ORFS under `$FLOW_HOME`, platform
+ihp-sg13g2) with its work folder in build/flow/. `make synth` runs the flow's synthesis step alone and
+writes its netlist as the subcircuit vdac_ctrl_gates of kit cells (build/synth/vdac_ctrl.spice, through
+Yosys's write_spice), which the power bench simulates at transistor level. The flow bench (`make flow`,
+or flow/run.py under signoff) places, builds the clock tree, routes and finishes that same netlist,
+which takes about two minutes on 2 cores. It then prints the routing violations (DRC after detailed
+routing plus antenna violations) and the worst setup and hold slack of the routed design, timed in one
+session for each corner with the kit's slow or fast Liberty alone and the extracted parasitics.
+
+| Ports | Constraint (flow/vdac_ctrl.sdc), 100 MHz, derate 0.95 early and 1.05 late |
+|---|---|
+| CODE, LOAD, EN, RST_N | arrive 0.2 to 3 ns after the clock edge, driven by sg13g2_buf_4 |
+| switch enables, BIAS_EN, BUF_EN, CLAMP, READY | settled 2 ns after either clock edge, into 70 fF (a level shifter input and its wire) |
+
+Port delays count from the mean clock arrival at the registers, so the SDC is read again once the
+tree is built, and timing repair runs then. The inputs and READY are placed on the bottom edge and the
+level shifters' controls on the top edge, which keeps every pin away from the power ring's via stacks.
+
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
-Yosys with read_slang, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-numpy and pytest, and
-`signoff`, the sign-off command. signoff judges every row of the locked specification
-(signoff/vdac.limits.toml) from the benches here. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. While items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
+Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, Magic and netgen, the IHP SG13G2 kit
+under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. signoff judges
+every row of the locked specification (signoff/vdac.limits.toml) from the benches here. Its last line is
+the verdict, and only `SIGNOFF PASS` is signed off. While items stand in signoff/pending the verdict is
+`SIGNOFF OPEN`.
 
 ## Files
 
@@ -128,7 +148,7 @@ signed off. While items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 | rtl/ | vdac_ctrl.sv, the controller |
 | bench/ | ngspice decks of the sign-off benches, the testbench harness, the d_cosim wrapper, block benches in bench/blocks/, host stimulus in bench/stim/ (written by meas/benches/stimulus.py), configurations of the sweeps outside CI in bench/sweeps/ |
 | meas/ | measurement code (raw files, linearity, settling, worst-case picks) and the benches' post and command scripts, and the sweep scripts in meas/sweeps/ |
-| flow/ | Yosys synthesis of the controller and its conversion to a SPICE netlist of kit cells |
+| flow/ | the controller's configuration of the OpenROAD flow (config.mk, vdac_ctrl.sdc and its step scripts), the flow bench's script run.py, and spice.tcl, which turns the synthesised netlist into SPICE |
 | signoff/ | configurations, copies of the locked limits, pending list |
 | doc/ | datasheet, design review, design failures, plots |
 | tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -6,6 +6,10 @@
 | rc_step_ascii.spiceraw | the same run, ASCII | `ngspice -b rc_cases.sp` |
 | rc_ac_binary.spiceraw | the same circuit's AC response (17 points, 1 kHz to 10 MHz), binary complex | `ngspice -b rc_cases.sp` |
 | rc_ac_ascii.spiceraw | the same AC run, ASCII complex | `ngspice -b rc_cases.sp` |
+| flow_route_drc.rpt | detailed routing's DRC report with two violations | written by hand in the router's format |
+| flow_antennas.rpt | antenna report after routing, two violating nets | written by hand in check_antennas' format |
+| flow_route.log | routing log excerpt whose last counts are 2 DRC violations and 2 antenna nets | written by hand from a routing log |
+| flow_timing.log | timing session log, setup slack 0.3289 ns and hold slack -0.0421 ns | the start of a slow-corner session, hold slack edited |
 
 The files use the suffix .spiceraw because the project ignores *.raw, which is kept for simulation output.
-Truncated and garbled raw files are made by the tests themselves in a temporary folder.
+Truncated and garbled raw files and flow reports are made by the tests themselves.
