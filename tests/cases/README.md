@@ -9,6 +9,10 @@
 | logic_bench_tap_fault.log | the logic bench on a copy with tests/faults/tap_without_fall_copy.patch applied, 98 failed checks | `python3 -m meas.benches.logic` in that copy (its logic_bench.log) |
 | logic_bench_no_params.log | the logic bench stopped by the model's $fatal, since its parameter file is missing | `vvp -n logic_bench.vvp +vdac_params=missing_params.txt` in the bench's run folder |
 | logic_reset_clean.log | the reset test on the controller as it stands, no unknown output | `python3 -m meas.benches.logic` (its logic_reset.log) |
+| flow_route_drc.rpt | detailed routing's DRC report with two violations | written by hand in the router's format |
+| flow_antennas.rpt | antenna report after routing, two violating nets | written by hand in check_antennas' format |
+| flow_route.log | routing log excerpt whose last counts are 2 DRC violations and 2 antenna nets | written by hand from a routing log |
+| flow_timing.log | timing session log, setup slack 0.3289 ns and hold slack -0.0421 ns | the start of a slow-corner session, hold slack edited |
 
 The files use the suffix .spiceraw because the project ignores *.raw, which is kept for simulation output.
-Truncated and garbled raw files are made by the tests themselves in a temporary folder, and cut or garbled logs in memory.
+Truncated and garbled raw files and flow reports are made by the tests themselves in a temporary folder, and cut or garbled logs in memory.
