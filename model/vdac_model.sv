@@ -1,8 +1,9 @@
 // Real-number model of vdac's analog part: ladder, level shifters, buffer and clamp.
 // The enables select a code whose level comes from the ladder's DC run. After the
 // level-shifter delay the tap bus moves to that level with the string's time
-// constant, and OUT follows the bus: it slews while the error is beyond
-// SR/(2 pi GBW), then settles as a two-pole loop set by GBW and phase margin.
+// constant. The buffer's loop slews at SR while its error is beyond SR/(2 pi GBW),
+// then settles with a single pole at the crossover, and OUT trails the loop
+// through the second pole that the phase margin gives.
 
 `timescale 1ns / 1ps
 
@@ -122,18 +123,23 @@ module vdac_model (
     return low + share * (high - low);
   endfunction
 
-  // Two-pole loop with crossover wc and phase margin pm: the second pole sits at
-  // wc tan(pm), so wn = wc / sqrt(cos pm) and zeta = sin(pm) / (2 sqrt(cos pm)).
-  real bus, velocity, error, wc, pm, wn, zeta, linear_range, slew;
+  // Loop. The node below is the loop's own state in volts at OUT. It moves at wc
+  // times its error from the tap bus, limited to the slew rate, so it slews until
+  // within SR/wc and then settles with a pole at wc. OUT follows it through the
+  // second pole at wc tan(pm).
+  // The loop gain flattens just below crossover (a compensation zero), which keeps
+  // the closed loop near a single pole at wc. Taken as two interacting poles
+  // (wn = wc / sqrt(cos pm)), the model settled 12 to 36 % early at the corners.
+  real bus, node, error, wc, pm, second_pole, slew, move;
 
   initial begin
     code = -1;
     out = 0.0;
-    velocity = 0.0;
     #0;
     target = level[0] + offset_mv * 1e-3;
     bus = target;
     out = vrefl_v;
+    node = out;
   end
 
   always #(StepNs) begin
@@ -142,23 +148,20 @@ module vdac_model (
 
     if (clamp_on) begin
       out = out + (vrefl_v - out) * (1.0 - $exp(-StepNs / clamp_ns));
-      velocity = 0.0;
+      node = out;
     end else if (buffer_on) begin
       wc = 2.0 * Pi * 1e-3 * between(gbw_low_mhz, gbw_high_mhz);
       pm = Pi / 180.0 * between(pm_low_deg, pm_high_deg);
-      wn = wc / $sqrt($cos(pm));
-      zeta = $sin(pm) / (2.0 * $sqrt($cos(pm)));
-      error = bus - out;
+      second_pole = wc * $tan(pm);
+      error = bus - node;
       slew = 1e-3 * (error > 0.0 ? sr_up_vus : sr_down_vus);
-      linear_range = slew / wc;
-
-      if (error > linear_range || error < -linear_range)
-        velocity = error > 0.0 ? slew : -slew;
-      else
-        velocity = velocity + StepNs * (wn * wn * error - 2.0 * zeta * wn * velocity);
-      out = out + StepNs * velocity;
+      move = error * (1.0 - $exp(-StepNs * wc));
+      if (move > StepNs * slew) move = StepNs * slew;
+      if (move < -StepNs * slew) move = -StepNs * slew;
+      node = node + move;
+      out = out + (node - out) * (1.0 - $exp(-StepNs * second_pole));
     end else
-      velocity = 0.0;
+      node = out;
   end
 
 endmodule

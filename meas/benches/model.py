@@ -1,0 +1,513 @@
+"""Command bench of the real-number model: its parameters from block runs, its steps against the transistors, SNDR."""
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+from meas import raw, sndr
+from meas.benches import settle, stimulus
+
+ROOT = Path.cwd()
+FAILURES = ("error", "fatal", "simulation(s) aborted", "timestep too small", "unable to open",
+            "mismatched xspice", "failed")
+MODEL_SOURCES = ["rtl/vdac_ctrl.sv", "model/vdac_model.sv", "bench/vdac_model_tb.sv"]
+PARAMETERS = "vdac_model.params"
+
+# ladder step run: starts at code 255, down, up, then power-down from code 255
+GAP_NS = stimulus.PERIOD_NS / 2
+DOWN_NS = 30.0
+UP_NS = 150.0
+POWER_DOWN_NS = 270.0
+STEP_END_NS = 420.0
+SETTLED_NS = 20.0
+
+# sine of codes: 103 cycles over 1024 updates of 10 clock cycles, after the settle bench's wake-up
+SINE_CYCLES = 103
+SINE_UPDATES = 1024
+SINE_HOLD = 10
+SINE_FIRST = stimulus.SETTLE_UP
+SINE_AMPLITUDE = 0.99 * 127.5
+
+SUPPLIES = """* supplies and references
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vrh rh 0 2.2
+rrh rh vrefh 100
+vrl rl 0 1.2
+rrl rl vrefl 100
+
+* IBIAS from a PMOS mirror on its own supply
+vsupb supb 0 {vdd}
+iref pref 0 10u
+xpref pref pref supb supb sg13_hv_pmos w=10u l=2u ng=1
+xpout ibias pref supb supb sg13_hv_pmos w=10u l=2u ng=1
+"""
+
+POWERED_UP = """* controls, powered up with the clamp open
+vben ben 0 {vdd}
+rben ben bias_en 100
+vbenb benb 0 0
+rbenb benb bias_en_b 100
+vuen uen 0 {vdd}
+ruen uen buf_en 100
+vuenb uenb 0 0
+ruenb uenb buf_en_b 100
+vcl cl 0 0
+rcl cl clamp 100
+"""
+
+SELECTS = [f"sel_c{node}" for node in range(17)] + [f"sel_f{tap}" for tap in range(16)]
+
+LADDER = ("xladder vrefh vrefl tap\n+ " + " ".join(SELECTS[:17]) + "\n+ " + " ".join(SELECTS[17:])
+          + "\n+ vddd vdda 0 vdac_ladder\nxctap tap 0 cparasitic c=15f\n")
+
+
+class BenchError(Exception):
+    pass
+
+
+def selected(code):
+    segment, fine = divmod(code, 16)
+    tap = 15 - fine if segment % 2 else fine
+    return {f"sel_c{segment}", f"sel_c{segment + 1}", f"sel_f{tap}"}
+
+
+def select_sources(value_of, element="v"):
+    """A source and 100 ohm for every ladder select, its value from value_of(select)."""
+    lines = []
+    for name in SELECTS:
+        short = name.replace("sel_", "s")
+        lines += [f"{element}{short} {short} 0 {value_of(name)}", f"r{short} {short} {name} 100"]
+    return "\n".join(lines) + "\n"
+
+
+def pwl(level, changes, supply="vddd"):
+    """PWL text from a first level (0 or 1) and (time, level) changes, with 0.1 ns edges."""
+    points = [(0.0, level)]
+    for at_ns, new in changes:
+        points += [(at_ns, points[-1][1]), (at_ns + stimulus.EDGE_NS, new)]
+    return "pwl(" + " ".join(f"{at:g}n {{{value}*{supply}}}" for at, value in points) + ")"
+
+
+def deck(title, body, control):
+    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+
+
+def run(folder, name, text, timings):
+    """One ngspice run in the bench folder; a failure anywhere stops the bench."""
+    started = time.monotonic()
+    path = folder / f"{name}.sp"
+    path.write_text(text.replace("$ROOT", str(ROOT)))
+    try:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                                timeout=1800)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name} run timed out") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines() if any(word in line.lower() for word in FAILURES)]
+    if result.returncode != 0 or failed:
+        raise BenchError(f"{name} run failed: {(failed or [f'exit {result.returncode}'])[0]}")
+    timings[name] = time.monotonic() - started
+
+
+def vectors(folder, name):
+    try:
+        return raw.read(folder / f"{name}.raw")
+    except raw.RawFileError as error:
+        raise BenchError(str(error)) from error
+
+
+def crossing(time_ns, values, level, after_ns):
+    """First time after `after_ns` at which the waveform passes `level`, either way."""
+    inside = time_ns > after_ns
+    t, v = time_ns[inside], values[inside]
+    above = v > level
+    changes = numpy.flatnonzero(above[1:] != above[:-1])
+    if changes.size == 0:
+        raise BenchError(f"the waveform never passes {level:.4f} after {after_ns:g} ns")
+    index = changes[0]
+    share = (level - v[index]) / (v[index + 1] - v[index])
+    return float(t[index] + share * (t[index + 1] - t[index]))
+
+
+def mean_before(time_ns, values, at_ns, span_ns=SETTLED_NS):
+    inside = (time_ns > at_ns - span_ns) & (time_ns <= at_ns)
+    if inside.sum() < 2:
+        raise BenchError(f"no settled samples before {at_ns:g} ns")
+    return float(numpy.mean(values[inside]))
+
+
+# block runs
+
+def loop_run(folder, timings):
+    """Loop gain at codes 0 and 255, the loop broken at OUT as in the loop bench."""
+    def expression(name):
+        if name.startswith("sel_c"):
+            node = int(name[5:])
+            return f"{{(cseg=={node} || cseg=={node - 1}) ? vddd : 0}}"
+        return f"{{ftap=={int(name[5:])} ? vddd : 0}}"
+
+    body = f""".include $ROOT/ip/vdac_core.sp
+.include $ROOT/ip/vdac_ladder.sp
+.param code=0
+.param cseg={{floor(code/16)}}
+.param fcode={{code-16*floor(code/16)}}
+.param ftap={{(cseg-2*floor(cseg/2)) > 0.5 ? 15-fcode : fcode}}
+{SUPPLIES}
+{POWERED_UP}
+* ladder selects for the code
+{select_sources(expression)}
+{LADDER}
+* core with its loop opened between OUT and FB
+* 1 GH carries the DC feedback and 1 F injects the test signal at FB.
+xcore tap fb out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
+cload out 0 2p
+lfb out fb 1g
+cinj inj fb 1
+vinj inj 0 dc 0 ac 1
+"""
+    control = """set filetype=binary
+foreach c 0 255
+  alterparam code = $c
+  reset
+  op
+  ac dec 40 10k 2g
+  write loop_{$c}.raw v(out) v(fb)
+end"""
+    run(folder, "loop", deck("vdac model bench: loop gain at codes 0 and 255", body, control), timings)
+    figures = {}
+    for code, side in ((0, "low"), (255, "high")):
+        wave = vectors(folder, f"loop_{code}")
+        gbw_hz, pm_deg = crossover(numpy.real(wave["frequency"]), -wave["v(out)"] / wave["v(fb)"])
+        figures[f"gbw_{side}_mhz"] = gbw_hz / 1e6
+        figures[f"pm_{side}_deg"] = pm_deg
+    return figures
+
+
+def crossover(frequency, loop):
+    """Unity-gain frequency and phase margin of a loop gain, from its first crossing of 0 dB."""
+    gain_db = 20 * numpy.log10(numpy.abs(loop))
+    phase_deg = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
+    below = numpy.flatnonzero((gain_db[:-1] >= 0) & (gain_db[1:] < 0))
+    if below.size == 0 or gain_db[0] < 20:
+        raise BenchError("the loop gain does not fall through 0 dB")
+    index = below[0]
+    share = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+    log_f = numpy.log10(frequency[index]) + share * numpy.log10(frequency[index + 1] / frequency[index])
+    phase = phase_deg[index] + share * (phase_deg[index + 1] - phase_deg[index])
+    return float(10 ** log_f), float(180 + phase)
+
+
+def ladder_run(folder, timings):
+    """DC level of every code, one sweep of a source that sets the selects."""
+    def expression(name):
+        if name.startswith("sel_c"):
+            node = int(name[5:])
+            return f"v = abs(segment(v(code)) - {node - 0.5}) < 1 ? vddd : 0"
+        return f"v = abs(tap_of(v(code)) - {int(name[5:])}) < 0.5 ? vddd : 0"
+
+    body = f""".include $ROOT/ip/vdac_ladder.sp
+{SUPPLIES}
+* selects for the code that vcode sets
+* The swept code and floor() are not exact whole numbers and == misses some of them,
+* so segments and taps are compared within half a step.
+.func segment(x) {{floor(x/16 + 1/32)}}
+.func fine(x) {{x - 16*segment(x)}}
+.func tap_of(x) {{segment(x) - 2*floor(segment(x)/2 + 1/4) > 0.5 ? 15 - fine(x) : fine(x)}}
+vcode code 0 0
+{select_sources(expression, element="b")}
+{LADDER}
+"""
+    control = """set filetype=binary
+dc vcode 0 255 1
+write ladder.raw v(tap) v(code)"""
+    run(folder, "ladder", deck("vdac model bench: ladder levels of all codes", body, control), timings)
+    wave = vectors(folder, "ladder")
+    levels = wave["v(tap)"]
+    codes = numpy.real(wave["v(code)"])
+    if levels.size != 256 or not numpy.allclose(codes, numpy.arange(256), atol=1e-6):
+        raise BenchError(f"the ladder sweep holds {levels.size} points, not codes 0 to 255")
+    return [float(level) for level in levels]
+
+
+def offset_run(folder, timings):
+    body = f""".include $ROOT/ip/vdac_core.sp
+{SUPPLIES}
+{POWERED_UP}
+vin inp 0 1.7
+xcore inp out out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
+cload out 0 2p
+"""
+    control = """set filetype=binary
+op
+write offset.raw v(out) v(inp)"""
+    run(folder, "offset", deck("vdac model bench: core offset in unity gain", body, control), timings)
+    wave = vectors(folder, "offset")
+    return float(1e3 * (wave["v(out)"][0] - wave["v(inp)"][0]))
+
+
+def shifter_run(folder, timings):
+    """Level-shifter delay of the edge that closes a switch, mid-swing to mid-swing."""
+    body = """.include $ROOT/ip/vdac_level_shifter.sp
+.include $ROOT/ip/vdac_end_switch.sp
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* VDDD-level control through a small source resistance
+vsource source 0 pulse(0 {vddd} 2n 100p 100p 20n 40n)
+rsource source in 200
+xwire_in in 0 cparasitic c=10f
+
+* shifter loaded with one end switch and its gate wiring
+xshifter in on on_b 0 0 vddd vdda 0 vdac_level_shifter
+xwire_on on 0 cparasitic c=30f
+xwire_on_b on_b 0 cparasitic c=30f
+xswitch node_a node_b on on_b vdda 0 vdac_end_switch
+vnode node_a 0 1.7
+rnode node_b 0 10k
+"""
+    control = """set filetype=binary
+tran 10p 20n
+write shifter.raw v(in) v(on) v(on_b) v(vdda) v(vddd)"""
+    run(folder, "shifter", deck("vdac model bench: level-shifter delay", body, control), timings)
+    wave = vectors(folder, "shifter")
+    t = wave["time"] * 1e9
+    half_d = wave["v(vddd)"][0] / 2
+    half_a = wave["v(vdda)"][0] / 2
+    start = crossing(t, wave["v(in)"], half_d, 0.0)
+    # the NMOS gate rises and the PMOS gate falls; the switch is taken as closed when both have passed
+    return max(crossing(t, wave["v(on)"], half_a, start), crossing(t, wave["v(on_b)"], half_a, start)) - start
+
+
+def step_run(folder, timings):
+    """Ladder and core with 2 pF, stepped as the controller steps them, then powered down.
+
+    Old end switches and the tap open at each step and the new ones close half a cycle later.
+    """
+    low, high = selected(0), selected(255)
+
+    def expression(name):
+        changes = []
+        if name in high:
+            changes.append((DOWN_NS, 0))
+        if name in low:
+            changes += [(DOWN_NS + GAP_NS, 1), (UP_NS, 0)]
+        if name in high:
+            changes.append((UP_NS + GAP_NS, 1))
+        return pwl(1 if name in high else 0, sorted(changes))
+
+    power_down = [(POWER_DOWN_NS, 0)]
+    power_down_b = [(POWER_DOWN_NS, 1)]
+    body = f""".include $ROOT/ip/vdac_core.sp
+.include $ROOT/ip/vdac_ladder.sp
+{SUPPLIES}
+* powered up, then clamp on and buffer and bias off together
+vben ben 0 {pwl(1, power_down, "vdd")}
+rben ben bias_en 100
+vbenb benb 0 {pwl(0, power_down_b, "vdd")}
+rbenb benb bias_en_b 100
+vuen uen 0 {pwl(1, power_down, "vdd")}
+ruen uen buf_en 100
+vuenb uenb 0 {pwl(0, power_down_b, "vdd")}
+ruenb uenb buf_en_b 100
+vcl cl 0 {pwl(0, power_down_b, "vdd")}
+rcl cl clamp 100
+
+* code 255 to 0 and back
+{select_sources(expression)}
+{LADDER}
+xcore tap out out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
+cload out 0 2p
+"""
+    control = f"""set filetype=binary
+save v(out) v(tap) v(vrefl)
+tran 0.05n {STEP_END_NS:g}n 0 0.25n
+write step.raw"""
+    run(folder, "step", deck("vdac model bench: ladder and core stepped, then powered down", body, control),
+        timings)
+    wave = vectors(folder, "step")
+    t, out, tap = wave["time"] * 1e9, wave["v(out)"], wave["v(tap)"]
+
+    figures = {}
+    # slew between 20 and 80 % of each step, as in the step bench
+    steps = {"down": (DOWN_NS, UP_NS), "up": (UP_NS, POWER_DOWN_NS)}
+    lags = []
+    for name, (start, stop) in steps.items():
+        before, after = mean_before(t, out, start), mean_before(t, out, stop)
+        t20 = crossing(t, out, before + 0.2 * (after - before), start)
+        t80 = crossing(t, out, before + 0.8 * (after - before), start)
+        figures[f"sr_{name}_vus"] = 0.6 * abs(after - before) / (t80 - t20) * 1e3
+
+        # tap bus from the closing of the new switches, taken as first order
+        before, after = mean_before(t, tap, start), mean_before(t, tap, stop)
+        t20 = crossing(t, tap, before + 0.2 * (after - before), start + GAP_NS)
+        t80 = crossing(t, tap, before + 0.8 * (after - before), start + GAP_NS)
+        lags.append((t80 - t20) / math.log(4))
+    figures["lag_ns"] = float(numpy.mean(lags))
+
+    # clamp from code 255 towards VREFL, which the string's current holds above 1.2 V
+    before = mean_before(t, out, POWER_DOWN_NS)
+    vrefl = mean_before(t, wave["v(vrefl)"], STEP_END_NS)
+    if abs(out[-1] - vrefl) > 10e-3:
+        raise BenchError(f"the clamp leaves OUT {1e3 * (out[-1] - vrefl):.1f} mV from VREFL")
+    figures["vrefl_v"] = vrefl
+    figures["clamp_ns"] = crossing(t, out, vrefl + math.exp(-1) * (before - vrefl), POWER_DOWN_NS) - POWER_DOWN_NS
+    return figures
+
+
+# full-scale steps on transistors and on the model
+
+def inline(path):
+    return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
+
+
+def macro_run(folder, timings):
+    """The settle bench's deck, saving OUT and the tap bus alone."""
+    body = f""".include $ROOT/ip/vdac_analog.sp
+{inline("bench/vdac_ctrl_cosim.inc")}
+{inline("bench/harness.inc")}
+{inline("bench/stim/settle.inc")}
+"""
+    control = f"""set filetype=binary
+save v(out) v(xdut.tap)
+tran 0.05n {stimulus.SETTLE_END * stimulus.PERIOD_NS:g}n 0 0.5n
+write macro.raw"""
+    run(folder, "macro", deck("vdac model bench: full-scale steps on the whole macro", body, control), timings)
+    wave = vectors(folder, "macro")
+    return wave["time"] * 1e9, wave["v(out)"]
+
+
+def step_times(time_ns, out):
+    try:
+        return (settle.step_ns(time_ns, out, stimulus.SETTLE_UP, stimulus.SETTLE_DOWN),
+                settle.step_ns(time_ns, out, stimulus.SETTLE_DOWN, stimulus.SETTLE_END))
+    except ValueError as error:
+        raise BenchError(f"settling not measured: {error}") from error
+
+
+def host_file(path, events):
+    """The controller's inputs at each cycle where one changes."""
+    state = {"rst_n": 0, "en": 0, "load": 0, "code": 0}
+    lines = {}
+    for cycle, change in sorted(events, key=lambda event: event[0]):
+        state.update(change)
+        lines[cycle] = f"{cycle} {state['rst_n']} {state['en']} {state['load']} {state['code']}"
+    path.write_text("\n".join(lines.values()) + "\n")
+
+
+def model_run(folder, name, events, end_cycle, step_ps, timings):
+    started = time.monotonic()
+    host_file(folder / f"{name}.host", events)
+    command = ["vvp", "-n", str(folder / "vdac_model_tb.vvp"), f"+vdac_params={folder / PARAMETERS}",
+               f"+host={folder / f'{name}.host'}", f"+wave={folder / f'{name}.wave'}", f"+step_ps={step_ps}",
+               f"+stop_cycle={end_cycle}"]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"model run {name} timed out") from error
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "$finish called" not in result.stdout + result.stderr:
+        raise BenchError(f"model run {name} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    try:
+        wave = numpy.loadtxt(folder / f"{name}.wave", ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"model run {name} wrote an unreadable wave: {error}") from error
+    if wave.shape[1] != 2 or wave[-1, 0] < end_cycle * stimulus.PERIOD_NS - step_ps * 1e-3:
+        raise BenchError(f"model run {name} stopped short of {end_cycle * stimulus.PERIOD_NS:g} ns")
+    timings[f"model_{name}"] = time.monotonic() - started
+    return wave[:, 0], wave[:, 1]
+
+
+def compile_model(folder, timings):
+    started = time.monotonic()
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "vdac_model_tb.vvp")]
+                            + [str(ROOT / source) for source in MODEL_SOURCES],
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise BenchError(f"the model does not compile: {result.stderr.strip()[:300]}")
+    timings["model_compile"] = time.monotonic() - started
+
+
+def sine_codes():
+    n = numpy.arange(SINE_UPDATES)
+    return numpy.round(127.5 + SINE_AMPLITUDE * numpy.sin(2 * math.pi * SINE_CYCLES * n / SINE_UPDATES)).astype(int)
+
+
+def sine_sndr(folder, timings):
+    wake = [event for event in stimulus.settle_schedule()[0] if event[0] < stimulus.SETTLE_UP]
+    events = list(wake)
+    for index, code in enumerate(sine_codes()):
+        events += stimulus.load(SINE_FIRST + SINE_HOLD * index, int(code))
+    end = SINE_FIRST + SINE_HOLD * SINE_UPDATES + 1
+    time_ns, out = model_run(folder, "sine", events, end, 1000, timings)
+
+    # each update's OUT just before the edge that applies the next code
+    ends = SINE_FIRST + SINE_HOLD * (numpy.arange(SINE_UPDATES) + 1)
+    at_ns = numpy.array([stimulus.edge_ns(cycle) - 0.05 for cycle in ends])
+    samples = numpy.interp(at_ns, time_ns, out)
+    try:
+        return sndr.sndr_db(samples, SINE_CYCLES)
+    except ValueError as error:
+        raise BenchError(f"SNDR not measured: {error}") from error
+
+
+def write_parameters(path, figures, levels):
+    keys = ["shifter_ns", "lag_ns", "sr_up_vus", "sr_down_vus", "gbw_low_mhz", "pm_low_deg", "gbw_high_mhz",
+            "pm_high_deg", "offset_mv", "vrefl_v", "clamp_ns"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    lines = [f"# vdac_model parameters at corner {corner}, from the model bench's block runs"]
+    lines += [f"{key} {figures[key]:.6g}" for key in keys]
+    lines += [f"level {code} {level:.7f}" for code, level in enumerate(levels)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    timings = {}
+    try:
+        if not (ROOT / "build/rtl/vdac_ctrl.vvp").exists():
+            raise BenchError("build/rtl/vdac_ctrl.vvp is missing; run make rtl")
+
+        figures = loop_run(folder, timings)
+        figures.update(step_run(folder, timings))
+        levels = ladder_run(folder, timings)
+        figures["offset_mv"] = offset_run(folder, timings)
+        figures["shifter_ns"] = shifter_run(folder, timings)
+        bad = [key for key, value in figures.items()
+               if not math.isfinite(value) or (value <= 0 and key != "offset_mv")]
+        if bad:
+            raise BenchError(f"block figures out of range: {', '.join(bad)}")
+        write_parameters(folder / PARAMETERS, figures, levels)
+
+        transistor_up, transistor_down = step_times(*macro_run(folder, timings))
+        compile_model(folder, timings)
+        events, end = stimulus.settle_schedule()
+        model_up, model_down = step_times(*model_run(folder, "settle", events, end, 50, timings))
+        sndr_db = sine_sndr(folder, timings)
+    except BenchError as error:
+        sys.exit(f"model: {error}")
+
+    error_pct = 100 * max(abs(model_up - transistor_up) / transistor_up,
+                          abs(model_down - transistor_down) / transistor_down)
+    print(f"settle_up_ns = {model_up:.3f}")
+    print(f"settle_down_ns = {model_down:.3f}")
+    print(f"transistor_up_ns = {transistor_up:.3f}")
+    print(f"transistor_down_ns = {transistor_down:.3f}")
+    print(f"settle_error_pct = {error_pct:.2f}")
+    print(f"sndr_db = {sndr_db:.2f}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}")
+    print("run times: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in timings.items()),
+          file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
