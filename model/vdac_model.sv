@@ -35,8 +35,9 @@ module vdac_model (
     string  path, line, key;
     integer file, number, status;
     real    value;
+    int     index;
     bit     seen_level [0:255];
-    int     seen_keys;
+    bit     seen_key [0:10];
 
     if (!$value$plusargs("vdac_params=%s", path))
       $fatal(1, "vdac_model: no +vdac_params=FILE");
@@ -44,8 +45,8 @@ module vdac_model (
     if (file == 0)
       $fatal(1, "vdac_model: cannot open %s", path);
 
-    seen_keys = 0;
     foreach (seen_level[i]) seen_level[i] = 1'b0;
+    foreach (seen_key[i]) seen_key[i] = 1'b0;
     while (!$feof(file)) begin
       status = $fgets(line, file);
       if (status == 0 || line.len() < 2 || line[0] == "#")
@@ -59,24 +60,29 @@ module vdac_model (
       end
       if ($sscanf(line, "%s %f", key, value) != 2)
         $fatal(1, "vdac_model: cannot read '%s'", line);
-      seen_keys++;
-      if (key == "shifter_ns") shifter_ns = value;
-      else if (key == "lag_ns") lag_ns = value;
-      else if (key == "sr_up_vus") sr_up_vus = value;
-      else if (key == "sr_down_vus") sr_down_vus = value;
-      else if (key == "gbw_low_mhz") gbw_low_mhz = value;
-      else if (key == "pm_low_deg") pm_low_deg = value;
-      else if (key == "gbw_high_mhz") gbw_high_mhz = value;
-      else if (key == "pm_high_deg") pm_high_deg = value;
-      else if (key == "offset_mv") offset_mv = value;
-      else if (key == "vrefl_v") vrefl_v = value;
-      else if (key == "clamp_ns") clamp_ns = value;
-      else $fatal(1, "vdac_model: unknown key %s", key);
+      case (1'b1)
+        key == "shifter_ns":   begin index = 0;  shifter_ns = value; end
+        key == "lag_ns":       begin index = 1;  lag_ns = value; end
+        key == "sr_up_vus":    begin index = 2;  sr_up_vus = value; end
+        key == "sr_down_vus":  begin index = 3;  sr_down_vus = value; end
+        key == "gbw_low_mhz":  begin index = 4;  gbw_low_mhz = value; end
+        key == "pm_low_deg":   begin index = 5;  pm_low_deg = value; end
+        key == "gbw_high_mhz": begin index = 6;  gbw_high_mhz = value; end
+        key == "pm_high_deg":  begin index = 7;  pm_high_deg = value; end
+        key == "offset_mv":    begin index = 8;  offset_mv = value; end
+        key == "vrefl_v":      begin index = 9;  vrefl_v = value; end
+        key == "clamp_ns":     begin index = 10; clamp_ns = value; end
+        default: $fatal(1, "vdac_model: unknown key %s", key);
+      endcase
+      if (seen_key[index])
+        $fatal(1, "vdac_model: %s given twice in %s", key, path);
+      seen_key[index] = 1'b1;
     end
     $fclose(file);
 
-    if (seen_keys != 11)
-      $fatal(1, "vdac_model: %0d of 11 keys in %s", seen_keys, path);
+    foreach (seen_key[i])
+      if (!seen_key[i])
+        $fatal(1, "vdac_model: key %0d of 11 missing in %s", i, path);
     foreach (seen_level[i])
       if (!seen_level[i])
         $fatal(1, "vdac_model: level %0d missing in %s", i, path);
