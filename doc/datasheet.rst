@@ -71,11 +71,48 @@ switches open on that edge and the new ones close on the following falling edge,
 move about 7 ns after the registering edge and settles within the times below. The host can update at
 10 MS/s.
 
-Wake-up counts cycles from the edge that sees EN high: the bias starts at cycle 0 with code zero selected,
-the buffer at 8, the clamp opens at 18, the stored code is applied at 19 and READY rises at 34 (345 ns from
-EN in every corner). A LOAD from cycle 19 until READY applies its code and restarts the 15-cycle count.
-Power-down mirrors this: EN seen low drops READY and applies code zero, the clamp closes 8 cycles later,
-then the buffer and the bias turn off. The stored code is kept.
+Wake-up and power-down follow fixed cycle counts of CLK. Cycles count from the rising edge that sees EN
+change.
+
+.. list-table:: Wake-up, EN seen high at cycle 0
+   :header-rows: 1
+
+   * - Cycle
+     - Action
+   * - 0
+     - BIAS_EN high, code zero selected, clamp closed
+   * - 8
+     - BUF_EN high, the buffer drives code zero against the clamp
+   * - 18
+     - CLAMP low
+   * - 19
+     - the stored code is applied
+   * - 34
+     - READY high
+
+A LOAD before cycle 19 only stores its code. A LOAD from cycle 19 until READY applies its code and
+restarts the 15-cycle count, so READY always rises 15 cycles after the last applied code. Without such a
+LOAD, READY rises 345 ns after the EN edge at every corner.
+
+.. list-table:: Power-down, EN seen low at cycle m
+   :header-rows: 1
+
+   * - Cycle
+     - Action
+   * - m
+     - READY low, code zero applied
+   * - m + 8
+     - CLAMP high, once the step down has settled
+   * - m + 9
+     - BUF_EN low
+   * - m + 10
+     - BIAS_EN low, the IBIAS pin opened
+
+The stored code is kept through power-down. EN falling during wake-up enters power-down from wherever
+wake-up stands, and EN rising during power-down starts wake-up at cycle 0 once power-down is complete.
+RST_N low closes the clamp, turns off the buffer and the bias, and opens every ladder switch at once.
+After RST_N is released, code zero's switches close on the first falling CLK edge, and the stored code
+is 0.
 
 Supply order
    Either supply may come first. A VDDD detector on VDDA (an hv NMOS gated by VDDD against a long PMOS

@@ -104,6 +104,50 @@ Controller bench lost its vectors after linearize
    ``linearize`` opens a new plot, and vectors made with ``let`` before it were no longer found. It
    now runs right after ``tran``, ahead of every measurement.
 
+Real-number model
+-----------------
+
+Two-pole model settled early
+   The model first settled as a two-pole loop whose natural frequency and damping came from the
+   loop's crossover and phase margin (wn = wc / sqrt(cos pm)). Against the whole macro on the
+   extracted core it read full-scale settling 24.2 % early at typ, 29.7 % at slow_hot, 14.1 % at
+   fast_hot and 36.4 % at slow_cold (model bench, ``signoff sim signoff/vdac.toml model``), worst on
+   the step down. The buffer's loop gain flattens just below crossover, where the compensation zero
+   sits (|L| times f rises from 42.5 MHz mid-band to about 59 MHz at 100 MHz at typ), so the closed
+   loop behaves close to one pole at the crossover, and a 20 mV step on transistors ends with a slow
+   tail of about 3.5 ns, which two interacting poles cannot give. These attempts also missed:
+
+   .. list-table:: settle_error_pct at typ, slow_hot, fast_hot and slow_cold
+      :header-rows: 1
+
+      * - Attempt
+        - typ
+        - slow_hot
+        - fast_hot
+        - slow_cold
+      * - two-pole loop, second pole inside the rate-limited loop
+        - 12.8
+        - 30.4
+        - 10.6
+        - 35.4
+      * - two-pole fit to the mid-band GBW
+        - 8.2
+        - 32.0
+        - 22.9
+        - 23.7
+      * - tanh-shaped end of slewing
+        - 18.2
+        - 27.1
+        - 8.3
+        - 31.2
+
+   The model now slews until it is within SR/wc of the tap bus, settles with one pole at the
+   measured crossover wc, and OUT follows through the second pole at wc tan(pm). That gives 11.0,
+   8.3, 0.2 and 11.0 % at the four corners. What is left is the tap bus, which the buffer's input
+   pushes 14 to 22 mV past its level while OUT slews. At the slow corners it then relaxes slowly,
+   and OUT on transistors overshoots by 0.6 to 0.7 LSB, which sets their time up. A model of that
+   push needs a gain per direction, two more parameters, and was not kept.
+
 Integration
 -----------
 
