@@ -213,3 +213,59 @@ macro with the extracted core, unless the entry names another run.
        switches and their gate resistors took the excursion below 2 LSB, under the 4 LSB row, so
        the delayed close was not needed.
      - Own row ``settle_glitch``.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, rebuilds,
+and runs against the row named in its [[fault]] entry. A fault counts as caught when that row, met on
+the product, fails on the copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Kind
+     - Caught by
+   * - C2's bottom plate drawn on gp instead of pc, layout alone (``c2_plate_on_gp.patch``)
+     - layout
+     - LVS of ``signoff/vdac_core.toml``
+   * - C2 on the diode side of the split mirror, schematic and layout alike (``c2_on_diode_side.patch``)
+     - circuit
+     - row ``phase_margin`` of ``signoff/vdac_core.toml`` (12 deg)
+   * - The input pair's tail drawn with six units instead of twelve, schematic and layout alike
+       (``tail_halved.patch``)
+     - circuit, moves the model's figures
+     - own row ``slew_down`` of ``signoff/vdac.toml``
+   * - The tap enables without their falling-edge copy (``tap_without_fall_copy.patch``)
+     - logic
+     - row ``logic_bench`` (98 failed checks)
+
+The tail fault halves the current that slews C1 and C2, and the model bench reads it through its own
+block runs. On a copy with the patch applied, ``signoff sim signoff/vdac.toml model --corner slow_hot``
+(extracted core) gave:
+
+.. list-table:: Tail fault at slow_hot, model bench
+   :header-rows: 1
+
+   * - Figure
+     - Product
+     - Tail halved
+   * - sr_up_vus, sr_down_vus (step block run)
+     - 57.2, 46.5
+     - 28.4, 23.8
+   * - gbw_low_mhz, pm_low_deg
+     - 37.9, 73.9
+     - 25.3, 83.0
+   * - model settle_up_ns, settle_down_ns
+     - 46.1, 46.6
+     - 66.5, 70.9
+   * - transistor_up_ns, transistor_down_ns
+     - 50.3, 46.0
+     - 71.3, 77.9
+   * - settle_error_pct
+     - 8.3
+     - 9.0
+
+The model follows the fault within the 15 % row, so the model row itself does not catch it. The slew
+rows do, at both slow corners (23.7 V/us down at slow_cold and 23.8 at slow_hot, against 30).

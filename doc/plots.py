@@ -14,7 +14,8 @@ import numpy  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import linearity, raw  # noqa: E402
-from meas.benches import stimulus  # noqa: E402
+from meas import sndr  # noqa: E402
+from meas.benches import model, stimulus  # noqa: E402
 
 DOC = Path(__file__).resolve().parent
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot"]
@@ -110,12 +111,34 @@ def wake_plot(run):
     figure.savefig(DOC / "wake.png", dpi=90)
 
 
+def spectrum_plot(run):
+    """Spectrum of the model's sine record at typ, in dB below the sine."""
+    wave = numpy.loadtxt(run / "spec/model/typ/sine.wave", ndmin=2)
+    samples = model.sine_samples(wave[:, 0], wave[:, 1])
+    ratio = sndr.sndr_db(samples, model.SINE_CYCLES)
+    power = numpy.abs(numpy.fft.rfft(samples - samples.mean())) ** 2
+    power_db = 10 * numpy.log10(power / power[model.SINE_CYCLES] + 1e-30)
+    rate_mhz = 1e3 / (model.SINE_HOLD * stimulus.PERIOD_NS)
+    frequency = numpy.arange(power.size) * rate_mhz / samples.size
+
+    figure, axis = plt.subplots(figsize=(8, 3.2))
+    axis.plot(frequency[1:], power_db[1:], linewidth=0.8)
+    axis.set_ylim(-110, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dB below the sine")
+    axis.set_title(f"model at typ, {samples.size} updates at {rate_mhz:g} MS/s, SNDR {ratio:.1f} dB", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "spectrum.png", dpi=90)
+
+
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vdac")
     settle_plot(run)
     linearity_plot(run)
     loop_plot(run)
     wake_plot(run)
+    spectrum_plot(run)
 
 
 if __name__ == "__main__":

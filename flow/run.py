@@ -26,6 +26,10 @@ def flow_make(*targets, log=None):
     command = ["make", "--no-print-directory", "-f", f"{os.environ['FLOW_HOME']}/Makefile",
                f"DESIGN_CONFIG={CONFIG}", "NUM_CORES=2", *targets]
     environment = dict(os.environ, TMPDIR="/tmp")
+    # The stock flow's stages are not safe under parallel make, and a parent make (make check -j)
+    # hands its job server down through MAKEFLAGS.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        environment.pop(name, None)
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     if log:
         with open(log, "a") as handle:

@@ -441,6 +441,13 @@ def sine_codes():
     return numpy.round(127.5 + SINE_AMPLITUDE * numpy.sin(2 * math.pi * SINE_CYCLES * n / SINE_UPDATES)).astype(int)
 
 
+def sine_samples(time_ns, out):
+    """Each update's OUT just before the edge that applies the next code."""
+    ends = SINE_FIRST + SINE_HOLD * (numpy.arange(SINE_UPDATES) + 1)
+    at_ns = numpy.array([stimulus.edge_ns(cycle) - 0.05 for cycle in ends])
+    return numpy.interp(at_ns, time_ns, out)
+
+
 def sine_sndr(folder, timings):
     wake = [event for event in stimulus.settle_schedule()[0] if event[0] < stimulus.SETTLE_UP]
     events = list(wake)
@@ -448,11 +455,7 @@ def sine_sndr(folder, timings):
         events += stimulus.load(SINE_FIRST + SINE_HOLD * index, int(code))
     end = SINE_FIRST + SINE_HOLD * SINE_UPDATES + 1
     time_ns, out = model_run(folder, "sine", events, end, 1000, timings)
-
-    # each update's OUT just before the edge that applies the next code
-    ends = SINE_FIRST + SINE_HOLD * (numpy.arange(SINE_UPDATES) + 1)
-    at_ns = numpy.array([stimulus.edge_ns(cycle) - 0.05 for cycle in ends])
-    samples = numpy.interp(at_ns, time_ns, out)
+    samples = sine_samples(time_ns, out)
     try:
         return sndr.sndr_db(samples, SINE_CYCLES)
     except ValueError as error:
