@@ -205,3 +205,10 @@ C2/C1 of the sweep settled slower in the macro
    to 64.0 deg. We take the cause to be the extracted wiring on gp and pc, which counts for more
    against the smaller C1, but no run separates it. The ratio went back to 2, and doc/c2c1.rst keeps
    both results.
+
+Flow bench failed under make check
+   Run by hand, the flow bench placed and routed the controller, but inside ``make check`` the stock
+   flow stopped at floorplan with no rule for 2_1_floorplan.sdc. ``make check`` runs the two
+   configurations with -j, and MAKEFLAGS handed its job server down through signoff to the stock
+   flow's make, whose stages are not safe in parallel. flow/run.py now drops MAKEFLAGS, MFLAGS and
+   MAKELEVEL before it calls the flow.
