@@ -108,6 +108,16 @@ LOAD, READY rises 345 ns after the EN edge at every corner.
    * - m + 10
      - BIAS_EN low, the IBIAS pin opened
 
+.. image:: wake.png
+   :width: 90%
+
+OUT is not held exactly at VREFL while the clamp is closed during wake-up (wake bench, extracted core).
+When the bias starts, the split mirror pulls the pseudo-cascode node from about 1.3 V to 2.9 V, and C2
+couples that step into OUT against the clamp: OUT rises to 1.71 V at slow_hot and 1.65 V at fast_hot
+and decays back within about 60 ns. When the buffer starts at cycle 8, its output NMOS turns on ahead
+of the PMOS and OUT dips to 0.81 V for about 10 ns. Both are over well before the clamp opens, and the
+host must not rely on OUT before READY.
+
 The stored code is kept through power-down. EN falling during wake-up enters power-down from wherever
 wake-up stands, and EN rising during power-down starts wake-up at cycle 0 once power-down is complete.
 RST_N low closes the clamp, turns off the buffer and the bias, and opens every ladder switch at once.
@@ -255,11 +265,157 @@ Characteristics
      - 354
      - 388
      - uA
+   * - Output noise, rms
+     - code 128, 1 kHz to 100 MHz, estimate from .noise
+     - 197
+     - 228
+     - 256
+     - uV
+   * - Output noise density
+     - code 128, at 1 kHz, 100 kHz and 1 MHz, typ, estimate from .noise
+     -
+     - 238, 27.8, 18.7
+     -
+     - nV/rtHz
+   * - SNDR (model)
+     - 1.006 MHz sine of codes at 0.99 of full scale, 10 MS/s, sampled at the end of each update
+     - 49.65
+     - 49.68
+     -
+     - dB
 
 The typical column is the typ corner, and min and max are over the four corners. The slew rate and
 quiescent current come from the step bench (``bench/blocks/core_step.sp``) and the unity-gain frequency
 from the loop bench, both benches of the same run. The worst settling, 50.3 ns up at slow_hot, leaves
 half of the 100 ns budget.
+
+The noise figures are estimates from an ngspice .noise run of the core driven by the ladder at code
+128 with the codes held (noise bench), since ngspice has no periodic noise analysis. The same run
+checks that an rppd unit makes 4kTR of thermal noise (ratio 1.000 at every corner). Flicker noise of
+the input pair sets the density at low frequency, and 0.26 mV rms at most is 0.07 LSB. The SNDR comes
+from the real-number model below, against 49.8 dB for an ideal 8-bit DAC at this amplitude.
+
+.. image:: settle.png
+   :width: 90%
+
+.. image:: linearity.png
+   :width: 90%
+
+.. image:: loop.png
+   :width: 90%
+
+The loop plot shows, at each corner, the code of least phase margin from the loop bench, with the loop
+opened between OUT and FB and the ladder driving the input.
+
+Real-number model
+-----------------
+
+model/vdac_model.sv is a real-number model of the ladder, level shifters, buffer and clamp for records
+that are too long for transistors. The enables select a code, whose target is that code's DC level
+from the ladder plus the buffer offset. Every enable edge reaches the model after the level shifter's
+delay, and the tap bus then moves to the target with the string's time constant. The buffer slews at
+SR while its error is beyond SR/(2 pi GBW), then settles with one pole at the loop's crossover GBW, and
+OUT follows through a second pole at GBW tan(PM). GBW and PM are interpolated in the target between
+their values at codes 0 and 255. While no tap is selected the tap bus holds, and while CLAMP is high
+OUT goes to VREFL. A two-pole loop with the same crossover and margin settled 14 to 36 % early, because
+the compensation zero below crossover leaves the closed loop close to a single pole (doc/failures.rst).
+
+The model bench takes every parameter from block runs at the corner in hand and writes them to the
+model's parameter file. The whole run gave:
+
+.. list-table:: Model parameters, model bench
+   :header-rows: 1
+
+   * - Parameter
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - GBW at code 0, code 255, MHz
+     - 50.0, 47.3
+     - 48.4, 44.2
+     - 37.9, 35.5
+     - 51.8, 51.9
+   * - PM at code 0, code 255, deg
+     - 70.8, 69.4
+     - 71.4, 70.4
+     - 73.9, 72.6
+     - 68.7, 66.7
+   * - SR up, down, V/us
+     - 67.3, 51.0
+     - 60.1, 44.7
+     - 57.2, 46.5
+     - 75.4, 59.2
+   * - string and tap bus lag, ns
+     - 2.27
+     - 3.10
+     - 3.80
+     - 1.90
+   * - level shifter delay, ns
+     - 2.03
+     - 2.06
+     - 2.96
+     - 2.00
+   * - buffer offset, mV
+     - -1.65
+     - -0.48
+     - -0.33
+     - -2.68
+   * - clamp time constant with 2 pF, ns
+     - 13.1
+     - 18.2
+     - 29.8
+     - 10.5
+
+.. list-table:: Full-scale settling, model against transistors, model bench
+   :header-rows: 1
+
+   * - Corner
+     - Model up, down, ns
+     - Transistors up, down, ns
+     - Larger difference, %
+   * - typ
+     - 36.1, 38.5
+     - 32.5, 38.6
+     - 11.0
+   * - slow_cold
+     - 39.3, 41.5
+     - 44.1, 43.0
+     - 11.0
+   * - slow_hot
+     - 46.1, 46.6
+     - 50.3, 46.0
+     - 8.3
+   * - fast_hot
+     - 33.4, 35.9
+     - 33.4, 35.9
+     - 0.2
+
+The transistor figures are the whole macro with the controller in d_cosim, as in the settle bench, on
+the extracted core. The model leaves out the buffer input's push on the tap bus during slewing, which at
+the slow corners gives the transistors an overshoot of 0.6 to 0.7 LSB on the step up.
+
+.. image:: spectrum.png
+   :width: 90%
+
+Controller
+----------
+
+vdac_ctrl is synthesised and routed through the kit's stock OpenROAD flow on sg13g2_stdcell. It has 441
+cells with 7806 um2 of cell area, 56 % of it in flip-flops, placed at 36 % utilisation. At 100 MHz with a
+5 % derate the routed design has 0.263 ns of setup slack at the slow Liberty (1.08 V, 125 C) and 0.136 ns
+of hold slack at the fast Liberty (1.32 V, -40 C), each timed with one Liberty loaded, and no routing or
+antenna violation (flow bench). The outputs are constrained to settle within 2 ns of either clock edge,
+which leaves the level shifters 3 ns of the 5 ns break-before-make gap.
+
+The logic bench runs the RTL around the real-number model in Icarus, with the model at the plan's
+slow-corner budget (30 V/us, 40 MHz, 55 deg, 5 ns of shifter). It checks wake-up with LOADs at cycles 5,
+19, 25 and 33, loads at 10 MS/s and back to back, EN changing during wake-up and power-down, reset in
+every state, break-before-make and one-hot enables on every edge, the tap open after every change of
+segment, no enable edge while Off, and READY only with OUT within 0.5 LSB of the applied code. None of
+its 11,626 checks fails, and the reset test finds no unknown output after RST_N first falls. On the
+step to the next segment (127 to 128, for example) the end switch on the node that both segments share
+stays closed alone for half a cycle, which the bench allows, since it keeps that end bus from floating.
 
 Layout
 ------

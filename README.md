@@ -43,13 +43,14 @@ from its extracted layout (capacitance only), and the ladder, level shifters, VD
 buffers on the controls from their schematics, with junction areas and estimated wire loads. signoff
 labels the macro's rows "schematic", since not every cell is drawn. The corners are typ (tt, 3.3 V,
 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot (ff, 3.6 V, 85 C).
-Mismatch runs use fixed seeds at typ.
+Mismatch runs use fixed seeds at typ. Rows marked (model) come from the real-number model, whose
+parameters the model bench takes from block runs at the same corner.
 
 | Row | Limit | Result | Worst case | Bench |
 |---|---|---|---|---|
 | Function, error from the endpoint line | at most 1 LSB | 0.089 to 0.131 LSB | slow_hot | function |
 | Full-scale settling up, to 0.5 LSB | at most 100 ns | 32.5 to 50.3 ns | slow_hot | settle |
-| Full-scale settling down, to 0.5 LSB | at most 100 ns | 36.0 to 46.0 ns | slow_hot | settle |
+| Full-scale settling down, to 0.5 LSB | at most 100 ns | 35.9 to 46.0 ns | slow_hot | settle |
 | DNL, 256 codes | at most 0.5 LSB | 0.093 to 0.150 LSB | slow_hot | linearity |
 | DNL, 12 mismatch samples | at most 0.5 LSB | 0.106 to 0.115 LSB | | linearity |
 | Monotonic, corners and 12 samples | monotonic | monotonic | | linearity |
@@ -60,35 +61,49 @@ Mismatch runs use fixed seeds at typ.
 | Power-down current from VDDA and IBIAS | at most 2 uA | 0.29 to 0.42 uA | fast_hot | pdown |
 | Active power at mid-scale | at most 2.5 mW | 1.54 mW | typ | power |
 | Offset, 3 sigma bounds of 30 samples (stretch) | within 10 mV | -7.7 to 5.3 mV | typ | offset |
+| SNDR, 1 MHz sine of codes at 10 MS/s (stretch, model) | at least 46 dB | 49.65 to 49.68 dB | slow_hot | model |
+| Model against transistors, full-scale settling | at most 15 % | 0.2 to 11.0 % | slow_cold | model |
+| Controller bench around the model, failed checks | none | none | | logic |
+| Controller outputs unknown after reset | none | none | | logic |
+| Controller routing violations, stock OpenROAD flow | none | none | | flow |
+| Controller setup and hold slack, 100 MHz, slow and fast Liberty, 5 % derate | at least 0 ns | 0.263 ns, 0.136 ns | | flow |
 | Slew rate up, 1 V step into 2 pF (own row) | at least 30 V/us | 57.5 to 75.6 V/us | slow_hot | step |
 | Slew rate down, 1 V step into 2 pF (own row) | at least 30 V/us | 44.5 to 59.1 V/us | slow_cold | step |
 | Wrong-way excursion on full-scale steps (own row) | at most 4 LSB | 0.84 to 1.68 LSB | fast_hot | settle |
 | VDDA and IBIAS current with VDDD absent (own row) | at most 2 uA | 0.036 to 0.091 uA | fast_hot | supply |
 | End switches closed with VDDD absent (own row) | none | none | | supply |
 | Controller sequence, break-before-make, stray enables, edges while Off, tap open on segment changes (own rows) | no error | no error | | ctrl |
+| Output noise at code 128, 1 kHz to 100 MHz, estimate from .noise (own row) | at most 977 uV | 197 to 256 uV | fast_hot | noise |
 | Core DRC, LVS (vdac_core.toml) | clean, match | clean, match | | |
 
-The whole-macro benches (function, settle, wake, pdown) run the controller's RTL in Icarus through d_cosim,
-with a kit buffer cell at transistor level on every control. Their first operating point does not
-converge, because every level shifter is driven from a controller that has not run yet, so ngspice starts
-them from its transient operating point (signoff notes this). RST_N is low from time zero, which sets
-every control within the first cycle. The power figure adds the reference string
-(0.12 mW), the analog macro on VDDA and VDDD (1.20 mW) and the synthesised controller at transistor level
-(0.22 mW, taken in the first cycles of wake-up). Not built yet, and so not measured: the real-number model
-(rows model_settle and sndr), the controller's logic bench and reset test, the OpenROAD flow, and the
-planted faults that need the model and the logic bench. They stand in [signoff/pending](signoff/pending).
-Both planted faults of the core (C2 on the wrong node in the layout alone, caught by LVS, and in
-schematic and layout alike, caught by the phase-margin row) are [[fault]] entries of
-signoff/vdac_core.toml.
+The whole-macro benches (function, settle, wake, pdown, and the model bench's transistor step) run the
+controller's RTL in Icarus through d_cosim, with a kit buffer cell at transistor level on every control.
+Their first operating point does not converge, because every level shifter is driven from a controller
+that has not run yet, so ngspice starts them from its transient operating point (signoff notes this).
+RST_N is low from time zero, which sets every control within the first cycle. The power figure adds
+the reference string (0.12 mW), the analog macro on VDDA and VDDD (1.20 mW) and the controller at
+transistor level as the OpenROAD flow synthesised it (0.22 mW, taken in the first cycles of wake-up).
+
+Four planted faults stand as [[fault]] entries, and signoff catches each: C2 on the wrong node in the
+layout alone (LVS) and in schematic and layout alike (phase margin), both in signoff/vdac_core.toml;
+the input pair's tail at half its units (the slew rows, and it moves the model's figures), and the tap
+enables without their falling-edge copy (the logic bench), both in signoff/vdac.toml.
+doc/design_review.rst lists them.
 
 ![Full-scale steps at the four corners](doc/settle.png)
 
-![DNL and INL at the four corners](doc/linearity.png)
+![Transfer, DNL and INL at the four corners](doc/linearity.png)
+
+![Loop gain at the code of least phase margin](doc/loop.png)
+
+![Wake-up at the four corners](doc/wake.png)
+
+![Spectrum of the model's sine record](doc/spectrum.png)
 
 ![The drawn core](doc/vdac_core.png)
 
-The first two plots are made by `make plots` (doc/plots.py) from the same signoff run, and the layout
-picture by layout/render.py from the built GDS.
+`make plots` (doc/plots.py) makes the first five plots from the same signoff run, and layout/render.py
+the layout picture from the built GDS.
 
 ## Set-up and use
 
@@ -100,7 +115,7 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 | `make check` | the tests: Python unit tests, then `signoff run` on every configuration in signoff/, side by side, each with its own log in build/ci/ and its time |
 
 `.ci/run` installs what it uses and calls `make check`, then prints signoff/pending and its run time. A
-whole run takes about 17 minutes on 8 cores. `make test` runs the Python tests alone, and
+whole run takes about RUNTIME minutes on 8 cores. `make test` runs the Python tests alone, and
 `signoff sim signoff/vdac.toml BENCH --corner typ` one bench at one corner.
 
 | Configuration | Kind | What it judges |
@@ -132,6 +147,20 @@ Port delays count from the mean clock arrival at the registers, so the SDC is re
 tree is built, and timing repair runs then. The inputs and READY are placed on the bottom edge and the
 level shifters' controls on the top edge, which keeps every pin away from the power ring's via stacks.
 
+### Real-number model
+
+model/vdac_model.sv models the analog part in SystemVerilog reals for long records in Icarus. The
+enables select a code, whose level is the ladder's DC level plus the buffer offset. After the level
+shifter's delay the tap bus moves there with the string's time constant, and the buffer slews at SR
+until it is within SR/(2 pi GBW) of the bus, then settles with a pole at the loop's crossover and a
+second pole at GBW tan(PM). The tap bus holds while no tap is selected, and the clamp pulls OUT to VREFL
+in power-down. The model reads its parameters from a file at run time (`+vdac_params=FILE`). The model
+bench (meas/benches/model.py) writes that file at each corner from block runs (loop AC at codes 0 and
+255, a ladder step for SR, lag and clamp, the ladder's 256 DC levels, the core's offset, a shifter's
+delay), then runs the full-scale steps on the transistors and on the model, and the SNDR record on the
+model. The logic bench runs the same model from the plan's slow-corner budget, so READY is checked
+against the slowest settling that the design allows.
+
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
 Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, Magic and netgen, the IHP SG13G2 kit
 under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. signoff judges
@@ -146,7 +175,8 @@ the verdict, and only `SIGNOFF PASS` is signed off. While items stand in signoff
 | ip/ | one SPICE subcircuit a file: vdac_analog, vdac_ladder, vdac_coarse, vdac_fine, vdac_end_switch, vdac_tap_switch, vdac_level_shifter, vdac_vddd_detect, vdac_core, vdac_buffer, vdac_bias, vdac_clamp |
 | layout/ | vdac_core.py, the KLayout script that draws the core from the kit's PCells, and render.py for its picture |
 | rtl/ | vdac_ctrl.sv, the controller |
-| bench/ | ngspice decks of the sign-off benches, the testbench harness, the d_cosim wrapper, block benches in bench/blocks/, host stimulus in bench/stim/ (written by meas/benches/stimulus.py), configurations of the sweeps outside CI in bench/sweeps/ |
+| model/ | vdac_model.sv, the real-number model of the analog part |
+| bench/ | ngspice decks of the sign-off benches, the testbench harness, the d_cosim wrapper, the controller's logic bench and reset test, the model's testbench, block benches in bench/blocks/, host stimulus in bench/stim/ (written by meas/benches/stimulus.py), configurations of the sweeps outside CI in bench/sweeps/ |
 | meas/ | measurement code (raw files, linearity, settling, worst-case picks) and the benches' post and command scripts, and the sweep scripts in meas/sweeps/ |
 | flow/ | the controller's configuration of the OpenROAD flow (config.mk, vdac_ctrl.sdc and its step scripts), the flow bench's script run.py, and spice.tcl, which turns the synthesised netlist into SPICE |
 | signoff/ | configurations, copies of the locked limits, pending list |
