@@ -113,9 +113,10 @@ LOAD, READY rises 345 ns after the EN edge at every corner.
 
 OUT is not held exactly at VREFL while the clamp is closed during wake-up (wake bench, extracted core).
 When the bias starts, the split mirror pulls the pseudo-cascode node from about 1.3 V to 2.9 V, and C2
-couples that step into OUT against the clamp: OUT rises to 1.71 V at slow_hot and 1.65 V at fast_hot
-and decays back within about 60 ns. When the buffer starts at cycle 8, its output NMOS turns on ahead
-of the PMOS and OUT dips to 0.81 V for about 10 ns. Both are over well before the clamp opens, and the
+couples that step into OUT against the clamp: OUT rises to 1.72 V at slow_hot and 1.66 V at fast_hot
+and decays back within about 60 ns, while at typ and slow_cold it stays within 0.1 V of VREFL. When the
+buffer starts at cycle 8, its output NMOS turns on ahead of the PMOS and OUT dips to between 0.78 V
+(slow_cold) and 0.93 V (fast_hot) for about 10 ns. Both are over well before the clamp opens, and the
 host must not rely on OUT before READY.
 
 The stored code is kept through power-down. EN falling during wake-up enters power-down from wherever
@@ -269,7 +270,7 @@ Characteristics
      - code 128, 1 kHz to 100 MHz, estimate from .noise
      - 197
      - 228
-     - 256
+     - 279
      - uV
    * - Output noise density
      - code 128, at 1 kHz, 100 kHz and 1 MHz, typ, estimate from .noise
@@ -292,7 +293,7 @@ half of the 100 ns budget.
 The noise figures are estimates from an ngspice .noise run of the core driven by the ladder at code
 128 with the codes held (noise bench), since ngspice has no periodic noise analysis. The same run
 checks that an rppd unit makes 4kTR of thermal noise (ratio 1.000 at every corner). Flicker noise of
-the input pair sets the density at low frequency, and 0.26 mV rms at most is 0.07 LSB. The SNDR comes
+the input pair sets the density at low frequency, and 0.28 mV rms at most (slow_hot) is 0.07 LSB. The SNDR comes
 from the real-number model below, against 49.8 dB for an ideal 8-bit DAC at this amplitude.
 
 .. image:: settle.png
@@ -401,8 +402,9 @@ the slow corners gives the transistors an overshoot of 0.6 to 0.7 LSB on the ste
 Controller
 ----------
 
-vdac_ctrl is synthesised and routed through the kit's stock OpenROAD flow on sg13g2_stdcell. It has 441
-cells with 7806 um2 of cell area, 56 % of it in flip-flops, placed at 36 % utilisation. At 100 MHz with a
+vdac_ctrl is synthesised and routed through the kit's stock OpenROAD flow on sg13g2_stdcell. After synthesis it has 441
+cells with 7805 um2 of cell area, 56 % of it in flip-flops, on a core sized for 36 % utilisation;
+placement, the clock tree and timing repair take it to 9431 um2 (43 %). At 100 MHz with a
 5 % derate the routed design has 0.263 ns of setup slack at the slow Liberty (1.08 V, 125 C) and 0.136 ns
 of hold slack at the fast Liberty (1.32 V, -40 C), each timed with one Liberty loaded, and no routing or
 antenna violation (flow bench). The outputs are constrained to settle within 2 ns of either clock edge,

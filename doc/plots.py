@@ -72,7 +72,9 @@ def loop_plot(run):
             crossing = numpy.flatnonzero((gain[:-1] >= 0) & (gain[1:] < 0))
             if not len(crossing):
                 raise SystemExit(f"{path}: the loop gain never crosses 0 dB")
-            margin = 180 + phase[crossing[0]]
+            i = crossing[0]
+            share = gain[i] / (gain[i] - gain[i + 1])
+            margin = 180 + phase[i] + share * (phase[i + 1] - phase[i])
             if worst is None or margin < worst[0]:
                 worst = (margin, path.stem.split("_")[1], wave)
         if worst is None:
@@ -103,6 +105,7 @@ def wake_plot(run):
         if len(ready):
             axis.axvline(time[ready[0]], color=line.get_color(), linestyle=":", linewidth=1)
     axis.set_xlim(-20, 420)
+    axis.set_ylim(0.6, 2.4)
     axis.set_xlabel("time from the CLK edge that sees EN (ns); dotted: READY rises")
     axis.set_ylabel("OUT (V)")
     axis.legend(fontsize=8)

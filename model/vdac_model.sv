@@ -135,7 +135,7 @@ module vdac_model (
   // second pole at wc tan(pm).
   // The loop gain flattens just below crossover (a compensation zero), which keeps
   // the closed loop near a single pole at wc. Taken as two interacting poles
-  // (wn = wc / sqrt(cos pm)), the model settled 12 to 36 % early at the corners.
+  // (wn = wc / sqrt(cos pm)), the model settled 14 to 36 % early at the corners.
   real bus, node, error, wc, pm, second_pole, slew, move;
 
   initial begin

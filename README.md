@@ -73,7 +73,7 @@ parameters the model bench takes from block runs at the same corner.
 | VDDA and IBIAS current with VDDD absent (own row) | at most 2 uA | 0.036 to 0.091 uA | fast_hot | supply |
 | End switches closed with VDDD absent (own row) | none | none | | supply |
 | Controller sequence, break-before-make, stray enables, edges while Off, tap open on segment changes (own rows) | no error | no error | | ctrl |
-| Output noise at code 128, 1 kHz to 100 MHz, estimate from .noise (own row) | at most 977 uV | 197 to 256 uV | fast_hot | noise |
+| Output noise at code 128, 1 kHz to 100 MHz, estimate from .noise (own row) | at most 977 uV | 197 to 279 uV | slow_hot | noise |
 | Core DRC, LVS (vdac_core.toml) | clean, match | clean, match | | |
 
 The whole-macro benches (function, settle, wake, pdown, and the model bench's transistor step) run the
@@ -115,7 +115,7 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 | `make check` | the tests: Python unit tests, then `signoff run` on every configuration in signoff/, side by side, each with its own log in build/ci/ and its time |
 
 `.ci/run` installs what it uses and calls `make check`, then prints signoff/pending and its run time. A
-whole run takes about RUNTIME minutes on 8 cores. `make test` runs the Python tests alone, and
+whole run takes about 20 minutes on 8 cores (1211 s for `.ci/run`). `make test` runs the Python tests alone, and
 `signoff sim signoff/vdac.toml BENCH --corner typ` one bench at one corner.
 
 | Configuration | Kind | What it judges |
