@@ -68,13 +68,11 @@ def loop_plot(run):
         worst = None
         for path in sorted(folder.glob("loop_*.raw")):
             wave = raw.read(path)
-            gain, phase = wave["loop_db"].real, wave["loop_ph"].real
-            crossing = numpy.flatnonzero((gain[:-1] >= 0) & (gain[1:] < 0))
-            if not len(crossing):
-                raise SystemExit(f"{path}: the loop gain never crosses 0 dB")
-            i = crossing[0]
-            share = gain[i] / (gain[i] - gain[i + 1])
-            margin = 180 + phase[i] + share * (phase[i + 1] - phase[i])
+            loop = 10 ** (wave["loop_db"].real / 20) * numpy.exp(1j * numpy.radians(wave["loop_ph"].real))
+            try:
+                _, margin = model.crossover(wave["frequency"].real, loop)
+            except model.BenchError as error:
+                raise SystemExit(f"{path}: {error}") from error
             if worst is None or margin < worst[0]:
                 worst = (margin, path.stem.split("_")[1], wave)
         if worst is None:
