@@ -25,9 +25,12 @@ First review
      - A single-pole model reads full-scale settling 22 to 28 % fast at 55 to 60 degrees of phase
        margin, and leaves out the half cycle, the level shifter and the string lag.
      - high
-     - The model adds a dead time and a string lag from block runs and settles as a second-order
-       loop from GBW and phase margin.
-     - Row ``model_settle`` at every corner. The model is not built yet (pending key ``model``).
+     - The model adds the level shifter's delay and the string lag from block runs of the model
+       bench. A second-order loop from GBW and phase margin, as first planned, still read settling
+       14 to 36 % early (doc/failures.rst, "Two-pole model settled early"), so the model slews,
+       then settles with one pole at the measured crossover and a second at GBW tan(PM).
+     - Row ``model_settle`` at every corner (bench ``model``, against the whole macro on the
+       extracted core).
    * - 2
      - With SR = 2 pi GBW (Itail/gm1) r, a pair near its tail limit at slow_cold slews at 13 to
        20 V/us, so full-scale settling reaches 90 to 118 ns.
@@ -38,7 +41,8 @@ First review
      - Rows ``settle_up`` and ``settle_down`` at every corner. Bench ``loop`` prints ``gbw_mhz``
        and ``tail_margin_mv``. Bench ``step`` (``bench/blocks/core_step.sp``) holds SR up and down
        to at least 30 V/us at every corner (own rows ``slew_up`` and ``slew_down``). The C2/C1
-       sweep over 1 to 3 at every corner is not built yet (pending key ``c2c1_sweep``).
+       sweep over seven ratios at the four corners runs outside CI (``make c2c1``,
+       doc/c2c1.rst).
    * - 3
      - A split mirror device with its drain-side part in triode leaves no low-impedance node, so
        C2 acts as plain Miller compensation.
@@ -53,8 +57,8 @@ First review
      - high
      - From cycle 19 every LOAD applies its code and restarts the 15-cycle count.
      - Bench ``function`` loads code 200 at cycle 25 of its second wake and judges the settled
-       level. The logic bench with LOADs at cycles 5, 19, 25 and 33 is not built yet (pending key
-       ``logic``).
+       level. Row ``logic_bench`` (bench ``logic``) wakes with LOADs at cycles 5, 19, 25 and 33
+       and checks that READY rises only with OUT of the model within 0.5 LSB of the applied code.
    * - 5
      - Power-down from code 255 closes the clamp on a driven 2.19 V output. Reset at code 255
        opens C16 and closes C0 together and shorts the references.
@@ -65,8 +69,9 @@ First review
      - Bench ``function`` powers down from code 240 and prints ``clamp_peak_ma`` and
        ``vrefl_excursion_mv``. Bench ``ctrl`` checks the sequence (``controller_sequence``),
        break-before-make (``controller_break_before_make``) and that code zero closes on the
-       first falling edge after reset (``reset_close_ns``). The reset check of every enable in
-       the logic bench is pending (key ``logic``).
+       first falling edge after reset (``reset_close_ns``). Row ``logic_bench`` resets in every
+       state and checks every enable after it, and row ``logic_reset`` (the reset test) finds no
+       unknown output after reset.
    * - 6
      - Power-down pulled the IBIAS diode to VSS, so a 10 uA source hung from VDDA gave 10.36 uA at
        fast_hot.
@@ -81,8 +86,8 @@ First review
      - Shifters sized at that crossing. Both outputs come from the node that the input-side NMOS
        pulls down, so opening follows the fast edge.
      - Bench ``settle`` prints ``overlap_ns`` and ``vrefh_peak_ma``. ``bench/blocks/shifter.sp``
-       was run once at the crossing (1.30 ns up, 1.48 ns down). A kept crossing row is pending
-       (key ``crossing_runs``).
+       was run once at the crossing (1.30 ns up, 1.48 ns down). ``make crossings``, outside CI,
+       runs it at four crossings (doc/crossings.rst); no crossing row is kept in signoff.
    * - 8
      - Minimum-length shifter and driver devices see 3.6 V, beyond the rating that holds for L of
        0.6 um (NMOS) and 0.5 um (PMOS) at 3.3 V.
@@ -96,8 +101,8 @@ First review
        for a whole CI run.
      - low
      - Budgets corrected, pair at 40 um2, a prime number of sine cycles, CI time printed.
-     - Row ``active_power``. Stretch row ``offset``. Stretch row ``sndr`` (pending key
-       ``model``). ``.ci/run`` prints its run time.
+     - Row ``active_power``. Stretch row ``offset``. Stretch row ``sndr`` (bench ``model``).
+       ``.ci/run`` prints its run time.
 
 Second review
 -------------
