@@ -141,6 +141,13 @@ module vdac_ctrl_tb;
     end
   end
 
+  // The applied code's end switches, with its tap closed or, for the cycle
+  // after a segment change, still open.
+  function automatic bit selects(input int value);
+    return sel_c === coarse_of(value)
+        && (sel_f === tap_of(value) || (ref_segment_change && sel_f === '0));
+  endfunction
+
   // Code zero closes on the first falling edge after reset. The flag is set
   // half a nanosecond later so that the Off monitor does not take that
   // closing for an edge while Off.
@@ -161,8 +168,10 @@ module vdac_ctrl_tb;
   function automatic logic [15:0] expected_taps();
     if (!rst_n || !ref_closed)
       return '0;
+    if (ref_segment_change)
+      return '0;
     if (clk)
-      return ref_segment_change ? '0 : tap_of(ref_before) & tap_of(ref_applied);
+      return tap_of(ref_before) & tap_of(ref_applied);
     return tap_of(ref_applied);
   endfunction
 
@@ -236,18 +245,18 @@ module vdac_ctrl_tb;
     tap_last = sel_f;
   end
 
-  // tap open from a segment-changing edge to the next falling edge
+  // tap open from a segment-changing edge to the rising edge after it
   always @(sel_f)
-    if (clk && ref_segment_change && sel_f != '0)
-      check(1'b0, $sformatf("sel_f %b closed before the falling edge after a segment change", sel_f));
+    if (ref_segment_change && sel_f != '0)
+      check(1'b0, $sformatf("sel_f %b closed before the rising edge after a segment change", sel_f));
 
-  always @(posedge clk) begin
+  always @(clk) begin
     #1;
     if (ref_segment_change)
       check(sel_f === '0, $sformatf("sel_f %b after a segment-changing edge", sel_f));
-    #(HalfCycle - 1.2);
+    #(HalfCycle - 2.2);
     if (ref_segment_change)
-      check(sel_f === '0, $sformatf("sel_f %b just ahead of the falling edge after a segment change", sel_f));
+      check(sel_f === '0, $sformatf("sel_f %b just ahead of an edge after a segment change", sel_f));
   end
 
   // no switch-enable edge while Off
@@ -326,7 +335,7 @@ module vdac_ctrl_tb;
       drive_load(cycle + 1 < 64 ? wake_loads[cycle + 1] : -1);
 
       #(HalfCycle);
-      check(selected_code(sel_c, sel_f) == applied,
+      check(selects(applied),
             $sformatf("wake-up cycle %0d: switches select code %0d, expected %0d",
                       cycle, selected_code(sel_c, sel_f), applied));
     end
@@ -350,7 +359,7 @@ module vdac_ctrl_tb;
         en = 1'b1;
       if (cycle < 10) begin
         #(HalfCycle);
-        check(selected_code(sel_c, sel_f) == 0,
+        check(selects(0),
               $sformatf("power-down cycle %0d: switches select code %0d", cycle, selected_code(sel_c, sel_f)));
       end
     end
@@ -369,7 +378,7 @@ module vdac_ctrl_tb;
         load = 1'b0;
 
       #(HalfCycle);
-      check(selected_code(sel_c, sel_f) == codes[index],
+      check(selects(codes[index]),
             $sformatf("LOAD of %0d: switches select code %0d", codes[index], selected_code(sel_c, sel_f)));
       check(ready === 1'b1, $sformatf("LOAD of %0d: READY low", codes[index]));
       if (spacing > 1)

@@ -2,9 +2,10 @@
 // enables, and sequences the analog part through wake-up and power-down. The
 // enables are registered on the rising edge and ANDed with a falling-edge copy,
 // so a switch opens on the edge that takes a code and closes half a cycle
-// later. Every change of segment also opens the tap for that half cycle, even
-// when its index stays. READY rises once the applied code has had 15 cycles to
-// settle.
+// later. A change of segment opens the tap for a whole cycle, even when its
+// index stays, so the tap closes half a cycle after the new end switches and
+// their kick on the end buses has died down before the buffer sees the string.
+// READY rises once the applied code has had 15 cycles to settle.
 
 module vdac_ctrl (
   input  logic        clk,
@@ -44,8 +45,8 @@ module vdac_ctrl (
   logic        apply;
   logic [7:0]  apply_code;
   logic [16:0] coarse_rise, coarse_fall;
-  logic [15:0] tap_rise, tap_fall;
-  logic        toggle_rise, toggle_fall;
+  logic [15:0] tap_rise, tap_fall, tap_target;
+  logic        segment_change;
   logic [16:0] coarse_decoded;
   logic [15:0] tap_decoded;
   logic [3:0]  segment;
@@ -176,25 +177,24 @@ module vdac_ctrl (
     tap_decoded[tap] = 1'b1;
   end
 
+  assign segment_change = apply && coarse_decoded != coarse_rise;
+
   // rising-edge enables
+  // A segment-changing edge clears the tap enables and keeps the new tap in
+  // tap_target. The next rising edge takes it, back-to-back loads aside, half a
+  // cycle after the falling-edge copy has taken it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       coarse_rise <= 17'b11;
       tap_rise    <= 16'b1;
+      tap_target  <= 16'b1;
     end else if (apply) begin
       coarse_rise <= coarse_decoded;
-      tap_rise    <= tap_decoded;
+      tap_rise    <= segment_change ? '0 : tap_decoded;
+      tap_target  <= tap_decoded;
+    end else begin
+      tap_rise <= tap_target;
     end
-  end
-
-  // The toggle flips on every edge that changes the segment, back-to-back
-  // loads included. Until its falling-edge copy follows, the tap stays open,
-  // so the buffer holds the old level while the end buses switch.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      toggle_rise <= 1'b0;
-    else if (apply && coarse_decoded != coarse_rise)
-      toggle_rise <= ~toggle_rise;
   end
 
   // Reset clears the falling-edge copy rather than loading code zero, so every
@@ -204,17 +204,15 @@ module vdac_ctrl (
     if (!rst_n) begin
       coarse_fall <= '0;
       tap_fall    <= '0;
-      toggle_fall <= 1'b0;
     end else begin
       coarse_fall <= coarse_rise;
-      tap_fall    <= tap_rise;
-      toggle_fall <= toggle_rise;
+      tap_fall    <= tap_target;
     end
   end
 
   // Two gate levels whose inputs never change on the same edge, so no glitch
   // reaches a switch.
   assign sel_c = coarse_rise & coarse_fall;
-  assign sel_f = tap_rise & tap_fall & {16{~(toggle_rise ^ toggle_fall)}};
+  assign sel_f = tap_rise & tap_fall;
 
 endmodule

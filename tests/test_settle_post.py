@@ -1,7 +1,12 @@
+import re
+from pathlib import Path
+
 import numpy
 import pytest
 
-from meas.benches.settle import charge_pc, wrong_way_v
+from meas.benches.settle import charge_pc, find_step, wrong_way_lsb, wrong_way_v
+from meas.benches.stimulus import (SETTLE_DOWN, SETTLE_END, SETTLE_MID_DOWN, SETTLE_MID_UP, SETTLE_UP,
+                                   change_ns, edge_ns, settle_steps)
 
 # 10 ps grid over 400 ns; times in ns as the post script reads them
 TIME = numpy.linspace(0.0, 400.0, 40001)
@@ -68,3 +73,59 @@ def test_charge_of_a_garbled_record_fails():
     current[100] = numpy.inf
     with pytest.raises(ValueError):
         charge_pc(TIME, current, START, STOP)
+
+
+def schedule_wave(steps, bumps):
+    """OUT over `steps` of the schedule's form, with a triangular wrong-way bump of `bumps[i]` LSB
+    2 ns after step i's rising edge, and a 2 ns time constant towards each new level from 5 ns."""
+    lsb = 1.0 / 256
+    time = numpy.linspace(0.0, change_ns(steps[-1][3]), int(change_ns(steps[-1][3]) * 100) + 1)
+    wave = numpy.full_like(time, 1.2)
+    for (before, after, load_cycle, end_cycle), bump in zip(steps, bumps):
+        start = edge_ns(load_cycle)
+        inside = time >= start
+        sign = 1 if after > before else -1
+        level = 1.2 + before * lsb + (after - before) * lsb * (1 - numpy.exp(-numpy.clip(time[inside] - start - 5, 0, None) / 2.0))
+        wave[inside] = level - sign * bump * lsb * numpy.clip(1 - numpy.abs(time[inside] - start - 2) / 0.5, 0, None)
+    return time, wave
+
+
+STEPS = [(0, 136, 10, 20), (136, 152, 20, 30), (152, 120, 30, 40)]
+
+
+def test_mid_step_is_found_once():
+    assert find_step(STEPS, 136, 152) == (136, 152, 20, 30)
+    with pytest.raises(ValueError):
+        find_step(STEPS, 152, 136)
+    with pytest.raises(ValueError):
+        find_step(STEPS + [(136, 152, 40, 50)], 136, 152)
+
+
+def test_wrong_way_of_each_step():
+    time, wave = schedule_wave(STEPS, [1.0, 3.0, 2.0])
+    assert wrong_way_lsb(time, wave, STEPS) == pytest.approx([1.0, 3.0, 2.0], abs=0.02)
+    time, wave = schedule_wave(STEPS, [3.0, 1.0, 2.0])
+    assert wrong_way_lsb(time, wave, STEPS) == pytest.approx([3.0, 1.0, 2.0], abs=0.02)
+
+
+def test_step_against_its_codes_fails():
+    time, wave = schedule_wave(STEPS, [0.0, 0.0, 0.0])
+    swapped = [(136, 0, 10, 20)] + STEPS[1:]
+    with pytest.raises(ValueError):
+        wrong_way_lsb(time, wave, swapped)
+
+
+def test_schedule_has_the_mid_steps_after_full_scale():
+    steps = settle_steps()
+    assert steps[0] == (0, 255, SETTLE_UP, SETTLE_DOWN)
+    assert steps[1] == (255, 0, SETTLE_DOWN, SETTLE_END)
+    assert find_step(steps, *SETTLE_MID_UP)[2] >= SETTLE_END
+    assert find_step(steps, *SETTLE_MID_DOWN)[2] >= SETTLE_END
+    for (_, after, _, end), (before, _, load_cycle, _) in zip(steps, steps[1:]):
+        assert after == before and end == load_cycle
+
+
+def test_deck_runs_to_the_end_of_the_schedule():
+    deck = (Path(__file__).resolve().parents[1] / "bench" / "settle.sp").read_text()
+    stops = re.findall(r"^tran \S+ (\S+)n", deck, re.MULTILINE)
+    assert [float(stop) for stop in stops] == [change_ns(settle_steps()[-1][3])]

@@ -209,8 +209,9 @@ foreach node sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_
   let off_edges = off_edges + mean(abs(last[1, length(last) - 1] - last[0, length(last) - 2])) * (length(last) - 1)
 end
 
-* Every edge that changes the segment must hold every tap open until the next falling edge.
-* Such an edge leaves all end-switch enables low until that falling edge.
+* Every edge that changes the segment must hold every tap open until the next rising edge,
+* half a cycle after the new end switches close. Such an edge leaves all end-switch enables
+* low until the falling edge after it.
 let segment_edges = 0
 let tap_misses = 0
 let edge = 1
@@ -229,7 +230,7 @@ while edge lt 99
   if changed gt 0
     let segment_edges = segment_edges + 1
     let open_from = floor((at + 0.8n) / step)
-    let open_to = floor((at + 5n) / step)
+    let open_to = floor((at + 9.5n) / step)
     let missed = 0
     foreach node sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11 sel_f12 sel_f13 sel_f14 sel_f15
       if vecmax(v($node)[open_from, open_to]) gt mid

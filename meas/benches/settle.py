@@ -1,4 +1,4 @@
-"""Post script of the settle bench: full-scale settling from the registering CLK edge."""
+"""Post script of the settle bench: full-scale and mid-string settling from the registering CLK edge."""
 import numpy
 
 from meas import settling
@@ -16,19 +16,40 @@ def step_ns(time, out, load_cycle, end_cycle):
     return settling.settling_time(time[inside], out[inside], start, final, common.LSB_V / 2)
 
 
-def wrong_way_v(time, out, start_ns, stop_ns):
+def wrong_way_v(time, out, start_ns, stop_ns, rising=None):
     """Largest excursion of a step against its own direction, in volts (zero if none).
 
-    The direction comes from the levels settled before start_ns and before stop_ns.
+    The direction comes from the levels settled before start_ns and before stop_ns, and must
+    agree with `rising` where that is given.
     """
     time, out = _checked(time, out, start_ns, stop_ns)
     initial = common.mean_over(time, out, start_ns - SETTLED_NS, start_ns)
     final = common.mean_over(time, out, stop_ns - SETTLED_NS, stop_ns)
     if abs(final - initial) < 10 * common.LSB_V:
         raise ValueError(f"no step between {start_ns:g} and {stop_ns:g} ns: {initial:.4f} V to {final:.4f} V")
+    if rising is not None and rising != (final > initial):
+        raise ValueError(f"the step at {start_ns:g} ns goes from {initial:.4f} V to {final:.4f} V, "
+                         f"against its codes")
     inside = (time >= start_ns) & (time <= stop_ns)
     against = (initial - out[inside]) if final > initial else (out[inside] - initial)
     return float(max(against.max(), 0.0))
+
+
+def find_step(steps, before, after):
+    """The one step of `steps` from code `before` to code `after`."""
+    found = [step for step in steps if step[:2] == (before, after)]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} steps from code {before} to {after} in the schedule")
+    return found[0]
+
+
+def wrong_way_lsb(time, out, steps):
+    """Wrong-way excursion of each step, in LSB, in the order of `steps`."""
+    excursions = []
+    for before, after, load_cycle, end_cycle in steps:
+        start, stop = stimulus.change_ns(load_cycle), stimulus.change_ns(end_cycle)
+        excursions.append(wrong_way_v(time, out, start, stop, rising=after > before) / common.LSB_V)
+    return excursions
 
 
 def charge_pc(time, current, start_ns, stop_ns):
@@ -56,18 +77,27 @@ def main():
     print(f"up_ns = {step_ns(time, out, stimulus.SETTLE_UP, stimulus.SETTLE_DOWN):.3f}")
     print(f"down_ns = {step_ns(time, out, stimulus.SETTLE_DOWN, stimulus.SETTLE_END):.3f}")
 
-    # wrong-way excursion and reference charge of each step
-    steps = {"up": (stimulus.SETTLE_UP, stimulus.SETTLE_DOWN), "down": (stimulus.SETTLE_DOWN, stimulus.SETTLE_END)}
-    glitch = []
-    for name, (load_cycle, end_cycle) in steps.items():
-        start, stop = stimulus.change_ns(load_cycle), stimulus.change_ns(end_cycle)
-        glitch.append(wrong_way_v(time, out, start, stop) / common.LSB_V)
-        print(f"glitch_{name}_lsb = {glitch[-1]:.3f}")
-        print(f"qrefh_{name}_pc = {charge_pc(time, wave['i(vrefh_src)'], start, stop):.4f}")
-        print(f"qrefl_{name}_pc = {charge_pc(time, wave['i(vrefl_src)'], start, stop):.4f}")
-    print(f"glitch_lsb = {max(glitch):.3f}")
+    # rails to the middle taps
+    steps = stimulus.settle_steps()
+    for name, codes in (("mid_up", stimulus.SETTLE_MID_UP), ("mid_down", stimulus.SETTLE_MID_DOWN)):
+        _, _, load_cycle, end_cycle = find_step(steps, *codes)
+        print(f"{name}_ns = {step_ns(time, out, load_cycle, end_cycle):.3f}")
 
-    # VREFH current beyond its string current
+    # wrong-way excursion of every step, and reference charge of the full-scale ones
+    excursions = wrong_way_lsb(time, out, steps)
+    for index, ((before, after, load_cycle, end_cycle), excursion) in enumerate(zip(steps, excursions)):
+        name = ("up", "down")[index] if index < 2 else f"{before}_{after}"
+        print(f"glitch_{name}_lsb = {excursion:.3f}")
+        if index < 2:
+            start, stop = stimulus.change_ns(load_cycle), stimulus.change_ns(end_cycle)
+            print(f"qrefh_{name}_pc = {charge_pc(time, wave['i(vrefh_src)'], start, stop):.4f}")
+            print(f"qrefl_{name}_pc = {charge_pc(time, wave['i(vrefl_src)'], start, stop):.4f}")
+    worst = int(numpy.argmax(excursions))
+    print(f"glitch_lsb = {excursions[worst]:.3f}")
+    print(f"glitch_from_code = {steps[worst][0]}")
+    print(f"glitch_to_code = {steps[worst][1]}")
+
+    # VREFH current beyond its string current, over every step
     start = stimulus.change_ns(stimulus.SETTLE_UP)
     before = common.value_at(time, wave["i(vrefh_src)"], start)
     inside = time > start

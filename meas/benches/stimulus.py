@@ -66,9 +66,34 @@ SETTLE_UP = 50
 SETTLE_DOWN = 90
 SETTLE_END = 130
 
+# Then steps that change segment in mid-string, as (code, cycles held), from code 0 at SETTLE_END.
+# Coarse node i has a Thevenin resistance of Rc i (16 - i) / 16, so the end buses' charge moves
+# nodes 7 to 10 the most, and taps 7 and 8 sit farthest from both buses. Every code here is on one
+# of those taps. 0 to 136 and 255 to 120 come from the rails into the middle segments, moving both
+# buses, and give the mid-string settling figures. A change to the next segment keeps one bus on
+# the shared node and moves the other by two nodes, EB up from an odd segment and EA up from an
+# even one, so 120 to 136 (EB) and 136 to 152 (EA) are taken both ways. 136 to 255 and 120 to 0
+# leave the middle again. Back-to-back loads are left to the controller's benches.
+SETTLE_MIDDLE = [(136, 16), (152, 10), (136, 10), (120, 10), (136, 10), (255, 12), (120, 16), (0, 12)]
+SETTLE_MID_UP = (0, 136)
+SETTLE_MID_DOWN = (255, 120)
+
+
+def settle_steps():
+    """(code before, code after, load cycle, end cycle) of each step of the settle bench, full scale first."""
+    steps = [(0, 255, SETTLE_UP, SETTLE_DOWN), (255, 0, SETTLE_DOWN, SETTLE_END)]
+    code, cycle = 0, SETTLE_END
+    for target, hold in SETTLE_MIDDLE:
+        steps.append((code, target, cycle, cycle + hold))
+        code, cycle = target, cycle + hold
+    return steps
+
 
 def settle_schedule():
-    return _power_up(0, 5) + load(SETTLE_UP, 255) + load(SETTLE_DOWN, 0), SETTLE_END
+    events = _power_up(0, 5)
+    for _, code, cycle, _ in settle_steps():
+        events += load(cycle, code)
+    return events, settle_steps()[-1][3]
 
 
 # wake: code 128 stored while powered down, then EN rises
