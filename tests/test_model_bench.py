@@ -76,8 +76,9 @@ def settle_times(folder, figures):
 
 
 def test_model_settles_with_the_pole_at_crossover(tmp_path):
-    # the switches close half a cycle after the registering edge, then a single pole at 50 MHz
-    expected = stimulus.PERIOD_NS / 2 + math.log(SPAN / (0.5 / 256)) / (2 * math.pi * 50e6) * 1e9
+    # a full-scale step changes segment, so the tap closes a cycle after the registering edge,
+    # then a single pole at 50 MHz
+    expected = stimulus.PERIOD_NS + math.log(SPAN / (0.5 / 256)) / (2 * math.pi * 50e6) * 1e9
     up, down = settle_times(tmp_path, parameters())
     assert up == pytest.approx(expected, abs=0.15)
     assert down == pytest.approx(expected, abs=0.15)
@@ -88,8 +89,8 @@ def test_model_slews_at_its_slew_rates(tmp_path):
     up, down = settle_times(tmp_path, parameters(sr_up_vus=50.0, sr_down_vus=25.0, gbw_low_mhz=5000.0,
                                                  gbw_high_mhz=5000.0))
     band = 0.5 / 256
-    assert up == pytest.approx(stimulus.PERIOD_NS / 2 + (SPAN - band) / 0.050, abs=0.3)
-    assert down == pytest.approx(stimulus.PERIOD_NS / 2 + (SPAN - band) / 0.025, abs=0.3)
+    assert up == pytest.approx(stimulus.PERIOD_NS + (SPAN - band) / 0.050, abs=0.3)
+    assert down == pytest.approx(stimulus.PERIOD_NS + (SPAN - band) / 0.025, abs=0.3)
 
 
 def test_model_adds_the_shifter_delay(tmp_path):

@@ -90,15 +90,15 @@ def schedule_wave(steps, bumps):
     return time, wave
 
 
-STEPS = [(0, 136, 10, 20), (136, 152, 20, 30), (152, 120, 30, 40)]
+STEPS = [(0, 136, 10, 20), (136, 137, 20, 30), (137, 120, 30, 40)]
 
 
 def test_mid_step_is_found_once():
-    assert find_step(STEPS, 136, 152) == (136, 152, 20, 30)
+    assert find_step(STEPS, 136, 137) == (136, 137, 20, 30)
     with pytest.raises(ValueError):
-        find_step(STEPS, 152, 136)
+        find_step(STEPS, 137, 136)
     with pytest.raises(ValueError):
-        find_step(STEPS + [(136, 152, 40, 50)], 136, 152)
+        find_step(STEPS + [(136, 137, 40, 50)], 136, 137)
 
 
 def test_wrong_way_of_each_step():
@@ -115,6 +115,15 @@ def test_step_against_its_codes_fails():
         wrong_way_lsb(time, wave, swapped)
 
 
+def test_one_lsb_step_that_did_not_happen_fails():
+    time, wave = schedule_wave(STEPS, [0.0, 0.0, 0.0])
+    assert wrong_way_lsb(time, wave, STEPS) == pytest.approx([0.0, 0.0, 0.0], abs=1e-6)
+    # a wave that stays at code 136 where the schedule asks for 137
+    stuck = schedule_wave([(0, 136, 10, 20), (136, 136, 20, 30), (136, 120, 30, 40)], [0.0, 0.0, 0.0])[1]
+    with pytest.raises(ValueError):
+        wrong_way_lsb(time, stuck, STEPS)
+
+
 def test_schedule_has_the_mid_steps_after_full_scale():
     steps = settle_steps()
     assert steps[0] == (0, 255, SETTLE_UP, SETTLE_DOWN)
@@ -123,6 +132,8 @@ def test_schedule_has_the_mid_steps_after_full_scale():
     assert find_step(steps, *SETTLE_MID_DOWN)[2] >= SETTLE_END
     for (_, after, _, end), (before, _, load_cycle, _) in zip(steps, steps[1:]):
         assert after == before and end == load_cycle
+    # every step changes segment, since the glitch figure is taken over all of them
+    assert all(before // 16 != after // 16 for before, after, _, _ in steps)
 
 
 def test_deck_runs_to_the_end_of_the_schedule():

@@ -16,16 +16,16 @@ def step_ns(time, out, load_cycle, end_cycle):
     return settling.settling_time(time[inside], out[inside], start, final, common.LSB_V / 2)
 
 
-def wrong_way_v(time, out, start_ns, stop_ns, rising=None):
+def wrong_way_v(time, out, start_ns, stop_ns, rising=None, least_v=10 * common.LSB_V):
     """Largest excursion of a step against its own direction, in volts (zero if none).
 
-    The direction comes from the levels settled before start_ns and before stop_ns, and must
-    agree with `rising` where that is given.
+    The direction comes from the levels settled before start_ns and before stop_ns, which must
+    be least_v apart, and must agree with `rising` where that is given.
     """
     time, out = _checked(time, out, start_ns, stop_ns)
     initial = common.mean_over(time, out, start_ns - SETTLED_NS, start_ns)
     final = common.mean_over(time, out, stop_ns - SETTLED_NS, stop_ns)
-    if abs(final - initial) < 10 * common.LSB_V:
+    if abs(final - initial) < least_v:
         raise ValueError(f"no step between {start_ns:g} and {stop_ns:g} ns: {initial:.4f} V to {final:.4f} V")
     if rising is not None and rising != (final > initial):
         raise ValueError(f"the step at {start_ns:g} ns goes from {initial:.4f} V to {final:.4f} V, "
@@ -44,11 +44,15 @@ def find_step(steps, before, after):
 
 
 def wrong_way_lsb(time, out, steps):
-    """Wrong-way excursion of each step, in LSB, in the order of `steps`."""
+    """Wrong-way excursion of each step, in LSB, in the order of `steps`.
+
+    Each step must move OUT by at least half of its code difference, in its codes' direction.
+    """
     excursions = []
     for before, after, load_cycle, end_cycle in steps:
         start, stop = stimulus.change_ns(load_cycle), stimulus.change_ns(end_cycle)
-        excursions.append(wrong_way_v(time, out, start, stop, rising=after > before) / common.LSB_V)
+        least = 0.5 * abs(after - before) * common.LSB_V
+        excursions.append(wrong_way_v(time, out, start, stop, after > before, least) / common.LSB_V)
     return excursions
 
 

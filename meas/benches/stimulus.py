@@ -67,14 +67,16 @@ SETTLE_DOWN = 90
 SETTLE_END = 130
 
 # Then steps that change segment in mid-string, as (code, cycles held), from code 0 at SETTLE_END.
-# Coarse node i has a Thevenin resistance of Rc i (16 - i) / 16, so the end buses' charge moves
-# nodes 7 to 10 the most, and taps 7 and 8 sit farthest from both buses. Every code here is on one
-# of those taps. 0 to 136 and 255 to 120 come from the rails into the middle segments, moving both
-# buses, and give the mid-string settling figures. A change to the next segment keeps one bus on
-# the shared node and moves the other by two nodes, EB up from an odd segment and EA up from an
-# even one, so 120 to 136 (EB) and 136 to 152 (EA) are taken both ways. 136 to 255 and 120 to 0
+# Coarse node i has a Thevenin resistance of Rc i (16 - i) / 16, largest in mid-string, and taps 7
+# and 8 see the most of the fine string. 0 to 136 and 255 to 120 come from the rails onto those
+# taps, moving both end buses, and give the mid-string settling figures. A change to the next
+# segment keeps one bus on the shared node and moves the other by two nodes. The moving bus's
+# charge lands on its new node and drags the shared node with it, and a tap next to the bus that
+# stays takes that kick with no step of its own to hide it, so one-LSB steps show the most wrong
+# way. 143 to 144 moves EA and 128 to 127 moves EB, each taken both ways. 128 to 255 and 120 to 0
 # leave the middle again. Back-to-back loads are left to the controller's benches.
-SETTLE_MIDDLE = [(136, 16), (152, 10), (136, 10), (120, 10), (136, 10), (255, 12), (120, 16), (0, 12)]
+SETTLE_MIDDLE = [(136, 16), (144, 8), (143, 8), (144, 8), (128, 8), (127, 8), (128, 8), (255, 12), (120, 16),
+                 (0, 12)]
 SETTLE_MID_UP = (0, 136)
 SETTLE_MID_DOWN = (255, 120)
 
