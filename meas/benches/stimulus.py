@@ -75,8 +75,10 @@ SETTLE_END = 130
 # stays takes that kick with no step of its own to hide it, so one-LSB steps show the most wrong
 # way. 143 to 144 moves EA and 128 to 127 moves EB, each taken both ways. 128 to 255 and 120 to 0
 # leave the middle again. Back-to-back loads are left to the controller's benches.
-SETTLE_MIDDLE = [(136, 16), (144, 8), (143, 8), (144, 8), (128, 8), (127, 8), (128, 8), (255, 12), (120, 16),
-                 (0, 12)]
+# Each hold leaves the post script's 20 ns window after the slowest settling allowed there (the
+# 100 ns row for 0 to 136 and 255 to 120, about 40 ns at slow_hot for the others).
+SETTLE_MIDDLE = [(136, 13), (144, 7), (143, 7), (144, 7), (128, 7), (127, 7), (128, 7), (255, 8), (120, 13),
+                 (0, 8)]
 SETTLE_MID_UP = (0, 136)
 SETTLE_MID_DOWN = (255, 120)
 
