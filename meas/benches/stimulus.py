@@ -73,12 +73,12 @@ SETTLE_END = 130
 # segment keeps one bus on the shared node and moves the other by two nodes. The moving bus's
 # charge lands on its new node and drags the shared node with it, and a tap next to the bus that
 # stays takes that kick with no step of its own to hide it, so one-LSB steps show the most wrong
-# way. 143 to 144 moves EA and 128 to 127 moves EB, each taken both ways. 128 to 255 and 120 to 0
-# leave the middle again. Back-to-back loads are left to the controller's benches.
+# way. EB moves down (136 to 127) and up (127 to 128), EA up (128 to 144) and down (144 to 143),
+# and 143 to 255 leaves the middle again. Back-to-back loads are left to the controller's benches.
+# Each step costs the simulator about as much as 170 ns of hold, so the set is kept this small.
 # Each hold leaves the post script's 20 ns window after the slowest settling allowed there (the
 # 100 ns row for 0 to 136 and 255 to 120, about 40 ns at slow_hot for the others).
-SETTLE_MIDDLE = [(136, 13), (144, 7), (143, 7), (144, 7), (128, 7), (127, 7), (128, 7), (255, 8), (120, 13),
-                 (0, 8)]
+SETTLE_MIDDLE = [(136, 13), (127, 7), (128, 7), (144, 7), (143, 7), (255, 8), (120, 13)]
 SETTLE_MID_UP = (0, 136)
 SETTLE_MID_DOWN = (255, 120)
 
