@@ -68,8 +68,9 @@ Operation
 The output is VREFL + (code + 1/2) LSB, with 1 LSB = (VREFH - VREFL)/256, about 3.9 mV. Code 0 sits half
 an LSB above the clamp level. Once READY is high, a LOAD applies its code on the same rising edge. The old
 switches open on that edge and the new ones close on the following falling edge, so the output starts to
-move about 7 ns after the registering edge and settles within the times below. The host can update at
-10 MS/s.
+move about 7 ns after the registering edge and settles within the times below. When the segment
+changes, the tap closes at the next rising edge instead, half a cycle after the new end switches, and
+the output starts to move about 12 ns after the registering edge. The host can update at 10 MS/s.
 
 Wake-up and power-down follow fixed cycle counts of CLK. Cycles count from the rising edge that sees EN
 change.
@@ -413,9 +414,9 @@ which leaves the level shifters 3 ns of the 5 ns break-before-make gap.
 The logic bench runs the RTL around the real-number model in Icarus, with the model at the plan's
 slow-corner budget (30 V/us, 40 MHz, 55 deg, 5 ns of shifter). It checks wake-up with LOADs at cycles 5,
 19, 25 and 33, loads at 10 MS/s and back to back, EN changing during wake-up and power-down, reset in
-every state, break-before-make and one-hot enables on every edge, the tap open after every change of
-segment, no enable edge while Off, and READY only with OUT within 0.5 LSB of the applied code. None of
-its 11,626 checks fails, and the reset test finds no unknown output after RST_N first falls. On the
+every state, break-before-make and one-hot enables on every edge, the tap open from every change of
+segment to the next rising edge, no enable edge while Off, and READY only with OUT within 0.5 LSB of the
+applied code. None of its 11,686 checks fails, and the reset test finds no unknown output after RST_N first falls. On the
 step to the next segment (127 to 128, for example) the end switch on the node that both segments share
 stays closed alone for half a cycle, which the bench allows, since it keeps that end bus from floating.
 

@@ -212,3 +212,35 @@ Flow bench failed under make check
    configurations with -j, and MAKEFLAGS handed its job server down through signoff to the stock
    flow's make, whose stages are not safe in parallel. flow/run.py now drops MAKEFLAGS, MFLAGS and
    MAKELEVEL before it calls the flow.
+
+Settling over the string
+------------------------
+
+The figures in this section are from the settle bench on the extracted core.
+
+Mid-string steps outside the rows
+   The settle rows read only the full-scale steps, whose codes 0 and 255 sit on tap 0 with about
+   3.9 kohm behind it. Taps 7 and 8 see about 32 kohm of fine string and 14 kohm of switch, so
+   steps onto them settle slower. The bench now steps from code 0 to 136 and from 255 to 120 after
+   the full-scale steps, with rows of their own. With the tap closing a cycle after a segment
+   change (below) they take 56.9 and 56.6 ns at typ, against 36.6 and 42.8 ns for full scale.
+
+First mid-string set missed the wrong-way excursion
+   The first set of segment changes stepped 16 LSB between taps 7 and 8 of segments 7, 8 and 9.
+   With the tap still closing on the same falling edge as the new end switches, it read at most
+   1.28 LSB at typ, no more than the full-scale steps. The tap bus's own move along the step hid the
+   kick. One-LSB steps across the same boundaries, with the tap next to the bus that stays, read
+   4.06 LSB (128 to 127), 4.00 LSB (144 to 143) and 4.20 LSB (112 to 111) down, and 2.09 to 2.38 LSB
+   up, at typ. The bench now takes one-LSB steps, and the post script accepts a step of at least half
+   its code difference in its codes' direction in place of the fixed 10 LSB it asked for before.
+
+Wrong way on one-LSB segment changes
+   On a change to the next segment the moving end bus carries some 0.5 pF from its old coarse node
+   to its new one. That charge pulls the new node and the shared node beside it, and the bus that
+   stays on the shared node takes the kick into the fine string. The tap closed on the same falling
+   edge as the new end switches, so the buffer followed the kick. The tap now stays open until the
+   next rising edge, 5 ns after the end switches close. A target register keeps the decoded tap,
+   the falling-edge copy takes it at once and the rising-edge enable a cycle after the
+   segment-changing edge, and the toggle flops are gone. The one-LSB steps now read 0.42 to 0.85 LSB
+   at typ. What is left on steps up (1.36 LSB from 0 to 136 at typ) comes from the tap switch's own
+   charge when it opens at the registering edge, which the delay does not touch.

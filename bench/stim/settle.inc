@@ -1,26 +1,26 @@
 * host stimulus of bench settle, written by meas/benches/stimulus.py
-.param tstop_ns=1920
+.param tstop_ns=1520
 vclk clk_src 0 pulse(0 {vddd} 5n 0.1n 0.1n 4.9n 10n)
 rclk clk_src clk 50
 vrst_n rst_n_src 0 pwl(0n {0*vddd} 20n {0*vddd} 20.1n {1*vddd})
 rrst_n rst_n_src rst_n 50
 ven en_src 0 pwl(0n {0*vddd} 50n {0*vddd} 50.1n {1*vddd})
 ren en_src en 50
-vload load_src 0 pwl(0n {0*vddd} 30n {0*vddd} 30.1n {1*vddd} 40n {1*vddd} 40.1n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 510n {1*vddd} 510.1n {0*vddd} 900n {0*vddd} 900.1n {1*vddd} 910n {1*vddd} 910.1n {0*vddd} 1300n {0*vddd} 1300.1n {1*vddd} 1310n {1*vddd} 1310.1n {0*vddd} 1430n {0*vddd} 1430.1n {1*vddd} 1440n {1*vddd} 1440.1n {0*vddd} 1500n {0*vddd} 1500.1n {1*vddd} 1510n {1*vddd} 1510.1n {0*vddd} 1570n {0*vddd} 1570.1n {1*vddd} 1580n {1*vddd} 1580.1n {0*vddd} 1640n {0*vddd} 1640.1n {1*vddd} 1650n {1*vddd} 1650.1n {0*vddd} 1710n {0*vddd} 1710.1n {1*vddd} 1720n {1*vddd} 1720.1n {0*vddd} 1790n {0*vddd} 1790.1n {1*vddd} 1800n {1*vddd} 1800.1n {0*vddd})
+vload load_src 0 pwl(0n {0*vddd} 30n {0*vddd} 30.1n {1*vddd} 40n {1*vddd} 40.1n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 510n {1*vddd} 510.1n {0*vddd} 700n {0*vddd} 700.1n {1*vddd} 710n {1*vddd} 710.1n {0*vddd} 900n {0*vddd} 900.1n {1*vddd} 910n {1*vddd} 910.1n {0*vddd} 1030n {0*vddd} 1030.1n {1*vddd} 1040n {1*vddd} 1040.1n {0*vddd} 1100n {0*vddd} 1100.1n {1*vddd} 1110n {1*vddd} 1110.1n {0*vddd} 1170n {0*vddd} 1170.1n {1*vddd} 1180n {1*vddd} 1180.1n {0*vddd} 1240n {0*vddd} 1240.1n {1*vddd} 1250n {1*vddd} 1250.1n {0*vddd} 1310n {0*vddd} 1310.1n {1*vddd} 1320n {1*vddd} 1320.1n {0*vddd} 1390n {0*vddd} 1390.1n {1*vddd} 1400n {1*vddd} 1400.1n {0*vddd})
 rload load_src load 50
-vcode0 code0_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 900n {1*vddd} 900.1n {0*vddd} 1430n {0*vddd} 1430.1n {1*vddd} 1500n {1*vddd} 1500.1n {0*vddd} 1640n {0*vddd} 1640.1n {1*vddd} 1790n {1*vddd} 1790.1n {0*vddd})
+vcode0 code0_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 700n {1*vddd} 700.1n {0*vddd} 1030n {0*vddd} 1030.1n {1*vddd} 1100n {1*vddd} 1100.1n {0*vddd} 1240n {0*vddd} 1240.1n {1*vddd} 1390n {1*vddd} 1390.1n {0*vddd})
 rcode0 code0_src code0 50
-vcode1 code1_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 900n {1*vddd} 900.1n {0*vddd} 1430n {0*vddd} 1430.1n {1*vddd} 1500n {1*vddd} 1500.1n {0*vddd} 1640n {0*vddd} 1640.1n {1*vddd} 1790n {1*vddd} 1790.1n {0*vddd})
+vcode1 code1_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 700n {1*vddd} 700.1n {0*vddd} 1030n {0*vddd} 1030.1n {1*vddd} 1100n {1*vddd} 1100.1n {0*vddd} 1240n {0*vddd} 1240.1n {1*vddd} 1390n {1*vddd} 1390.1n {0*vddd})
 rcode1 code1_src code1 50
-vcode2 code2_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 900n {1*vddd} 900.1n {0*vddd} 1430n {0*vddd} 1430.1n {1*vddd} 1500n {1*vddd} 1500.1n {0*vddd} 1640n {0*vddd} 1640.1n {1*vddd} 1790n {1*vddd} 1790.1n {0*vddd})
+vcode2 code2_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 700n {1*vddd} 700.1n {0*vddd} 1030n {0*vddd} 1030.1n {1*vddd} 1100n {1*vddd} 1100.1n {0*vddd} 1240n {0*vddd} 1240.1n {1*vddd} 1390n {1*vddd} 1390.1n {0*vddd})
 rcode2 code2_src code2 50
-vcode3 code3_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 900n {1*vddd} 900.1n {0*vddd} 1300n {0*vddd} 1300.1n {1*vddd} 1500n {1*vddd} 1500.1n {0*vddd} 1640n {0*vddd} 1640.1n {1*vddd})
+vcode3 code3_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 700n {1*vddd} 700.1n {0*vddd} 900n {0*vddd} 900.1n {1*vddd} 1100n {1*vddd} 1100.1n {0*vddd} 1240n {0*vddd} 1240.1n {1*vddd})
 rcode3 code3_src code3 50
-vcode4 code4_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 900n {1*vddd} 900.1n {0*vddd} 1430n {0*vddd} 1430.1n {1*vddd} 1500n {1*vddd} 1500.1n {0*vddd} 1570n {0*vddd} 1570.1n {1*vddd} 1640n {1*vddd} 1640.1n {0*vddd} 1710n {0*vddd} 1710.1n {1*vddd})
+vcode4 code4_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 700n {1*vddd} 700.1n {0*vddd} 1030n {0*vddd} 1030.1n {1*vddd} 1100n {1*vddd} 1100.1n {0*vddd} 1170n {0*vddd} 1170.1n {1*vddd} 1240n {1*vddd} 1240.1n {0*vddd} 1310n {0*vddd} 1310.1n {1*vddd})
 rcode4 code4_src code4 50
-vcode5 code5_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 900n {1*vddd} 900.1n {0*vddd} 1430n {0*vddd} 1430.1n {1*vddd} 1500n {1*vddd} 1500.1n {0*vddd} 1710n {0*vddd} 1710.1n {1*vddd})
+vcode5 code5_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 700n {1*vddd} 700.1n {0*vddd} 1030n {0*vddd} 1030.1n {1*vddd} 1100n {1*vddd} 1100.1n {0*vddd} 1310n {0*vddd} 1310.1n {1*vddd})
 rcode5 code5_src code5 50
-vcode6 code6_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 900n {1*vddd} 900.1n {0*vddd} 1430n {0*vddd} 1430.1n {1*vddd} 1500n {1*vddd} 1500.1n {0*vddd} 1710n {0*vddd} 1710.1n {1*vddd})
+vcode6 code6_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 700n {1*vddd} 700.1n {0*vddd} 1030n {0*vddd} 1030.1n {1*vddd} 1100n {1*vddd} 1100.1n {0*vddd} 1310n {0*vddd} 1310.1n {1*vddd})
 rcode6 code6_src code6 50
-vcode7 code7_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 900n {1*vddd} 900.1n {0*vddd} 1300n {0*vddd} 1300.1n {1*vddd} 1430n {1*vddd} 1430.1n {0*vddd} 1500n {0*vddd} 1500.1n {1*vddd} 1790n {1*vddd} 1790.1n {0*vddd})
+vcode7 code7_src 0 pwl(0n {0*vddd} 500n {0*vddd} 500.1n {1*vddd} 700n {1*vddd} 700.1n {0*vddd} 900n {0*vddd} 900.1n {1*vddd} 1030n {1*vddd} 1030.1n {0*vddd} 1100n {0*vddd} 1100.1n {1*vddd} 1390n {1*vddd} 1390.1n {0*vddd})
 rcode7 code7_src code7 50

@@ -61,10 +61,10 @@ def function_samples():
     return samples
 
 
-# settle: wake at code 0, then 0 to 255 and back
+# settle: wake at code 0, then 0 to 255 and back, each held 200 ns
 SETTLE_UP = 50
-SETTLE_DOWN = 90
-SETTLE_END = 130
+SETTLE_DOWN = 70
+SETTLE_END = 90
 
 # Then steps that change segment in mid-string, as (code, cycles held), from code 0 at SETTLE_END.
 # Coarse node i has a Thevenin resistance of Rc i (16 - i) / 16, largest in mid-string, and taps 7
