@@ -142,16 +142,20 @@ Supply rating
 Reference currents
    Each change of segment moves the charge of an end bus between the references. On a full-scale
    step up VREFH delivers 0.87 to 0.97 pC more than its string current, and on the step down VREFL
-   takes back 1.00 to 1.01 pC. With 100 ohm in each reference line the VREFH current peaks at 0.71
-   to 1.07 mA (settle bench, four corners), and VREFL moves by 81 to 132 mV at the step from code 240
+   takes back 1.00 to 1.01 pC. With 100 ohm in each reference line the VREFH current peaks at 0.70
+   to 1.06 mA (settle bench, four corners), and VREFL moves by 81 to 132 mV at the step from code 240
    to 0 that starts power-down (function bench, four corners). The references must be decoupled at
    the macro if another circuit shares them.
 
 Wrong-way excursion
-   On a change of segment the tap switch opens with the old end switches and closes with the new
-   ones on the falling edge, so the buffer holds the old level while the end buses switch. A tap
-   whose index stays (codes 0 and 255 both use tap 0) opens as well. What is left is mostly the tap
-   switch's own charge, at most 1.68 LSB against the step's direction (settle bench, fast_hot).
+   On a change of segment the tap switch opens with the old end switches and stays open until the
+   rising edge after the new ones close, so the buffer holds the old level while the end buses
+   switch and settle. A tap whose index stays (codes 0 and 255 both use tap 0) opens as well. The
+   delay matters most on one-LSB steps between mid-string segments (127 to 128, 144 to 143), where
+   the moving bus drags the shared coarse node and nothing of the step itself hides it. What is left
+   is mostly the tap switch's own charge when it opens, at most 1.75 LSB against the step's
+   direction over the full-scale steps and seven mid-string segment changes (settle bench, fast_hot,
+   0 to 136).
 
 Characteristics
 ---------------
@@ -198,20 +202,32 @@ Characteristics
    * - Full-scale settling to 0.5 LSB, up
      - 2 pF, from the registering CLK edge
      -
-     - 32.5
-     - 50.3
+     - 36.6
+     - 54.6
      - ns
    * - Full-scale settling to 0.5 LSB, down
      - 2 pF, from the registering CLK edge
      -
-     - 38.6
-     - 46.0
+     - 42.8
+     - 49.9
+     - ns
+   * - Settling to 0.5 LSB, code 0 to 136
+     - 2 pF, from the registering CLK edge
+     -
+     - 56.9
+     - 69.1
+     - ns
+   * - Settling to 0.5 LSB, code 255 to 120
+     - 2 pF, from the registering CLK edge
+     -
+     - 56.6
+     - 69.6
      - ns
    * - Wrong-way excursion
-     - full-scale steps up and down
+     - full-scale steps and seven mid-string segment changes
      -
-     - 1.25
-     - 1.68
+     - 1.37
+     - 1.75
      - LSB
    * - Buffer phase margin
      - 2 pF, driven by the ladder at six codes
@@ -288,8 +304,9 @@ Characteristics
 
 The typical column is the typ corner, and min and max are over the four corners. The slew rate and
 quiescent current come from the step bench (``bench/blocks/core_step.sp``) and the unity-gain frequency
-from the loop bench, both benches of the same run. The worst settling, 50.3 ns up at slow_hot, leaves
-half of the 100 ns budget.
+from the loop bench, both benches of the same run. Steps onto the middle of the fine string settle
+slowest, since taps 7 and 8 see about 32 kohm of string and 14 kohm of switch. The worst, 69.6 ns from
+255 to 120 at slow_hot, leaves 30 ns of the 100 ns budget.
 
 The noise figures are estimates from an ngspice .noise run of the core driven by the ladder at code
 128 with the codes held (noise bench), since ngspice has no periodic noise analysis. The same run

@@ -223,7 +223,8 @@ Mid-string steps outside the rows
    3.9 kohm behind it. Taps 7 and 8 see about 32 kohm of fine string and 14 kohm of switch, so
    steps onto them settle slower. The bench now steps from code 0 to 136 and from 255 to 120 after
    the full-scale steps, with rows of their own. With the tap closing a cycle after a segment
-   change (below) they take 56.9 and 56.6 ns at typ, against 36.6 and 42.8 ns for full scale.
+   change (below) they take 56.9 and 56.6 ns at typ and 69.1 and 69.6 ns at slow_hot, against
+   54.6 and 49.9 ns for full scale at slow_hot.
 
 First mid-string set missed the wrong-way excursion
    The first set of segment changes stepped 16 LSB between taps 7 and 8 of segments 7, 8 and 9.
@@ -241,6 +242,16 @@ Wrong way on one-LSB segment changes
    edge as the new end switches, so the buffer followed the kick. The tap now stays open until the
    next rising edge, 5 ns after the end switches close. A target register keeps the decoded tap,
    the falling-edge copy takes it at once and the rising-edge enable a cycle after the
-   segment-changing edge, and the toggle flops are gone. The one-LSB steps now read 0.42 to 0.85 LSB
-   at typ. What is left on steps up (1.36 LSB from 0 to 136 at typ) comes from the tap switch's own
-   charge when it opens at the registering edge, which the delay does not touch.
+   segment-changing edge, and the toggle flops are gone. The one-LSB steps now read 0.42 LSB (144
+   to 143) and 0.78 LSB (127 to 128) at typ. What is left on steps up (1.37 LSB from 0 to 136 at
+   typ, the bench's worst) comes from the tap switch's own charge when it opens at the registering
+   edge, which the delay does not touch. Every step up pays the 5 ns in settling, for example 36.6
+   against 32.5 ns for full scale up at typ.
+
+Mid-string set too slow for CI
+   The first cut of the bench added ten segment changes after the full-scale steps, each held 70 to
+   160 ns, and took 367 s of CPU at typ against 123 s before. Each step costs the simulator about as
+   much as 170 ns of quiet hold. The set was cut to seven steps, one for each bus in each direction
+   plus the steps to and from the rails, and the full-scale holds from 400 to 200 ns, which leaves
+   their settled window well after 55 ns of settling. The bench now takes 248 s of CPU at typ and
+   256 s at slow_hot.

@@ -49,8 +49,8 @@ parameters the model bench takes from block runs at the same corner.
 | Row | Limit | Result | Worst case | Bench |
 |---|---|---|---|---|
 | Function, error from the endpoint line | at most 1 LSB | 0.089 to 0.131 LSB | slow_hot | function |
-| Full-scale settling up, to 0.5 LSB | at most 100 ns | 32.5 to 50.3 ns | slow_hot | settle |
-| Full-scale settling down, to 0.5 LSB | at most 100 ns | 35.9 to 46.0 ns | slow_hot | settle |
+| Full-scale settling up, to 0.5 LSB | at most 100 ns | 36.6 to 54.6 ns | slow_hot | settle |
+| Full-scale settling down, to 0.5 LSB | at most 100 ns | 40.2 to 49.9 ns | slow_hot | settle |
 | DNL, 256 codes | at most 0.5 LSB | 0.093 to 0.150 LSB | slow_hot | linearity |
 | DNL, 12 mismatch samples | at most 0.5 LSB | 0.106 to 0.115 LSB | | linearity |
 | Monotonic, corners and 12 samples | monotonic | monotonic | | linearity |
@@ -69,7 +69,9 @@ parameters the model bench takes from block runs at the same corner.
 | Controller setup and hold slack, 100 MHz, slow and fast Liberty, 5 % derate | at least 0 ns | 0.263 ns, 0.136 ns | | flow |
 | Slew rate up, 1 V step into 2 pF (own row) | at least 30 V/us | 57.5 to 75.6 V/us | slow_hot | step |
 | Slew rate down, 1 V step into 2 pF (own row) | at least 30 V/us | 44.5 to 59.1 V/us | slow_cold | step |
-| Wrong-way excursion on full-scale steps (own row) | at most 4 LSB | 0.84 to 1.68 LSB | fast_hot | settle |
+| Wrong-way excursion, full-scale and mid-string segment changes (own row) | at most 4 LSB | 0.99 to 1.75 LSB | fast_hot | settle |
+| Settling up, code 0 to 136, to 0.5 LSB (own row) | at most 100 ns | 50.1 to 69.1 ns | slow_hot | settle |
+| Settling down, code 255 to 120, to 0.5 LSB (own row) | at most 100 ns | 49.7 to 69.6 ns | slow_hot | settle |
 | VDDA and IBIAS current with VDDD absent (own row) | at most 2 uA | 0.036 to 0.091 uA | fast_hot | supply |
 | End switches closed with VDDD absent (own row) | none | none | | supply |
 | Controller sequence, break-before-make, stray enables, edges while Off, tap open on segment changes (own rows) | no error | no error | | ctrl |
