@@ -196,11 +196,11 @@ macro with the extracted core, unless the entry names another run.
      - A registered one-hot enable ANDed with its falling-edge copy never opens a tap whose index
        stays (255 and 0 both use tap 0), and a plain apply flag misses back-to-back loads.
      - medium
-     - A toggle flop on the rising edge and its falling-edge copy open the tap:
-       sel_f = tap_rise & tap_fall & ~(toggle_rise ^ toggle_fall).
+     - A segment-changing edge clears the rising-edge tap enables and keeps the new tap in a target
+       register, which the falling-edge copy takes at once and the rising-edge enables at the next
+       rising edge (sel_f = tap_rise & tap_fall).
      - Own row ``controller_tap_open`` (tap enable low from every segment-changing edge to the next
-       falling edge, over seven such edges with a back-to-back 255 then 0), 0 at every corner. The
-       first cut's RTL gives 3 misses on the same bench.
+       rising edge, over seven such edges with a back-to-back 255 then 0), 0 at every corner.
    * - 7
      - Once the core is extracted, @device reads into it raise an ngspice error, and under a layout
        fault only labelled nets can be probed.
@@ -214,10 +214,11 @@ macro with the extracted core, unless the entry names another run.
      - With the tap held, the closing switches still kicked EA to 2.46 V and the tap closed on the
        same edge, leaving 2.9 LSB at typ.
      - low
-     - Not built. The tap still closes on the same falling edge as the new end switches. The smaller
-       switches and their gate resistors took the excursion below 2 LSB, under the 4 LSB row, so
-       the delayed close was not needed.
-     - Own row ``settle_glitch``.
+     - The tap closes at the rising edge after a segment change, 5 ns after the new end switches.
+       One-LSB segment changes in mid-string, which went 4.0 to 4.2 LSB the wrong way at typ with the
+       tap closing on the end switches' edge, read 0.42 to 0.78 LSB at typ.
+     - Own row ``settle_glitch`` over the full-scale steps and seven mid-string segment changes:
+       0.99 to 1.75 LSB over the four corners.
 
 Planted faults
 --------------
