@@ -420,10 +420,10 @@ the slow corners gives the transistors an overshoot of 0.6 to 0.7 LSB on the ste
 Controller
 ----------
 
-vdac_ctrl is synthesised and routed through the kit's stock OpenROAD flow on sg13g2_stdcell. After synthesis it has 441
-cells with 7805 um2 of cell area, 56 % of it in flip-flops, on a core sized for 36 % utilisation;
-placement, the clock tree and timing repair take it to 9431 um2 (43 %). At 100 MHz with a
-5 % derate the routed design has 0.263 ns of setup slack at the slow Liberty (1.08 V, 125 C) and 0.136 ns
+vdac_ctrl is synthesised and routed through the kit's stock OpenROAD flow on sg13g2_stdcell. After synthesis it has 539
+cells with 9409 um2 of cell area, 54 % of it in flip-flops, on a core sized for 36 % utilisation;
+placement, the clock tree and timing repair take it to 10665 um2 (40 %). At 100 MHz with a
+5 % derate the routed design has 0.611 ns of setup slack at the slow Liberty (1.08 V, 125 C) and 0.129 ns
 of hold slack at the fast Liberty (1.32 V, -40 C), each timed with one Liberty loaded, and no routing or
 antenna violation (flow bench). The outputs are constrained to settle within 2 ns of either clock edge,
 which leaves the level shifters 3 ns of the 5 ns break-before-make gap.

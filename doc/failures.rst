@@ -242,11 +242,21 @@ Wrong way on one-LSB segment changes
    edge as the new end switches, so the buffer followed the kick. The tap now stays open until the
    next rising edge, 5 ns after the end switches close. A target register keeps the decoded tap,
    the falling-edge copy takes it at once and the rising-edge enable a cycle after the
-   segment-changing edge, and the toggle flops are gone. The one-LSB steps now read 0.42 LSB (144
+   segment-changing edge, and the toggle flops are gone. The 16 target flops take the synthesised
+   controller from 441 to 539 cells. The one-LSB steps now read 0.42 LSB (144
    to 143) and 0.78 LSB (127 to 128) at typ. What is left on steps up (1.37 LSB from 0 to 136 at
    typ, the bench's worst) comes from the tap switch's own charge when it opens at the registering
    edge, which the delay does not touch. Every step up pays the 5 ns in settling, for example 36.6
    against 32.5 ns for full scale up at typ.
+
+Tap closed a whole cycle after the end switches
+   A variant that closed the tap on the falling edge a cycle later, 15 ns after the new end
+   switches, was weighed against the 5 ns close at slow_hot. It settled 5 ns later on full scale
+   (59.6 against 54.6 ns up) and 2.2 ns later onto the middle taps (71.9 against 69.6 ns from 255 to
+   120), and its worst wrong-way excursion was 1.09 against 0.99 LSB, since the tap switch's own
+   charge sets the worst case either way. Only 144 to 143 gained (0.01 against 0.36 LSB). At typ
+   the same variant took 41.5 against 36.6 ns for full scale up and read 1.48 against 1.37 LSB. The
+   5 ns close was kept.
 
 Mid-string set too slow for CI
    The first cut of the bench added ten segment changes after the full-scale steps, each held 70 to

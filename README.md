@@ -66,7 +66,7 @@ parameters the model bench takes from block runs at the same corner.
 | Controller bench around the model, failed checks | none | none | | logic |
 | Controller outputs unknown after reset | none | none | | logic |
 | Controller routing violations, stock OpenROAD flow | none | none | | flow |
-| Controller setup and hold slack, 100 MHz, slow and fast Liberty, 5 % derate | at least 0 ns | 0.263 ns, 0.136 ns | | flow |
+| Controller setup and hold slack, 100 MHz, slow and fast Liberty, 5 % derate | at least 0 ns | 0.611 ns, 0.129 ns | | flow |
 | Slew rate up, 1 V step into 2 pF (own row) | at least 30 V/us | 57.5 to 75.6 V/us | slow_hot | step |
 | Slew rate down, 1 V step into 2 pF (own row) | at least 30 V/us | 44.5 to 59.1 V/us | slow_cold | step |
 | Wrong-way excursion, full-scale and mid-string segment changes (own row) | at most 4 LSB | 0.99 to 1.75 LSB | fast_hot | settle |
