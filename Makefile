@@ -9,6 +9,10 @@ CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.t
 RTL := rtl/vdac_ctrl.sv
 COSIM := bench/vdac_ctrl_cosim.sv
 FLOW_MAKE = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=2
+# first line of every recipe that calls the flow, so that a missing flow is named instead of /Makefile
+FLOW_CHECK = @test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME ('$(FLOW_HOME)') must \
+name the OpenROAD flow scripts' flow folder, the one that holds their Makefile (for example /opt/orfs/flow)" >&2; \
+exit 1; }
 
 .PHONY: all deps rtl synth flow layout test function check plots c2c1 crossings clean
 
@@ -26,6 +30,7 @@ synth: build/synth/vdac_ctrl.spice
 # then its netlist as a SPICE subcircuit of kit cells for the power bench. Yosys's abc hangs on a
 # long TMPDIR.
 build/synth/vdac_ctrl.spice: $(RTL) flow/config.mk flow/vdac_ctrl.sdc flow/spice.tcl
+	$(FLOW_CHECK)
 	mkdir -p $(dir $@)
 	$(FLOW_MAKE) clean_synth > build/synth/flow_synth.log 2>&1
 	TMPDIR=/tmp $(FLOW_MAKE) synth >> build/synth/flow_synth.log 2>&1 \
@@ -34,6 +39,7 @@ build/synth/vdac_ctrl.spice: $(RTL) flow/config.mk flow/vdac_ctrl.sdc flow/spice
 
 # the controller placed, routed and timed, as the flow bench runs it
 flow: synth
+	$(FLOW_CHECK)
 	$(PYTHON) flow/run.py
 
 layout: build/layout/vdac_core.gds
