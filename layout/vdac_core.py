@@ -217,14 +217,21 @@ nmos_rows = [
     ]),
 ]
 
-# split mirror: diode side and output side interleaved in one well
+
+# split mirror in halves, common centroid: both sides' triode and saturated halves
+# share one centre, with gate-tied dummies at the row ends
+def mirror_half(device):
+    d, s = {"3a": ("dmid", "vdda"), "4a": ("pc", "vdda"), "4b": ("gp", "pc"), "3b": ("dio", "dmid")}[device]
+    return pmos(10, 0.5, 2, d, "dio", s)
+
+
+def mirror_dummy():
+    return pmos(5, 0.5, 1, "vdda", "vdda", "vdda")
+
+
 pmos_rows = [
-    Row([
-        pmos(20, 0.5, 4, "dmid", "dio", "vdda"),
-        pmos(20, 0.5, 4, "pc", "dio", "vdda"),
-        pmos(20, 0.5, 4, "dio", "dio", "dmid"),
-        pmos(20, 0.5, 4, "gp", "dio", "pc"),
-    ]),
+    Row([mirror_dummy()] + [mirror_half(device) for device in ("3a", "4a", "4b", "3b", "3b", "4b", "4a", "3a")]
+        + [mirror_dummy()]),
     Row([
         pmos(72, 0.5, 12, "out", "gp", "vdda"),
         pmos(8, 1, 2, "gp", "pbias", "vdda"),
@@ -241,8 +248,9 @@ pmos_rows = [
     ]),
 ]
 
-# channel tracks, nearest the devices first
-ORDER = ["vdda", "vss", "inp", "fb", "tail", "dio", "gp", "nbias", "pbias", "gn", "bn",
+# Channel tracks, nearest the devices first. VSS runs between INP and FB, in the channel and
+# among the pair rows' gate straps, because FB is OUT one level up and couples onto the tap bus.
+ORDER = ["vdda", "inp", "vss", "fb", "tail", "dio", "gp", "nbias", "pbias", "gn", "bn",
          "bnmid", "bp", "bpmid", "ibias", "bias_en", "bias_en_b", "buf_en", "buf_en_b",
          "clamp", "vrefl", "out", "pc", "dmid"]
 LOCAL = {"pc", "dmid"}
