@@ -1,9 +1,11 @@
 // Real-number model of vdac's analog part: ladder, level shifters, buffer and clamp.
 // The enables select a code whose level comes from the ladder's DC run. After the
-// level-shifter delay the tap bus moves to that level with the string's time
-// constant. The buffer's loop slews at SR while its error is beyond SR/(2 pi GBW),
-// then settles with a single pole at the crossover, and OUT trails the loop
-// through the second pole that the phase margin gives.
+// level-shifter delay the tap bus moves to that level with the code's own time
+// constant, its source resistance times the bus capacitance. The buffer's loop slews
+// at SR while its error is beyond SR/(2 pi GBW), then settles with a single pole at
+// the crossover, and OUT trails the loop through the second pole that the phase
+// margin gives. A closed clamp pulls OUT to VREFL through its on-resistance, against
+// the buffer's resistance while the buffer runs.
 
 `timescale 1ns / 1ps
 
@@ -20,15 +22,19 @@ module vdac_model (
   localparam real Pi = 3.14159265358979;
 
   // parameters from the model bench's file
-  real shifter_ns, lag_ns;
+  real shifter_ns;
   real sr_up_vus, sr_down_vus;
   real gbw_low_mhz, pm_low_deg, gbw_high_mhz, pm_high_deg;
-  real offset_mv, vrefl_v, clamp_ns;
+  real offset_mv, vrefl_v, clamp_ns, clamp_ohm, buffer_ohm;
   real level [0:255];
+  real lag [0:255];
 
   real target;
   int  code;
   real lsb;
+
+  // how far OUT stays from VREFL towards the buffer's level while both drive it
+  real share;
 
   // parameter file
   initial begin : read_parameters
@@ -37,7 +43,8 @@ module vdac_model (
     real    value;
     int     index;
     bit     seen_level [0:255];
-    bit     seen_key [0:10];
+    bit     seen_lag [0:255];
+    bit     seen_key [0:11];
 
     if (!$value$plusargs("vdac_params=%s", path))
       $fatal(1, "vdac_model: no +vdac_params=FILE");
@@ -46,6 +53,7 @@ module vdac_model (
       $fatal(1, "vdac_model: cannot open %s", path);
 
     foreach (seen_level[i]) seen_level[i] = 1'b0;
+    foreach (seen_lag[i]) seen_lag[i] = 1'b0;
     foreach (seen_key[i]) seen_key[i] = 1'b0;
     while (!$feof(file)) begin
       status = $fgets(line, file);
@@ -54,24 +62,38 @@ module vdac_model (
       if ($sscanf(line, "level %d %f", number, value) == 2) begin
         if (number < 0 || number > 255)
           $fatal(1, "vdac_model: level %0d out of range", number);
+        if (seen_level[number])
+          $fatal(1, "vdac_model: level %0d given twice in %s", number, path);
         level[number] = value;
         seen_level[number] = 1'b1;
+        continue;
+      end
+      if ($sscanf(line, "lag %d %f", number, value) == 2) begin
+        if (number < 0 || number > 255)
+          $fatal(1, "vdac_model: lag %0d out of range", number);
+        if (seen_lag[number])
+          $fatal(1, "vdac_model: lag %0d given twice in %s", number, path);
+        if (value <= 0.0)
+          $fatal(1, "vdac_model: lag %0d is not positive", number);
+        lag[number] = value;
+        seen_lag[number] = 1'b1;
         continue;
       end
       if ($sscanf(line, "%s %f", key, value) != 2)
         $fatal(1, "vdac_model: cannot read '%s'", line);
       case (1'b1)
         key == "shifter_ns":   begin index = 0;  shifter_ns = value; end
-        key == "lag_ns":       begin index = 1;  lag_ns = value; end
-        key == "sr_up_vus":    begin index = 2;  sr_up_vus = value; end
-        key == "sr_down_vus":  begin index = 3;  sr_down_vus = value; end
-        key == "gbw_low_mhz":  begin index = 4;  gbw_low_mhz = value; end
-        key == "pm_low_deg":   begin index = 5;  pm_low_deg = value; end
-        key == "gbw_high_mhz": begin index = 6;  gbw_high_mhz = value; end
-        key == "pm_high_deg":  begin index = 7;  pm_high_deg = value; end
-        key == "offset_mv":    begin index = 8;  offset_mv = value; end
-        key == "vrefl_v":      begin index = 9;  vrefl_v = value; end
-        key == "clamp_ns":     begin index = 10; clamp_ns = value; end
+        key == "sr_up_vus":    begin index = 1;  sr_up_vus = value; end
+        key == "sr_down_vus":  begin index = 2;  sr_down_vus = value; end
+        key == "gbw_low_mhz":  begin index = 3;  gbw_low_mhz = value; end
+        key == "pm_low_deg":   begin index = 4;  pm_low_deg = value; end
+        key == "gbw_high_mhz": begin index = 5;  gbw_high_mhz = value; end
+        key == "pm_high_deg":  begin index = 6;  pm_high_deg = value; end
+        key == "offset_mv":    begin index = 7;  offset_mv = value; end
+        key == "vrefl_v":      begin index = 8;  vrefl_v = value; end
+        key == "clamp_ns":     begin index = 9;  clamp_ns = value; end
+        key == "clamp_ohm":    begin index = 10; clamp_ohm = value; end
+        key == "buffer_ohm":   begin index = 11; buffer_ohm = value; end
         default: $fatal(1, "vdac_model: unknown key %s", key);
       endcase
       if (seen_key[index])
@@ -82,10 +104,16 @@ module vdac_model (
 
     foreach (seen_key[i])
       if (!seen_key[i])
-        $fatal(1, "vdac_model: key %0d of 11 missing in %s", i, path);
+        $fatal(1, "vdac_model: key %0d of 12 missing in %s", i, path);
     foreach (seen_level[i])
       if (!seen_level[i])
         $fatal(1, "vdac_model: level %0d missing in %s", i, path);
+    foreach (seen_lag[i])
+      if (!seen_lag[i])
+        $fatal(1, "vdac_model: lag %0d missing in %s", i, path);
+    if (clamp_ohm <= 0.0 || buffer_ohm < 0.0 || clamp_ns <= 0.0)
+      $fatal(1, "vdac_model: clamp_ohm, buffer_ohm or clamp_ns out of range in %s", path);
+    share = clamp_ohm / (clamp_ohm + buffer_ohm);
     lsb = (level[255] - level[0]) / 255.0;
   end
 
@@ -136,7 +164,7 @@ module vdac_model (
   // The loop gain flattens just below crossover (a compensation zero), which keeps
   // the closed loop near a single pole at wc. Taken as two interacting poles
   // (wn = wc / sqrt(cos pm)), the model settled 14 to 36 % early at the corners.
-  real bus, node, error, wc, pm, second_pole, slew, move;
+  real bus, node, error, wc, pm, second_pole, slew, move, held;
 
   initial begin
     code = -1;
@@ -150,9 +178,9 @@ module vdac_model (
 
   always #(StepNs) begin
     if (code >= 0)
-      bus = bus + (target - bus) * (1.0 - $exp(-StepNs / lag_ns));
+      bus = bus + (target - bus) * (1.0 - $exp(-StepNs / lag[code]));
 
-    if (clamp_on) begin
+    if (clamp_on && !buffer_on) begin
       out = out + (vrefl_v - out) * (1.0 - $exp(-StepNs / clamp_ns));
       node = out;
     end else if (buffer_on) begin
@@ -165,7 +193,14 @@ module vdac_model (
       if (move > StepNs * slew) move = StepNs * slew;
       if (move < -StepNs * slew) move = -StepNs * slew;
       node = node + move;
-      out = out + (node - out) * (1.0 - $exp(-StepNs * second_pole));
+
+      // Against the clamp, the loop's level drives OUT through the buffer's resistance. The
+      // output's capacitance is the one that clamp_ns gives with the clamp alone.
+      if (clamp_on) begin
+        held = vrefl_v + share * (node - vrefl_v);
+        out = out + (held - out) * (1.0 - $exp(-StepNs / (clamp_ns * (1.0 - share) + 1e-6)));
+      end else
+        out = out + (node - out) * (1.0 - $exp(-StepNs * second_pole));
     end else
       node = out;
   end

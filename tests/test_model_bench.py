@@ -45,12 +45,78 @@ def test_sine_of_codes_is_coherent_and_near_full_scale():
 
 
 def test_host_file_holds_each_change(tmp_path):
-    events, _ = stimulus.settle_schedule()
-    model.host_file(tmp_path / "settle.host", events)
-    lines = {int(line.split()[0]): line.split()[1:] for line in (tmp_path / "settle.host").read_text().splitlines()}
-    assert lines[stimulus.SETTLE_UP] == ["1", "1", "1", "255"]
-    assert lines[stimulus.SETTLE_UP + 1] == ["1", "1", "0", "255"]
-    assert lines[stimulus.SETTLE_DOWN] == ["1", "1", "1", "0"]
+    events, _ = stimulus.model_schedule()
+    model.host_file(tmp_path / "steps.host", events)
+    lines = {int(line.split()[0]): line.split()[1:] for line in (tmp_path / "steps.host").read_text().splitlines()}
+    assert lines[stimulus.MODEL_UP] == ["1", "1", "1", "255"]
+    assert lines[stimulus.MODEL_UP + 1] == ["1", "1", "0", "255"]
+    assert lines[stimulus.MODEL_DOWN] == ["1", "1", "1", "0"]
+    assert lines[stimulus.MODEL_MID] == ["1", "1", "1", str(stimulus.MODEL_MID_CODE)]
+
+
+# tap resistance, lags and the clamp's fight from block waveforms
+
+def test_tap_resistance_from_the_test_current():
+    resistance = numpy.linspace(4e3, 46e3, 256)
+    levels = numpy.linspace(1.2, 2.2, 256)
+    found = model.tap_resistance(levels, levels + 0.1e-6 * resistance, 0.1e-6)
+    assert found == pytest.approx(resistance, rel=1e-9)
+
+
+def test_tap_resistance_refuses_a_short_sweep_or_a_bus_that_falls():
+    levels = numpy.linspace(1.2, 2.2, 256)
+    with pytest.raises(model.BenchError):
+        model.tap_resistance(levels[:255], levels[:255] + 1e-3, 0.1e-6)
+    loaded = levels + 1e-3
+    loaded[7] = levels[7] - 1e-4
+    with pytest.raises(model.BenchError):
+        model.tap_resistance(levels, loaded, 0.1e-6)
+
+
+def test_code_lags_scale_with_resistance():
+    # 4 ns onto 4 kohm and 6 ns onto 5 kohm give 1.1 pF; 40 kohm then lags 44 ns
+    resistance = numpy.full(256, 40e3)
+    resistance[0], resistance[255] = 4e3, 5e3
+    lags, bus_ff = model.code_lags(resistance, 4.0, 6.0)
+    assert bus_ff == pytest.approx(1100.0)
+    assert lags[0] == pytest.approx(4.4) and lags[255] == pytest.approx(5.5)
+    assert lags[136] == pytest.approx(44.0)
+    # the other way round: 6 ns onto 4 kohm and 4 ns onto 5 kohm give 1.15 pF
+    _, swapped_ff = model.code_lags(resistance, 6.0, 4.0)
+    assert swapped_ff == pytest.approx(1150.0)
+
+
+def fight_waves(held, current_before, current_after):
+    time_ns = numpy.arange(0.0, model.STEP_END_NS, 0.5)
+    fighting = (time_ns > model.FIGHT_NS) & (time_ns <= model.POWER_DOWN_NS)
+    out = numpy.where(fighting, held, 2.0)
+    vrefl = numpy.where(fighting, 1.202, 1.201)
+    current = numpy.where(fighting, current_after, current_before)
+    return time_ns, out, vrefl, current
+
+
+def test_fight_gives_clamp_and_buffer_resistance():
+    # 20 uA more into VREFL with OUT 2 mV below its driven 2.0 V, 0.796 V above VREFL
+    figures = model.fight(*fight_waves(1.998, 3.6e-3, 3.62e-3))
+    assert figures["clamp_ohm"] == pytest.approx(0.796 / 20e-6, rel=1e-6)
+    assert figures["buffer_ohm"] == pytest.approx(0.002 / 20e-6, rel=1e-6)
+
+
+def test_fight_without_clamp_current_or_with_out_rising_fails():
+    with pytest.raises(model.BenchError):
+        model.fight(*fight_waves(1.998, 3.6e-3, 3.6e-3))
+    with pytest.raises(model.BenchError):
+        model.fight(*fight_waves(2.01, 3.6e-3, 3.62e-3))
+
+
+def test_error_takes_the_worst_step_in_either_order():
+    assert model.error_pct([55.0, 40.0], [50.0, 50.0]) == pytest.approx(20.0)
+    assert model.error_pct([40.0, 55.0], [50.0, 50.0]) == pytest.approx(20.0)
+    assert model.error_pct([60.0], [50.0]) == pytest.approx(20.0)
+    with pytest.raises(model.BenchError):
+        model.error_pct([], [])
+    with pytest.raises(model.BenchError):
+        model.error_pct([50.0, 50.0], [50.0])
 
 
 # the model in Icarus, with parameters whose settling has a known answer
@@ -59,33 +125,49 @@ LEVEL_0 = 1.2144
 SPAN = 0.975
 
 
+LEVELS = [LEVEL_0 + SPAN * code / 255 for code in range(256)]
+FAST_LAGS = [1e-3] * 256
+
+
 def parameters(**changes):
-    figures = {"shifter_ns": 0.0, "lag_ns": 1e-3, "sr_up_vus": 1e6, "sr_down_vus": 1e6, "gbw_low_mhz": 50.0,
+    figures = {"shifter_ns": 0.0, "sr_up_vus": 1e6, "sr_down_vus": 1e6, "gbw_low_mhz": 50.0,
                "pm_low_deg": 89.99, "gbw_high_mhz": 50.0, "pm_high_deg": 89.99, "offset_mv": 0.0,
-               "vrefl_v": 1.2125, "clamp_ns": 10.0}
+               "vrefl_v": 1.2125, "clamp_ns": 10.0, "clamp_ohm": 3000.0, "buffer_ohm": 0.0}
     figures.update(changes)
     return figures
 
 
-def settle_times(folder, figures):
-    levels = [LEVEL_0 + SPAN * code / 255 for code in range(256)]
-    model.write_parameters(folder / model.PARAMETERS, figures, levels)
+def settle_times(folder, figures, lags=FAST_LAGS):
+    model.write_parameters(folder / model.PARAMETERS, figures, LEVELS, lags)
     model.compile_model(folder, {})
-    events, end = stimulus.settle_schedule()
-    return model.step_times(*model.model_run(folder, "settle", events, end, 50, {}))
+    events, end = stimulus.model_schedule()
+    return model.step_times(*model.model_run(folder, "steps", events, end, 50, {}))
 
 
 def test_model_settles_with_the_pole_at_crossover(tmp_path):
     # the switches close half a cycle after the registering edge, then a single pole at 50 MHz
     expected = stimulus.PERIOD_NS / 2 + math.log(SPAN / (0.5 / 256)) / (2 * math.pi * 50e6) * 1e9
-    up, down = settle_times(tmp_path, parameters())
+    up, down, mid = settle_times(tmp_path, parameters())
     assert up == pytest.approx(expected, abs=0.15)
     assert down == pytest.approx(expected, abs=0.15)
+    mid_span = SPAN * stimulus.MODEL_MID_CODE / 255
+    assert mid == pytest.approx(expected - math.log(SPAN / mid_span) / (2 * math.pi * 50e6) * 1e9, abs=0.15)
+
+
+def test_model_lags_each_code_by_its_own_constant(tmp_path):
+    # a fast loop behind a 20 ns tap bus at the mid-string code alone
+    lags = list(FAST_LAGS)
+    lags[stimulus.MODEL_MID_CODE] = 20.0
+    up, _, mid = settle_times(tmp_path, parameters(gbw_low_mhz=5000.0, gbw_high_mhz=5000.0), lags)
+    mid_span = SPAN * stimulus.MODEL_MID_CODE / 255
+    loop_ns = math.log(SPAN / (0.5 / 256)) / (2 * math.pi * 5e9) * 1e9
+    assert up == pytest.approx(stimulus.PERIOD_NS / 2 + loop_ns, abs=0.15)
+    assert mid == pytest.approx(stimulus.PERIOD_NS / 2 + 20.0 * math.log(mid_span / (0.5 / 256)), abs=0.3)
 
 
 def test_model_slews_at_its_slew_rates(tmp_path):
     # with a fast loop, each step is a ramp at its own slew rate
-    up, down = settle_times(tmp_path, parameters(sr_up_vus=50.0, sr_down_vus=25.0, gbw_low_mhz=5000.0,
+    up, down, _ = settle_times(tmp_path, parameters(sr_up_vus=50.0, sr_down_vus=25.0, gbw_low_mhz=5000.0,
                                                  gbw_high_mhz=5000.0))
     band = 0.5 / 256
     assert up == pytest.approx(stimulus.PERIOD_NS / 2 + (SPAN - band) / 0.050, abs=0.3)
@@ -93,29 +175,60 @@ def test_model_slews_at_its_slew_rates(tmp_path):
 
 
 def test_model_adds_the_shifter_delay(tmp_path):
-    up, _ = settle_times(tmp_path, parameters())
-    later, _ = settle_times(tmp_path, parameters(shifter_ns=2.0))
+    up, _, _ = settle_times(tmp_path, parameters())
+    later, _, _ = settle_times(tmp_path, parameters(shifter_ns=2.0))
     assert later - up == pytest.approx(2.0, abs=0.1)
 
 
-def test_model_stops_on_a_missing_key(tmp_path):
-    levels = [LEVEL_0 + SPAN * code / 255 for code in range(256)]
-    model.write_parameters(tmp_path / model.PARAMETERS, parameters(), levels)
-    text = (tmp_path / model.PARAMETERS).read_text()
-    (tmp_path / model.PARAMETERS).write_text("".join(line for line in text.splitlines(True)
-                                                     if not line.startswith("lag_ns")))
-    model.compile_model(tmp_path, {})
-    events, end = stimulus.settle_schedule()
-    with pytest.raises(model.BenchError):
-        model.model_run(tmp_path, "settle", events, end, 50, {})
+def run_with_parameter_text(folder, edit):
+    model.write_parameters(folder / model.PARAMETERS, parameters(), LEVELS, FAST_LAGS)
+    text = (folder / model.PARAMETERS).read_text()
+    (folder / model.PARAMETERS).write_text(edit(text))
+    model.compile_model(folder, {})
+    events, end = stimulus.model_schedule()
+    return model.model_run(folder, "steps", events, end, 50, {})
 
 
-def test_model_stops_on_a_missing_level(tmp_path):
-    levels = [LEVEL_0 + SPAN * code / 255 for code in range(256)]
-    model.write_parameters(tmp_path / model.PARAMETERS, parameters(), levels)
-    text = (tmp_path / model.PARAMETERS).read_text()
-    (tmp_path / model.PARAMETERS).write_text(text.replace("level 128 ", "# level 128 "))
-    model.compile_model(tmp_path, {})
-    events, end = stimulus.settle_schedule()
+@pytest.mark.parametrize("edit", [
+    lambda text: "".join(line for line in text.splitlines(True) if not line.startswith("clamp_ohm")),
+    lambda text: text.replace("level 128 ", "# level 128 "),
+    lambda text: text.replace("lag 136 ", "# lag 136 "),
+    lambda text: text + "buffer_ohm 5\n",
+    lambda text: text + "level 7 1.3\n",
+    lambda text: text + "lag 7 3.0\n",
+    lambda text: text.replace("lag 9 0.001", "lag 9 0"),
+], ids=["missing key", "missing level", "missing lag", "doubled key", "doubled level", "doubled lag",
+        "zero lag"])
+def test_model_stops_on_a_bad_parameter_file(tmp_path, edit):
     with pytest.raises(model.BenchError):
-        model.model_run(tmp_path, "settle", events, end, 50, {})
+        run_with_parameter_text(tmp_path, edit)
+
+
+def test_parameter_file_as_written_runs(tmp_path):
+    time_ns, _ = run_with_parameter_text(tmp_path, lambda text: text)
+    assert time_ns[-1] >= stimulus.MODEL_END * stimulus.PERIOD_NS - 0.05
+
+
+# the clamp against the buffer in wake-up: the buffer turns on 8 edges after the one that registers EN,
+# the clamp opens 10 edges later, and code 0 stays selected until the edge after that
+
+def wake_out(folder, **changes):
+    figures = parameters(vrefl_v=1.0, clamp_ns=2.0, **changes)
+    model.write_parameters(folder / model.PARAMETERS, figures, LEVELS, FAST_LAGS)
+    model.compile_model(folder, {})
+    events, end = stimulus.wake_schedule()
+    time_ns, out = model.model_run(folder, "wake", events, end, 50, {})
+    fighting = numpy.interp(stimulus.edge_ns(stimulus.WAKE_EN + 18) - 1.0, time_ns, out)
+    clamped = numpy.interp(stimulus.edge_ns(stimulus.WAKE_EN + 7) - 1.0, time_ns, out)
+    released = numpy.interp(stimulus.edge_ns(stimulus.WAKE_EN + 18) + 4.0, time_ns, out)
+    return clamped, fighting, released
+
+
+def test_clamp_and_buffer_meet_where_their_resistances_divide(tmp_path):
+    # 3 kohm of clamp against 1 kohm of buffer holds OUT three quarters of the way up to code 0
+    clamped, fighting, released = wake_out(tmp_path, buffer_ohm=1000.0)
+    assert clamped == pytest.approx(1.0, abs=1e-4)
+    assert fighting == pytest.approx(1.0 + 0.75 * (LEVEL_0 - 1.0), abs=1e-3)
+    assert released == pytest.approx(LEVEL_0, abs=1e-3)
+    _, stronger, _ = wake_out(tmp_path, buffer_ohm=9000.0)
+    assert stronger == pytest.approx(1.0 + 0.25 * (LEVEL_0 - 1.0), abs=1e-3)

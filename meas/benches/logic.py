@@ -12,11 +12,11 @@ BENCH = "bench/vdac_ctrl_tb.sv"
 RESET_TEST = "bench/vdac_ctrl_reset_tb.sv"
 
 # The model runs at the plan's slow-corner budget, so that READY is judged against the slowest settling we
-# allow: 5 ns of level shifter after the half cycle, a 3 ns string and tap bus, 30 V/us both ways, 40 MHz
-# and 55 deg at both ends of the ladder, no offset, and ideal levels from VREFL in steps of 1 V / 256.
+# allow: 5 ns of level shifter after the half cycle, 30 V/us both ways, 40 MHz and 55 deg at both ends of the
+# ladder, no offset, and ideal levels from VREFL in steps of 1 V / 256. The tap bus lags 10 ns at every code,
+# above the mid-string taps' 8 to 9 ns. The clamp's 3 kohm loses to the buffer's 30 ohm, as in the core.
 PARAMETERS = {
     "shifter_ns": 5.0,
-    "lag_ns": 3.0,
     "sr_up_vus": 30.0,
     "sr_down_vus": 30.0,
     "gbw_low_mhz": 40.0,
@@ -26,7 +26,10 @@ PARAMETERS = {
     "offset_mv": 0.0,
     "vrefl_v": 1.2,
     "clamp_ns": 3.0,
+    "clamp_ohm": 3000.0,
+    "buffer_ohm": 30.0,
 }
+LAG_NS = 10.0
 LSB_V = 1.0 / 256
 SHOWN = 20
 
@@ -39,6 +42,7 @@ def parameter_text():
     lines = ["# slow-corner budget of the plan, ideal ladder"]
     lines += [f"{key} {value:g}" for key, value in PARAMETERS.items()]
     lines += [f"level {code} {PARAMETERS['vrefl_v'] + code * LSB_V:.9f}" for code in range(256)]
+    lines += [f"lag {code} {LAG_NS:g}" for code in range(256)]
     return "\n".join(lines) + "\n"
 
 

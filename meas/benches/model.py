@@ -17,19 +17,23 @@ FAILURES = ("error", "fatal", "simulation(s) aborted", "timestep too small", "un
 MODEL_SOURCES = ["rtl/vdac_ctrl.sv", "model/vdac_model.sv", "bench/vdac_model_tb.sv"]
 PARAMETERS = "vdac_model.params"
 
-# ladder step run: starts at code 255, down, up, then power-down from code 255
+# ladder step run: starts at code 255, down, up, the clamp against the buffer at code 255, then power-down
 GAP_NS = stimulus.PERIOD_NS / 2
 DOWN_NS = 30.0
 UP_NS = 150.0
+FIGHT_NS = 230.0
 POWER_DOWN_NS = 270.0
 STEP_END_NS = 420.0
 SETTLED_NS = 20.0
 
-# sine of codes: 103 cycles over 1024 updates of 10 clock cycles, after the settle bench's wake-up
+# small against the string's current, so the switches keep their operating points
+TEST_CURRENT_A = 0.1e-6
+
+# sine of codes: 103 cycles over 1024 updates of 10 clock cycles, after the model schedule's wake-up
 SINE_CYCLES = 103
 SINE_UPDATES = 1024
 SINE_HOLD = 10
-SINE_FIRST = stimulus.SETTLE_UP
+SINE_FIRST = stimulus.MODEL_UP
 SINE_AMPLITUDE = 0.99 * 127.5
 
 SUPPLIES = """* supplies and references
@@ -205,7 +209,10 @@ def crossover(frequency, loop):
 
 
 def ladder_run(folder, timings):
-    """DC level of every code, one sweep of a source that sets the selects."""
+    """DC level and source resistance of every code at the tap bus.
+
+    The selects follow a swept source. A second sweep pushes a small current into the tap bus.
+    """
     def expression(name):
         if name.startswith("sel_c"):
             node = int(name[5:])
@@ -223,17 +230,42 @@ def ladder_run(folder, timings):
 vcode code 0 0
 {select_sources(expression, element="b")}
 {LADDER}
+itest 0 tap dc 0
 """
-    control = """set filetype=binary
+    control = f"""set filetype=binary
 dc vcode 0 255 1
-write ladder.raw v(tap) v(code)"""
-    run(folder, "ladder", deck("vdac model bench: ladder levels of all codes", body, control), timings)
-    wave = vectors(folder, "ladder")
-    levels = wave["v(tap)"]
-    codes = numpy.real(wave["v(code)"])
-    if levels.size != 256 or not numpy.allclose(codes, numpy.arange(256), atol=1e-6):
-        raise BenchError(f"the ladder sweep holds {levels.size} points, not codes 0 to 255")
-    return [float(level) for level in levels]
+write ladder.raw v(tap) v(code)
+alter itest dc = {TEST_CURRENT_A:g}
+dc vcode 0 255 1
+write ladder_loaded.raw v(tap) v(code)"""
+    run(folder, "ladder", deck("vdac model bench: ladder levels and tap resistance of all codes", body, control),
+        timings)
+    sweeps = []
+    for name in ("ladder", "ladder_loaded"):
+        wave = vectors(folder, name)
+        levels = numpy.real(wave["v(tap)"])
+        codes = numpy.real(wave["v(code)"])
+        if levels.size != 256 or not numpy.allclose(codes, numpy.arange(256), atol=1e-6):
+            raise BenchError(f"the {name} sweep holds {levels.size} points, not codes 0 to 255")
+        sweeps.append(levels)
+    return [float(level) for level in sweeps[0]], tap_resistance(*sweeps, TEST_CURRENT_A)
+
+
+def tap_resistance(levels, loaded, current):
+    """Source resistance at the tap bus of each code, from its level with and without a test current."""
+    resistance = (numpy.asarray(loaded) - numpy.asarray(levels)) / current
+    if resistance.shape != (256,) or not numpy.all(numpy.isfinite(resistance)) or resistance.min() <= 0:
+        raise BenchError("the tap bus does not rise under its test current at every code")
+    return resistance
+
+
+def code_lags(resistance, lag_down_ns, lag_up_ns):
+    """Lag of every code, with the bus capacitance from the full-scale steps onto codes 0 and 255.
+
+    Returns the lags in ns and the capacitance in fF.
+    """
+    capacitance = (lag_down_ns / resistance[0] + lag_up_ns / resistance[255]) / 2
+    return [float(capacitance * ohm) for ohm in resistance], capacitance * 1e6
 
 
 def offset_run(folder, timings):
@@ -288,9 +320,10 @@ write shifter.raw v(in) v(on) v(on_b) v(vdda) v(vddd)"""
 
 
 def step_run(folder, timings):
-    """Ladder and core with 2 pF, stepped as the controller steps them, then powered down.
+    """Ladder and core with 2 pF, stepped as the controller steps them, then clamped and powered down.
 
-    Old end switches and the tap open at each step and the new ones close half a cycle later.
+    Old end switches and the tap open at each step and the new ones close half a cycle later. The clamp
+    closes on the running buffer, as in the controller's power-down, before buffer and bias turn off.
     """
     low, high = selected(0), selected(255)
 
@@ -306,10 +339,11 @@ def step_run(folder, timings):
 
     power_down = [(POWER_DOWN_NS, 0)]
     power_down_b = [(POWER_DOWN_NS, 1)]
+    clamp_on = [(FIGHT_NS, 1)]
     body = f""".include $ROOT/ip/vdac_core.sp
 .include $ROOT/ip/vdac_ladder.sp
 {SUPPLIES}
-* powered up, then clamp on and buffer and bias off together
+* powered up, then clamp on, then buffer and bias off together
 vben ben 0 {pwl(1, power_down, "vdd")}
 rben ben bias_en 100
 vbenb benb 0 {pwl(0, power_down_b, "vdd")}
@@ -318,7 +352,7 @@ vuen uen 0 {pwl(1, power_down, "vdd")}
 ruen uen buf_en 100
 vuenb uenb 0 {pwl(0, power_down_b, "vdd")}
 ruenb uenb buf_en_b 100
-vcl cl 0 {pwl(0, power_down_b, "vdd")}
+vcl cl 0 {pwl(0, clamp_on, "vdd")}
 rcl cl clamp 100
 
 * code 255 to 0 and back
@@ -328,7 +362,7 @@ xcore tap out out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vda
 cload out 0 2p
 """
     control = f"""set filetype=binary
-save v(out) v(tap) v(vrefl)
+save v(out) v(tap) v(vrefl) i(vrl)
 tran 0.05n {STEP_END_NS:g}n 0 0.25n
 write step.raw"""
     run(folder, "step", deck("vdac model bench: ladder and core stepped, then powered down", body, control),
@@ -338,8 +372,7 @@ write step.raw"""
 
     figures = {}
     # slew between 20 and 80 % of each step, as in the step bench
-    steps = {"down": (DOWN_NS, UP_NS), "up": (UP_NS, POWER_DOWN_NS)}
-    lags = []
+    steps = {"down": (DOWN_NS, UP_NS), "up": (UP_NS, FIGHT_NS)}
     for name, (start, stop) in steps.items():
         before, after = mean_before(t, out, start), mean_before(t, out, stop)
         t20 = crossing(t, out, before + 0.2 * (after - before), start)
@@ -350,10 +383,11 @@ write step.raw"""
         before, after = mean_before(t, tap, start), mean_before(t, tap, stop)
         t20 = crossing(t, tap, before + 0.2 * (after - before), start + GAP_NS)
         t80 = crossing(t, tap, before + 0.8 * (after - before), start + GAP_NS)
-        lags.append((t80 - t20) / math.log(4))
-    figures["lag_ns"] = float(numpy.mean(lags))
+        figures[f"lag_{name}_ns"] = (t80 - t20) / math.log(4)
 
-    # clamp from code 255 towards VREFL, which the string's current holds above 1.2 V
+    figures.update(fight(t, out, wave["v(vrefl)"], wave["i(vrl)"]))
+
+    # clamp from where it held OUT against the buffer towards VREFL, which the string's current holds above 1.2 V
     before = mean_before(t, out, POWER_DOWN_NS)
     vrefl = mean_before(t, wave["v(vrefl)"], STEP_END_NS)
     if abs(out[-1] - vrefl) > 10e-3:
@@ -363,6 +397,22 @@ write step.raw"""
     return figures
 
 
+def fight(time_ns, out, vrefl, vrefl_current):
+    """Clamp and buffer resistances from OUT before and while the clamp closes on the running buffer.
+
+    The clamp's current is the rise of the VREFL source's current. OUT's drop from its driven level
+    gives the buffer's resistance, and its height above VREFL the clamp's.
+    """
+    driven = mean_before(time_ns, out, FIGHT_NS)
+    held = mean_before(time_ns, out, POWER_DOWN_NS)
+    current = mean_before(time_ns, vrefl_current, POWER_DOWN_NS) - mean_before(time_ns, vrefl_current, FIGHT_NS)
+    if current <= 0 or not driven >= held > mean_before(time_ns, vrefl, POWER_DOWN_NS):
+        raise BenchError(f"no fight between clamp and buffer: OUT {driven:.4f} V, then {held:.4f} V "
+                         f"with {1e6 * current:.1f} uA into VREFL")
+    return {"clamp_ohm": (held - mean_before(time_ns, vrefl, POWER_DOWN_NS)) / current,
+            "buffer_ohm": (driven - held) / current}
+
+
 # full-scale steps on transistors and on the model
 
 def inline(path):
@@ -370,27 +420,36 @@ def inline(path):
 
 
 def macro_run(folder, timings):
-    """The settle bench's deck, saving OUT and the tap bus alone."""
+    """The whole macro through the model schedule, saving OUT and the tap bus alone."""
     body = f""".include $ROOT/ip/vdac_analog.sp
 {inline("bench/vdac_ctrl_cosim.inc")}
 {inline("bench/harness.inc")}
-{inline("bench/stim/settle.inc")}
+{inline("bench/stim/model.inc")}
 """
     control = f"""set filetype=binary
 save v(out) v(xdut.tap)
-tran 0.05n {stimulus.SETTLE_END * stimulus.PERIOD_NS:g}n 0 0.5n
+tran 0.05n {stimulus.MODEL_END * stimulus.PERIOD_NS:g}n 0 0.5n
 write macro.raw"""
-    run(folder, "macro", deck("vdac model bench: full-scale steps on the whole macro", body, control), timings)
+    run(folder, "macro", deck("vdac model bench: full-scale and mid-string steps on the whole macro", body,
+                              control), timings)
     wave = vectors(folder, "macro")
     return wave["time"] * 1e9, wave["v(out)"]
 
 
 def step_times(time_ns, out):
+    """Settling times of the model schedule's steps: full-scale up, full-scale down, mid-string."""
+    loads = [stimulus.MODEL_UP, stimulus.MODEL_DOWN, stimulus.MODEL_MID, stimulus.MODEL_END]
     try:
-        return (settle.step_ns(time_ns, out, stimulus.SETTLE_UP, stimulus.SETTLE_DOWN),
-                settle.step_ns(time_ns, out, stimulus.SETTLE_DOWN, stimulus.SETTLE_END))
+        return tuple(settle.step_ns(time_ns, out, start, stop) for start, stop in zip(loads, loads[1:]))
     except ValueError as error:
         raise BenchError(f"settling not measured: {error}") from error
+
+
+def error_pct(model_ns, transistor_ns):
+    """Largest relative difference of the model's settling times from the transistors', in %."""
+    if len(model_ns) != len(transistor_ns) or not transistor_ns or min(transistor_ns) <= 0:
+        raise BenchError("settling times to compare are missing")
+    return 100 * max(abs(ours - theirs) / theirs for ours, theirs in zip(model_ns, transistor_ns))
 
 
 def host_file(path, events):
@@ -449,7 +508,7 @@ def sine_samples(time_ns, out):
 
 
 def sine_sndr(folder, timings):
-    wake = [event for event in stimulus.settle_schedule()[0] if event[0] < stimulus.SETTLE_UP]
+    wake = [event for event in stimulus.model_schedule()[0] if event[0] < stimulus.MODEL_UP]
     events = list(wake)
     for index, code in enumerate(sine_codes()):
         events += stimulus.load(SINE_FIRST + SINE_HOLD * index, int(code))
@@ -462,13 +521,16 @@ def sine_sndr(folder, timings):
         raise BenchError(f"SNDR not measured: {error}") from error
 
 
-def write_parameters(path, figures, levels):
-    keys = ["shifter_ns", "lag_ns", "sr_up_vus", "sr_down_vus", "gbw_low_mhz", "pm_low_deg", "gbw_high_mhz",
-            "pm_high_deg", "offset_mv", "vrefl_v", "clamp_ns"]
+KEYS = ["shifter_ns", "sr_up_vus", "sr_down_vus", "gbw_low_mhz", "pm_low_deg", "gbw_high_mhz", "pm_high_deg",
+        "offset_mv", "vrefl_v", "clamp_ns", "clamp_ohm", "buffer_ohm"]
+
+
+def write_parameters(path, figures, levels, lags):
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     lines = [f"# vdac_model parameters at corner {corner}, from the model bench's block runs"]
-    lines += [f"{key} {figures[key]:.6g}" for key in keys]
+    lines += [f"{key} {figures[key]:.6g}" for key in KEYS]
     lines += [f"level {code} {level:.7f}" for code, level in enumerate(levels)]
+    lines += [f"lag {code} {lag:.5g}" for code, lag in enumerate(lags)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -481,30 +543,33 @@ def main():
 
         figures = loop_run(folder, timings)
         figures.update(step_run(folder, timings))
-        levels = ladder_run(folder, timings)
+        levels, resistance = ladder_run(folder, timings)
+        lags, figures["bus_ff"] = code_lags(resistance, figures["lag_down_ns"], figures["lag_up_ns"])
+        figures["lag_max_ns"] = max(lags)
+        figures["tap_max_kohm"] = float(resistance.max() / 1e3)
         figures["offset_mv"] = offset_run(folder, timings)
         figures["shifter_ns"] = shifter_run(folder, timings)
         bad = [key for key, value in figures.items()
                if not math.isfinite(value) or (value <= 0 and key != "offset_mv")]
         if bad:
             raise BenchError(f"block figures out of range: {', '.join(bad)}")
-        write_parameters(folder / PARAMETERS, figures, levels)
+        write_parameters(folder / PARAMETERS, figures, levels, lags)
 
-        transistor_up, transistor_down = step_times(*macro_run(folder, timings))
+        transistor = step_times(*macro_run(folder, timings))
         compile_model(folder, timings)
-        events, end = stimulus.settle_schedule()
-        model_up, model_down = step_times(*model_run(folder, "settle", events, end, 50, timings))
+        events, end = stimulus.model_schedule()
+        ours = step_times(*model_run(folder, "steps", events, end, 50, timings))
         sndr_db = sine_sndr(folder, timings)
+        full_scale_pct = error_pct(ours[:2], transistor[:2])
+        mid_pct = error_pct(ours[2:], transistor[2:])
     except BenchError as error:
         sys.exit(f"model: {error}")
 
-    error_pct = 100 * max(abs(model_up - transistor_up) / transistor_up,
-                          abs(model_down - transistor_down) / transistor_down)
-    print(f"settle_up_ns = {model_up:.3f}")
-    print(f"settle_down_ns = {model_down:.3f}")
-    print(f"transistor_up_ns = {transistor_up:.3f}")
-    print(f"transistor_down_ns = {transistor_down:.3f}")
-    print(f"settle_error_pct = {error_pct:.2f}")
+    for name, index in (("up", 0), ("down", 1), ("mid", 2)):
+        print(f"settle_{name}_ns = {ours[index]:.3f}")
+        print(f"transistor_{name}_ns = {transistor[index]:.3f}")
+    print(f"settle_error_pct = {full_scale_pct:.2f}")
+    print(f"mid_settle_error_pct = {mid_pct:.2f}")
     print(f"sndr_db = {sndr_db:.2f}")
     for key, value in figures.items():
         print(f"{key} = {value:.4f}")

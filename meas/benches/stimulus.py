@@ -157,5 +157,23 @@ def main():
         (folder / f"{name}.inc").write_text(pwl_include(name))
 
 
+# model: wake at code 0, full-scale up and down, then a step onto the string's middle, where the
+# tap bus sees the most resistance
+MODEL_UP = 50
+MODEL_DOWN = 80
+MODEL_MID = 110
+MODEL_MID_CODE = 136
+MODEL_END = 140
+
+
+def model_schedule():
+    steps = load(MODEL_UP, 255) + load(MODEL_DOWN, 0) + load(MODEL_MID, MODEL_MID_CODE)
+    return _power_up(0, 5) + steps, MODEL_END
+
+
+SCHEDULES["model"] = model_schedule
+DECKS.append("model")
+
+
 if __name__ == "__main__":
     main()
