@@ -83,6 +83,26 @@ First DRC run of the core
    vertical sides now stop short of the corners, every coordinate is snapped to 5 nm, and stack cuts
    sit in one row on pads as tall as a strap.
 
+INP beside FB over the core's height
+   The channel tracks ran VDDA, VSS, INP, FB outward, and the input pair rows' gate straps ran INP above
+   FB along the whole row, so the extracted core held 16.9 fF from INP to FB. FB is OUT one level up,
+   so that charge lands on the tap bus while OUT slews. VSS now runs between the two, as a track in the
+   channel and as the pair rows' dummy-gate strap between the INP and FB gate straps. The extracted
+   core now holds 0.55 fF from INP to FB, most of it where FB's gate drops cross the INP strap
+   (``signoff extract signoff/vdac_core.toml vdac_core``).
+
+Split mirror drawn one-sided
+   The split mirror stood as xm3a, xm4a, xm3b, xm4b in one row, so the diode side's and the output
+   side's centroids were a device pitch apart, and the outer devices sat at the row ends with no
+   dummies. Each device is now drawn in two halves in the order 3a, 4a, 4b, 3b, 3b, 4b, 4a, 3a, with a
+   gate-tied PMOS dummy at each end (gate, source and drain on VDDA, which LVS drops). Every device's
+   centroid is the row's centre, so a linear gradient no longer offsets the mirror. The offset row does
+   not see this, because Monte Carlo draws random mismatch per device whatever its place: it reads
+   -7.69 to 4.66 mV (3 sigma of 30 samples, typ, extracted core) against -7.73 to 5.34 mV with the old
+   order. Its limit row stays met, with little room, and a lower offset needs larger input and mirror
+   devices rather than placement. The loop's phase margin on the redrawn core stays 72.8 to 76.7 deg at
+   the four corners (``signoff run signoff/vdac_core.toml``).
+
 Controller and co-simulation
 ----------------------------
 
@@ -147,6 +167,37 @@ Two-pole model settled early
    pushes 14 to 22 mV past its level while OUT slews. At the slow corners it then relaxes slowly,
    and OUT on transistors overshoots by 0.6 to 0.7 LSB, which sets their time up. A model of that
    push needs a gain per direction, two more parameters, and was not kept.
+
+One string lag for every code
+   The model moved the tap bus with one lag, the mean of the 20 to 80 % lags of the full-scale steps
+   (2.3 ns at typ, 3.8 ns at slow_hot). Codes 0 and 255 sit on tap 0 of the string's end segments,
+   about 9 to 15 kohm from the bus at typ, while the mid-string taps see up to 43 kohm, so a step onto
+   them settles 20 ns later on transistors than a full-scale one. The model bench now reads each
+   code's source resistance at the tap bus from a second DC sweep of the ladder with 0.1 uA pushed
+   into the bus, and takes the bus capacitance from the step onto code 255 (200 fF at typ). The
+   parameter file carries a lag per code, 1.8 ns (code 0) to 8.6 ns (code 248) at typ.
+
+   The first cut took the capacitance as the mean of the two full-scale steps' figures. The mid-string
+   step (0 to 136) then matched within 7.4 % (typ), 5.9 % (slow_cold) and 5.4 % (slow_hot), but the
+   full-scale step up came out 16.2 % (slow_cold) and 20.6 % (slow_hot) late, against 7.6 % at typ.
+   The redrawn core's INP no longer picks up OUT, so the transistors' step up at slow_hot settles in
+   41.8 ns instead of 50.3 ns, and the model lost the margin that its short single lag had given it.
+   The step down is slew-limited and hardly depends on the bus, while the step up ends on the bus's
+   tail, so the capacitance now comes from the step up alone (all figures model bench, extracted
+   core).
+
+Ideal clamp
+   While CLAMP was high the model pulled OUT to VREFL with one time constant, whatever the buffer did,
+   so it could not show the buffer driving against the clamp in wake-up (buffer on 10 cycles before the
+   clamp opens) and power-down (clamp on one cycle before the buffer turns off). The model bench now
+   closes the clamp on the running buffer at code 255 for 40 ns before powering down. OUT's drop and
+   the rise of the VREFL source's current give the clamp's on-resistance (3.75 kohm at typ) and the
+   buffer's resistance against it (5.2 ohm at typ). While both are on, the model's OUT relaxes to the
+   point where the two resistances divide the span from VREFL to the loop's level, and with the buffer
+   off it goes to VREFL at the measured clamp time constant. At these strengths the buffer wins by far
+   (OUT 0.14 % of its height above VREFL below its driven level at typ). OUT's rise after BUF_EN falls,
+   where the output PMOS turns off after the NMOS, is a transient of the buffer's own turn-off that the
+   model does not carry.
 
 Integration
 -----------

@@ -74,16 +74,13 @@ def test_tap_resistance_refuses_a_short_sweep_or_a_bus_that_falls():
 
 
 def test_code_lags_scale_with_resistance():
-    # 4 ns onto 4 kohm and 6 ns onto 5 kohm give 1.1 pF; 40 kohm then lags 44 ns
+    # 5.5 ns onto 5 kohm gives 1.1 pF; 4 kohm then lags 4.4 ns and 40 kohm 44 ns
     resistance = numpy.full(256, 40e3)
     resistance[0], resistance[255] = 4e3, 5e3
-    lags, bus_ff = model.code_lags(resistance, 4.0, 6.0)
+    lags, bus_ff = model.code_lags(resistance, 5.5)
     assert bus_ff == pytest.approx(1100.0)
     assert lags[0] == pytest.approx(4.4) and lags[255] == pytest.approx(5.5)
     assert lags[136] == pytest.approx(44.0)
-    # the other way round: 6 ns onto 4 kohm and 4 ns onto 5 kohm give 1.15 pF
-    _, swapped_ff = model.code_lags(resistance, 6.0, 4.0)
-    assert swapped_ff == pytest.approx(1150.0)
 
 
 def fight_waves(held, current_before, current_after):
