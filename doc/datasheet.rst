@@ -314,11 +314,14 @@ Real-number model
 model/vdac_model.sv is a real-number model of the ladder, level shifters, buffer and clamp for records
 that are too long for transistors. The enables select a code, whose target is that code's DC level
 from the ladder plus the buffer offset. Every enable edge reaches the model after the level shifter's
-delay, and the tap bus then moves to the target with the string's time constant. The buffer slews at
-SR while its error is beyond SR/(2 pi GBW), then settles with one pole at the loop's crossover GBW, and
-OUT follows through a second pole at GBW tan(PM). GBW and PM are interpolated in the target between
-their values at codes 0 and 255. While no tap is selected the tap bus holds, and while CLAMP is high
-OUT goes to VREFL. A two-pole loop with the same crossover and margin settled 14 to 36 % early, because
+delay, and the tap bus then moves to the target with that code's own time constant, the source
+resistance that the ladder's DC run gives at the tap bus times the bus capacitance from the full-scale
+step up. The buffer slews at SR while its error is beyond SR/(2 pi GBW), then settles with one pole at
+the loop's crossover GBW, and OUT follows through a second pole at GBW tan(PM). GBW and PM are
+interpolated in the target between their values at codes 0 and 255. While no tap is selected the tap
+bus holds. While CLAMP is high the clamp's on-resistance pulls OUT to VREFL, against the buffer's
+resistance while the buffer runs, so OUT sits where the two divide the span and goes to VREFL at the
+clamp's time constant once the buffer is off. A two-pole loop with the same crossover and margin settled 14 to 36 % early, because
 the compensation zero below crossover leaves the closed loop close to a single pole (doc/failures.rst).
 
 The model bench takes every parameter from block runs at the corner in hand and writes them to the

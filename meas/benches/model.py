@@ -271,6 +271,57 @@ def code_lags(resistance, lag_up_ns):
     return [float(capacitance * ohm) for ohm in resistance], capacitance * 1e6
 
 
+def offset_run(folder, timings):
+    body = f""".include $ROOT/ip/vdac_core.sp
+{SUPPLIES}
+{POWERED_UP}
+vin inp 0 1.7
+xcore inp out out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
+cload out 0 2p
+"""
+    control = """set filetype=binary
+op
+write offset.raw v(out) v(inp)"""
+    run(folder, "offset", deck("vdac model bench: core offset in unity gain", body, control), timings)
+    wave = vectors(folder, "offset")
+    return float(1e3 * (wave["v(out)"][0] - wave["v(inp)"][0]))
+
+
+def shifter_run(folder, timings):
+    """Level-shifter delay of the edge that closes a switch, mid-swing to mid-swing."""
+    body = """.include $ROOT/ip/vdac_level_shifter.sp
+.include $ROOT/ip/vdac_end_switch.sp
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* VDDD-level control through a small source resistance
+vsource source 0 pulse(0 {vddd} 2n 100p 100p 20n 40n)
+rsource source in 200
+xwire_in in 0 cparasitic c=10f
+
+* shifter loaded with one end switch and its gate wiring
+xshifter in on on_b 0 0 vddd vdda 0 vdac_level_shifter
+xwire_on on 0 cparasitic c=30f
+xwire_on_b on_b 0 cparasitic c=30f
+xswitch node_a node_b on on_b vdda 0 vdac_end_switch
+vnode node_a 0 1.7
+rnode node_b 0 10k
+"""
+    control = """set filetype=binary
+tran 10p 20n
+write shifter.raw v(in) v(on) v(on_b) v(vdda) v(vddd)"""
+    run(folder, "shifter", deck("vdac model bench: level-shifter delay", body, control), timings)
+    wave = vectors(folder, "shifter")
+    t = wave["time"] * 1e9
+    half_d = wave["v(vddd)"][0] / 2
+    half_a = wave["v(vdda)"][0] / 2
+    start = crossing(t, wave["v(in)"], half_d, 0.0)
+    # the NMOS gate rises and the PMOS gate falls; the switch is taken as closed when both have passed
+    return max(crossing(t, wave["v(on)"], half_a, start), crossing(t, wave["v(on_b)"], half_a, start)) - start
+
+
 def step_run(folder, timings):
     """Ladder and core with 2 pF, stepped as the controller steps them, then clamped and powered down.
 
