@@ -17,13 +17,15 @@ FAILURES = ("error", "fatal", "simulation(s) aborted", "timestep too small", "un
 MODEL_SOURCES = ["rtl/vdac_ctrl.sv", "model/vdac_model.sv", "bench/vdac_model_tb.sv"]
 PARAMETERS = "vdac_model.params"
 
-# ladder step run: starts at code 255, down, up, the clamp against the buffer at code 255, then power-down
+# ladder step run: starts at code 240, a small step to 255 within the segment, full-scale down and up,
+# the clamp against the buffer at code 255, then power-down
 GAP_NS = stimulus.PERIOD_NS / 2
-DOWN_NS = 30.0
-UP_NS = 150.0
-FIGHT_NS = 230.0
-POWER_DOWN_NS = 270.0
-STEP_END_NS = 420.0
+SMALL_NS = 25.0
+DOWN_NS = 70.0
+UP_NS = 190.0
+FIGHT_NS = 270.0
+POWER_DOWN_NS = 310.0
+STEP_END_NS = 460.0
 SETTLED_NS = 20.0
 
 # small against the string's current, so the switches keep their operating points
@@ -259,15 +261,12 @@ def tap_resistance(levels, loaded, current):
     return resistance
 
 
-def code_lags(resistance, lag_up_ns):
-    """Lag of every code, with the bus capacitance from the full-scale step onto code 255.
+def code_lags(resistance, lag_ns):
+    """Lag of every code, with the bus capacitance from the small step onto code 255.
 
-    The step down is left out: the buffer slews down more slowly and is still slewing when the bus
-    arrives. Its 20 to 80 % lag reads 31 % more capacitance than the step up at slow_hot, and the mean
-    of the two left the model's steps up 16 to 21 % late at the slow corners. Returns the lags in ns
-    and the capacitance in fF.
+    Returns the lags in ns and the capacitance in fF.
     """
-    capacitance = lag_up_ns / resistance[255]
+    capacitance = lag_ns / resistance[255]
     return [float(capacitance * ohm) for ohm in resistance], capacitance * 1e6
 
 
@@ -328,17 +327,21 @@ def step_run(folder, timings):
     Old end switches and the tap open at each step and the new ones close half a cycle later. The clamp
     closes on the running buffer, as in the controller's power-down, before buffer and bias turn off.
     """
-    low, high = selected(0), selected(255)
+    low, high, first = selected(0), selected(255), selected(240)
 
     def expression(name):
         changes = []
+        if name in first - high:
+            changes.append((SMALL_NS, 0))
+        if name in high - first:
+            changes.append((SMALL_NS + GAP_NS, 1))
         if name in high:
             changes.append((DOWN_NS, 0))
         if name in low:
             changes += [(DOWN_NS + GAP_NS, 1), (UP_NS, 0)]
         if name in high:
             changes.append((UP_NS + GAP_NS, 1))
-        return pwl(1 if name in high else 0, sorted(changes))
+        return pwl(1 if name in first else 0, sorted(changes))
 
     power_down = [(POWER_DOWN_NS, 0)]
     power_down_b = [(POWER_DOWN_NS, 1)]
@@ -358,7 +361,7 @@ ruenb uenb buf_en_b 100
 vcl cl 0 {pwl(0, clamp_on, "vdd")}
 rcl cl clamp 100
 
-* code 255 to 0 and back
+* code 240 to 255, to 0 and back
 {select_sources(expression)}
 {LADDER}
 xcore tap out out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
@@ -387,6 +390,13 @@ write step.raw"""
         t20 = crossing(t, tap, before + 0.2 * (after - before), start + GAP_NS)
         t80 = crossing(t, tap, before + 0.8 * (after - before), start + GAP_NS)
         figures[f"lag_{name}_ns"] = (t80 - t20) / math.log(4)
+
+    # Tap bus in a 15 LSB step onto code 255, which moves one tap switch and keeps the buffer linear.
+    # The full-scale steps swing the switches' resistance and the buffer's input with them.
+    before, after = mean_before(t, tap, SMALL_NS), mean_before(t, tap, DOWN_NS)
+    t20 = crossing(t, tap, before + 0.2 * (after - before), SMALL_NS + GAP_NS)
+    t80 = crossing(t, tap, before + 0.8 * (after - before), SMALL_NS + GAP_NS)
+    figures["lag_small_ns"] = (t80 - t20) / math.log(4)
 
     figures.update(fight(t, out, wave["v(vrefl)"], wave["i(vrl)"]))
 
@@ -547,7 +557,7 @@ def main():
         figures = loop_run(folder, timings)
         figures.update(step_run(folder, timings))
         levels, resistance = ladder_run(folder, timings)
-        lags, figures["bus_ff"] = code_lags(resistance, figures["lag_up_ns"])
+        lags, figures["bus_ff"] = code_lags(resistance, figures["lag_small_ns"])
         figures["lag_max_ns"] = max(lags)
         figures["tap_max_kohm"] = float(resistance.max() / 1e3)
         figures["offset_mv"] = offset_run(folder, timings)
