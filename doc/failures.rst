@@ -171,20 +171,52 @@ Two-pole model settled early
 One string lag for every code
    The model moved the tap bus with one lag, the mean of the 20 to 80 % lags of the full-scale steps
    (2.3 ns at typ, 3.8 ns at slow_hot). Codes 0 and 255 sit on tap 0 of the string's end segments,
-   about 9 to 15 kohm from the bus at typ, while the mid-string taps see up to 43 kohm, so a step onto
-   them settles 20 ns later on transistors than a full-scale one. The model bench now reads each
-   code's source resistance at the tap bus from a second DC sweep of the ladder with 0.1 uA pushed
-   into the bus, and takes the bus capacitance from the step onto code 255 (200 fF at typ). The
-   parameter file carries a lag per code, 1.8 ns (code 0) to 8.6 ns (code 248) at typ.
+   9 to 15 kohm from the bus at typ, while the mid-string taps see up to 43 kohm, so a step from code 0
+   to 136 settles 26 ns later on transistors than a full-scale one at typ (61.8 against 35.5 ns). The
+   model bench now reads each code's source resistance at the tap bus from a second DC sweep of the
+   ladder with 0.1 uA pushed into the bus, and the parameter file carries a lag per code, that
+   resistance times one bus capacitance. Where that capacitance comes from was tried three ways
+   (model bench, extracted core, model_settle and model_mid_settle in %):
 
-   The first cut took the capacitance as the mean of the two full-scale steps' figures. The mid-string
-   step (0 to 136) then matched within 7.4 % (typ), 5.9 % (slow_cold) and 5.4 % (slow_hot), but the
-   full-scale step up came out 16.2 % (slow_cold) and 20.6 % (slow_hot) late, against 7.6 % at typ.
-   The redrawn core's INP no longer picks up OUT, so the transistors' step up at slow_hot settles in
-   41.8 ns instead of 50.3 ns, and the model lost the margin that its short single lag had given it.
-   The step down is slew-limited and hardly depends on the bus, while the step up ends on the bus's
-   tail, so the capacitance now comes from the step up alone (all figures model bench, extracted
-   core).
+   .. list-table::
+      :header-rows: 1
+
+      * - Bus capacitance
+        - typ
+        - slow_cold
+        - slow_hot
+        - fast_hot
+      * - mean of the full-scale steps (200 fF at typ)
+        - 7.6, 7.4
+        - 16.2, 5.9
+        - 20.6, 5.4
+        - not run
+      * - full-scale step up alone (161 fF at typ)
+        - 7.7, 21.1
+        - not run
+        - not run
+        - 6.3, 10.9
+      * - 15 LSB step onto code 255 (170 fF at typ)
+        - 7.6, 17.9
+        - 6.9, 17.5
+        - 9.8, 13.5
+        - 6.3, 12.2
+
+   The redrawn core's INP no longer picks up OUT, so the transistors' full-scale step up at slow_hot
+   settles in 41.8 ns instead of 50.3 ns, and the model lost the margin that its short single lag had
+   given it there. The small step is the one kept. It keeps the buffer linear and moves one tap switch
+   over 60 mV, and it gives 170 to 177 fF at every corner, but it leaves the mid-string step 12 to
+   18 % early, and model_mid_settle is missed at typ (50.7 against 61.8 ns) and slow_cold (58.0
+   against 70.3 ns).
+
+   The cause is the ladder's own capacitance, spread along the string. An AC run of the ladder alone
+   at typ, with an AC current into the bus at 100 kHz at each code, gives 0.84 ns at code 0 (94 fF times
+   9.0 kohm) but 5.54 ns at code 136 (137 fF times 40.4 kohm), so a lag of the form R times one C
+   can't fit both ends and the middle. A lag per code taken as the ladder's own time constant plus
+   its resistance times the core's input capacitance (86 fF at typ, from the small step) would give
+   about 9.0 ns at code 136 against 7.3 ns now. That run was not kept: ngspice grew by about 75 MB
+   with each of the 256 AC analyses and reached 19 GB near code 248. It needs the codes split over
+   several short runs, or the 16 taps of a few segments only.
 
 Ideal clamp
    While CLAMP was high the model pulled OUT to VREFL with one time constant, whatever the buffer did,

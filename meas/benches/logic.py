@@ -13,8 +13,8 @@ RESET_TEST = "bench/vdac_ctrl_reset_tb.sv"
 
 # The model runs at the plan's slow-corner budget, so that READY is judged against the slowest settling we
 # allow: 5 ns of level shifter after the half cycle, 30 V/us both ways, 40 MHz and 55 deg at both ends of the
-# ladder, no offset, and ideal levels from VREFL in steps of 1 V / 256. The tap bus lags 10 ns at every code,
-# above the mid-string taps' 8 to 9 ns. The clamp's 3 kohm loses to the buffer's 30 ohm, as in the core.
+# ladder, no offset, and ideal levels from VREFL in steps of 1 V / 256. The tap bus lags 11 ns at every code,
+# above the slowest code's 10 ns at slow_hot. The clamp's 3 kohm loses to the buffer's 30 ohm, as in the core.
 PARAMETERS = {
     "shifter_ns": 5.0,
     "sr_up_vus": 30.0,
@@ -29,7 +29,7 @@ PARAMETERS = {
     "clamp_ohm": 3000.0,
     "buffer_ohm": 30.0,
 }
-LAG_NS = 10.0
+LAG_NS = 11.0
 LSB_V = 1.0 / 256
 SHOWN = 20
 
