@@ -6,7 +6,7 @@ vdac function: codes, power-down and a second wake on the whole macro
 
 .control
 set filetype=binary
-save v(out) v(vrefl) v(ready) i(vrefl_src)
+save v(out) v(vrefl) v(ready) i(vrefl_src) v(vdda) v(xdut.clamp_on)
 tran 0.05n 4950n 0 0.5n
 write function.raw
 .endc

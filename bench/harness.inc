@@ -1,6 +1,10 @@
 * whole-macro testbench: supplies, references, bias source, load and the controller
 vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* VDDD comes up over the first 3 ns. The operating point then sees VDDD absent, so the
+* core's VDDD detector holds the clamp closed and OUT at VREFL, as after a real power-up;
+* with VDDD present the controller's outputs would still be low there, before its reset
+* takes hold, and OUT would start undefined.
+vvddd vddd 0 pwl(0 0 1n 0 3n {vddd})
 
 * references, each through 100 ohm
 vrefh_src vrefh_src 0 2.2

@@ -6,7 +6,7 @@ vdac pdown: VDDA current after the power-down sequence
 
 .control
 set filetype=binary
-save v(out) i(vvdda) i(vibias) v(bias_en) v(clamp)
+save v(out) i(vvdda) i(vibias) v(bias_en) v(clamp) v(vrefl) v(vdda) v(xdut.clamp_on)
 tran 0.05n 1000n 0 0.5n
 write pdown.raw
 .endc

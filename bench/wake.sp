@@ -6,7 +6,7 @@ vdac wake: enable to settled mid-scale with ready
 
 .control
 set filetype=binary
-save v(out) v(ready)
+save v(out) v(ready) v(vrefl) v(vdda) v(xdut.clamp_on)
 tran 0.05n 1100n 0 0.5n
 write wake.raw
 .endc

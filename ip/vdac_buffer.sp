@@ -1,6 +1,6 @@
 * vdac output buffer, two-stage class AB with pseudo-cascode compensation
 
-.subckt vdac_buffer inp inn out buf_en buf_en_b nbias pbias tail dio pc gp gn vdda vss
+.subckt vdac_buffer inp inn out buf_en buf_en_b bias_en nbias pbias tail dio pc gp gn vdda vss
 * tail, dio, pc, gp and gn are ports so that benches can probe them on the drawn core
 
 * input pair and tail
@@ -50,9 +50,30 @@ xc1 out gp cap_cmim w=26.46u l=26.46u
 xc2 out pc cap_cmim w=37.42u l=37.42u
 
 * power-down: both output gates and the class AB stacks to their rails
-* small, since they only hold nodes
+* The output NMOS must come on after the PMOS at wake-up, or it pulls OUT down alone
+* through the clamp, and go off after it at power-down, or the PMOS pushes OUT up.
+* xswgn is therefore driven by gn_hold, which rises with BUF_EN low and falls only once
+* the output PMOS conducts, as sensed by xmdet. A larger xswgp lifts gp faster but
+* kicks OUT through C1, so it stays small.
 xswgp gp buf_en vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
-xswgn gn buf_en_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xswgn gn gn_hold vss vss sg13_hv_nmos w=4u l=0.6u ng=1
 xswbp bp buf_en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xswbn bn buf_en_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+
+* output PMOS sense, pon high once xmpo carries about a tenth of its quiescent current
+* 1/18 of xmpo against an eighth of a bias unit, about 1.2 uA while awake
+xmdet pon gp vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1
+xmdetl pon nbias vss vss sg13_hv_nmos w=1u l=2u ng=1
+
+* gn_hold: up with BUF_EN low, down with BUF_EN high and pon high
+* pull-up beats xswgn's threshold in under a nanosecond
+xmhp gn_hold buf_en vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
+xmhn gn_hold buf_en hmid vss sg13_hv_nmos w=1u l=0.6u ng=1
+xmhs hmid pon vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+
+* pseudo-cascode and diode nodes held at VDDA while the bias is off,
+* so that neither is dragged through C2 or the mirror before a wake-up
+* small, since they only hold nodes
+xswpc pc bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+xswdio dio bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 .ends vdac_buffer

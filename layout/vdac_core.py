@@ -211,9 +211,12 @@ nmos_rows = [
         nmos(2, 0.6, 1, "gp", "bn", "gn"),
         nmos(2, 0.6, 1, "bn", "bn", "bnmid"),
         nmos(2, 0.6, 1, "bnmid", "bnmid", "vss"),
-        nmos(2, 0.6, 1, "gn", "buf_en_b", "vss"),
+        nmos(4, 0.6, 1, "gn", "gn_hold", "vss"),
         nmos(1, 0.6, 1, "bn", "buf_en_b", "vss"),
-        nmos(2, 0.6, 1, "out", "clamp", "vrefl"),
+        nmos(120, 0.6, 20, "out", "clamp", "vrefl"),
+        nmos(1, 2, 1, "pon", "nbias", "vss"),
+        nmos(1, 0.6, 1, "gn_hold", "buf_en", "hmid"),
+        nmos(1, 0.6, 1, "hmid", "pon", "vss"),
     ]),
 ]
 
@@ -229,6 +232,8 @@ pmos_rows = [
         pmos(72, 0.5, 12, "out", "gp", "vdda"),
         pmos(8, 1, 2, "gp", "pbias", "vdda"),
         pmos(2, 0.5, 1, "gp", "buf_en", "vdda"),
+        pmos(4, 0.5, 1, "pon", "gp", "vdda"),
+        pmos(2, 0.5, 1, "gn_hold", "buf_en", "vdda"),
     ]),
     Row([
         pmos(4, 1, 1, "pbias", "pbias", "vdda"),
@@ -238,14 +243,16 @@ pmos_rows = [
         pmos(4, 0.5, 1, "bp", "bp", "bpmid"),
         pmos(4, 0.5, 1, "bpmid", "bpmid", "vdda"),
         pmos(1, 0.5, 1, "bp", "buf_en", "vdda"),
+        pmos(1, 0.5, 1, "pc", "bias_en", "vdda"),
+        pmos(1, 0.5, 1, "dio", "bias_en", "vdda"),
     ]),
 ]
 
 # channel tracks, nearest the devices first
 ORDER = ["vdda", "vss", "inp", "fb", "tail", "dio", "gp", "nbias", "pbias", "gn", "bn",
          "bnmid", "bp", "bpmid", "ibias", "bias_en", "bias_en_b", "buf_en", "buf_en_b",
-         "clamp", "vrefl", "out", "pc", "dmid"]
-LOCAL = {"pc", "dmid"}
+         "clamp", "vrefl", "out", "pc", "dmid", "gn_hold", "pon", "hmid"]
+LOCAL = {"dmid", "hmid"}
 TRACK_PITCH = 0.8
 tracks = {}
 for k, net in enumerate(n for n in ORDER if n not in LOCAL):
@@ -257,20 +264,33 @@ RING = 0.5
 RING_GAP = 1.5
 x0 = RING + RING_GAP + 0.5
 y = 0.0
+# A tie bar goes between two rows wherever the ring alone would leave active area
+# more than 20 um from a tie (latch-up rules LU.a and LU.b).
+TIE_REACH = 15.0
+
+
+def place_rows(rows, y, bottom):
+    bars = []
+    last_tie = bottom
+    for index, row in enumerate(rows):
+        y += row.depth_below()
+        row.place(x0, y, ORDER)
+        y = row.top + 0.6
+        if index + 1 < len(rows) and y + rows[index + 1].depth_below() + 6.0 - last_tie > 2 * TIE_REACH:
+            bars.append(y)
+            last_tie = y + RING / 2
+            y += RING + 0.6
+    return y, bars
+
+
 nmos_bottom = y
 y += RING + RING_GAP
-for row in nmos_rows:
-    y += row.depth_below()
-    row.place(x0, y, ORDER)
-    y = row.top + 0.6
+y, nmos_bars = place_rows(nmos_rows, y, nmos_bottom)
 nmos_top = y + RING_GAP - 0.6 + RING
 y = nmos_top + 3.0
 pmos_bottom = y
 y += RING + RING_GAP
-for row in pmos_rows:
-    y += row.depth_below()
-    row.place(x0, y, ORDER)
-    y = row.top + 0.6
+y, pmos_bars = place_rows(pmos_rows, y, pmos_bottom)
 pmos_top = y + RING_GAP - 0.6 + RING
 width = max(row.right for row in nmos_rows + pmos_rows) + RING_GAP + RING
 
@@ -297,6 +317,22 @@ def ring(x1, y1, x2, y2, implant):
 
 ring(0, nmos_bottom, width, nmos_top, True)
 ring(0, pmos_bottom, width, pmos_top, False)
+
+
+def tie_bar(y1, implant):
+    # joins the ring's sides; contacts kept clear of the sides' own
+    rect("activ", 0, y1, width, y1 + RING)
+    rect("m1", 0, y1, width, y1 + RING)
+    if implant:
+        rect("psd", RING, y1 - 0.2, width - RING, y1 + RING + 0.2)
+    for k in range(int((width - 2 * RING - 1.0) / 0.5) + 1):
+        square("cont", RING + 0.5 + 0.5 * k, y1 + RING / 2, 0.08)
+
+
+for bar_y in nmos_bars:
+    tie_bar(bar_y, True)
+for bar_y in pmos_bars:
+    tie_bar(bar_y, False)
 rect("nwell", -0.8, pmos_bottom - 0.8, width + 0.8, pmos_top + 0.8)
 rect("tgo", -0.8, nmos_bottom - 0.8, width + 0.8, pmos_top + 0.8)
 

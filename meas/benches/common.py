@@ -37,3 +37,43 @@ def first_crossing(time, values, level, after_ns=0.0):
     if index == 0:
         return float(time[0])
     return float(numpy.interp(level, values[index - 1:index + 1], time[index - 1:index + 1]))
+
+
+def vector(wave, name):
+    """One vector of a raw file as floats, which must be there and finite."""
+    if name not in wave:
+        raise ValueError(f"the raw file lacks {name}")
+    values = numpy.asarray(wave[name], dtype=float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise ValueError(f"{name} is empty or holds NaN or infinity")
+    return values
+
+
+def clamp_hold_lsb(time, clamp, clamp_high, out, vrefl, after_ns=None):
+    """Largest distance of OUT from VREFL, in LSB, over the samples where the clamp is closed.
+
+    The clamp counts as closed where its gate is above half of `clamp_high` (a level, or a
+    vector such as VDDA for the shifted gate). `after_ns` skips an early part of the record.
+    """
+    vectors = [numpy.asarray(v, dtype=float) for v in (time, clamp, out, vrefl)]
+    level = numpy.broadcast_to(numpy.asarray(clamp_high, dtype=float), vectors[0].shape)
+    if len({v.shape for v in vectors}) != 1 or vectors[0].ndim != 1:
+        raise ValueError("time, clamp, out and vrefl differ in length")
+    time, clamp, out, vrefl = vectors
+    if time.size < 2 or not all(numpy.all(numpy.isfinite(v)) for v in (*vectors, level)):
+        raise ValueError("the clamp record is empty or holds NaN or infinity")
+    if numpy.any(numpy.diff(time) < 0):
+        raise ValueError("the clamp record's time runs backwards")
+    closed = clamp > level / 2
+    if after_ns is not None:
+        closed &= time >= after_ns
+    if not closed.any():
+        raise ValueError("the clamp is never closed in the record")
+    return float(numpy.abs(out[closed] - vrefl[closed]).max() / LSB_V)
+
+
+def print_clamp_hold(wave, after_ns=None):
+    """clamp_lsb of a whole-macro bench, from the shifted clamp gate against VDDA."""
+    figure = clamp_hold_lsb(wave["time"], vector(wave, "v(xdut.clamp_on)"), vector(wave, "v(vdda)"),
+                            vector(wave, "v(out)"), vector(wave, "v(vrefl)"), after_ns)
+    print(f"clamp_lsb = {figure:.4f}")

@@ -33,6 +33,7 @@ def main():
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"clamp_peak_ma = {clamp_peak * 1e3:.4f}")
     print(f"vrefl_excursion_mv = {excursion * 1e3:.4f}")
+    common.print_clamp_hold(wave)
 
 
 if __name__ == "__main__":

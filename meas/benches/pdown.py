@@ -11,6 +11,7 @@ def main():
     print(f"ivdda_ua = {(vdda + bias) * 1e6:.4f}")
     print(f"vdda_pin_ua = {vdda * 1e6:.4f}")
     print(f"ibias_pin_ua = {bias * 1e6:.4f}")
+    common.print_clamp_hold(wave)
 
 
 if __name__ == "__main__":

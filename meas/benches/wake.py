@@ -14,6 +14,7 @@ def main():
     print(f"wake_ns = {max(settled, ready) - enable:.3f}")
     print(f"ready_ns = {ready - enable:.3f}")
     print(f"settled_ns = {settled - enable:.3f}")
+    common.print_clamp_hold(wave)
 
 
 if __name__ == "__main__":
