@@ -212,3 +212,52 @@ Flow bench failed under make check
    configurations with -j, and MAKEFLAGS handed its job server down through signoff to the stock
    flow's make, whose stages are not safe in parallel. flow/run.py now drops MAKEFLAGS, MFLAGS and
    MAKELEVEL before it calls the flow.
+
+Power-down and wake
+-------------------
+
+These figures come from a core-alone transient with the controller's order driven by 0.3 ns
+sources (schematic core, tap at VREFL through 3.9 kohm, 2 pF load), except where a bench is named.
+
+OUT pushed up at every power-down
+   When BUF_EN fell, xswgn pulled gn down in about 1 ns, but the 2/0.5 um xswgp needed about 4 ns to
+   lift gp against C1 and the output PMOS's gate. The PMOS drove OUT alone against the 2/0.6 um clamp
+   (about 5 kohm), and OUT rose 33.6 LSB above VREFL at typ. Widening xswgp to 8 um made it worse
+   (44.6 LSB), because gp then rises within 1.5 ns and C1 couples the step straight into OUT. The fix
+   keeps xswgp at 2 um and makes the clamp strong enough to take what C1 couples in (next entries).
+
+OUT pulled down at every wake-up
+   At BUF_EN high, xmpab pours current into gn, whose node is about ten times smaller than gp's, so
+   the output NMOS came on before the PMOS and pulled OUT down to 189 LSB below VREFL at typ. Three
+   attempts:
+
+   1. gn's switch released on a separate, delayed control (0 to 20 ns, ideal sources). Only a window
+      of about 1 ns met 4 LSB with a 40 um clamp: shorter lets the NMOS pull OUT down (26.5 LSB at
+      3 ns), longer lets the PMOS push it up through the held class AB pair (11.5 LSB at 8 ns).
+   2. The same delay made from one bias unit discharging xswgn's gate. It did not follow the
+      buffer across corners: 7.7 LSB at slow_hot but 20.9 LSB at fast_hot with the same unit.
+   3. gn's switch released by the output PMOS itself. A 4/0.5 um PMOS on gp (xmdet) against an
+      eighth of a bias unit raises pon once the output PMOS conducts, and only then may gn_hold fall.
+      This follows the buffer at every corner: 3.1 (typ), 3.2 (slow_hot), 2.7 LSB (fast_hot) above
+      VREFL with a 40 um clamp. It went in.
+
+Clamp too weak for what remains
+   With the order fixed, gp still falls about 0.9 V in 2 ns at wake-up and rises as much at
+   power-down, and C1 carries up to about 300 uA into OUT each time. The 40 um clamp left 7.9 LSB
+   at slow_hot. At 120/0.6 um (26 to 50 ohm over the corners) the largest distance is 2.8 LSB at
+   slow_hot.
+
+Floating pseudo-cascode and diode nodes
+   pc and dio had no defined level in power-down (pc 3.24 V and dio 2.85 V at typ after a
+   power-down, other levels after a VDDA ramp), so the first wake-up could kick OUT through C2. Both
+   are now held at VDDA by 1/0.5 um PMOS switches while BIAS_EN is low.
+
+Benches started with the clamp open
+   At the operating point the controller's outputs are still low, so the whole-macro benches began
+   with the clamp open and OUT at 0.37 V (pdown bench, typ). The harness now brings VDDD up over the
+   first 3 ns: the operating point sees VDDD absent, the VDDD detector holds the clamp closed, and
+   OUT starts at VREFL.
+
+Latch-up ties after the clamp grew
+   The wider output row made the core 119 um wide, and KLayout flagged active area more than 20 um
+   from a tie (LU.a, LU.b). Tie bars now go between rows wherever the rings alone are too far.

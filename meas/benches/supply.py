@@ -6,18 +6,15 @@ from meas.benches import common
 # settled windows, in ns: VDDA up and VDDD absent, then both up with the controls at reset
 ABSENT_NS = (3000.0, 4000.0)
 PRESENT_NS = (7000.0, 8000.0)
+# end of the VDDA ramp; the clamp is read from here to its release in the wake-up at 8 us
+RAMP_END_NS = 1000.0
 
 END_GATES = [f"v(xdut.xladder.on_c{node})" for node in range(17)]
 TAP_GATES = [f"v(xdut.xladder.on_f{tap})" for tap in range(16)]
 
 
 def _vector(wave, name):
-    if name not in wave:
-        raise ValueError(f"the supply raw file lacks {name}")
-    values = numpy.asarray(wave[name], dtype=float)
-    if not numpy.all(numpy.isfinite(values)):
-        raise ValueError(f"{name} contains NaN or infinity")
-    return values
+    return common.vector(wave, name)
 
 
 def mean_in(wave, name, window):
@@ -55,6 +52,7 @@ def main():
     for name in ("clamp_on", "bias_on", "buf_on"):
         print(f"{name} = {high_count(wave, [f'v(xdut.{name})'], ABSENT_NS)}")
     print(f"clamp_on_present = {high_count(wave, ['v(xdut.clamp_on)'], PRESENT_NS)}")
+    common.print_clamp_hold(wave, RAMP_END_NS)
 
 
 if __name__ == "__main__":
