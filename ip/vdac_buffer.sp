@@ -61,15 +61,15 @@ xswbp bp buf_en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xswbn bn buf_en_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * output PMOS sense, pon high once xmpo carries about a tenth of its quiescent current
-* 1/18 of xmpo against an eighth of a bias unit, about 1.2 uA while awake
-xmdet pon gp vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1
-xmdetl pon nbias vss vss sg13_hv_nmos w=1u l=2u ng=1
+* 2/9 of xmpo against half a bias unit, 5 uA while awake, to charge the pon track quickly
+xmdet pon gp vdda vdda sg13_hv_pmos w=16u l=0.5u ng=2
+xmdetl pon nbias vss vss sg13_hv_nmos w=2u l=1u ng=1
 
 * gn_hold: up with BUF_EN low, down with BUF_EN high and pon high
 * pull-up beats xswgn's threshold in under a nanosecond
 xmhp gn_hold buf_en vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
-xmhn gn_hold buf_en hmid vss sg13_hv_nmos w=1u l=0.6u ng=1
-xmhs hmid pon vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xmhn gn_hold buf_en hmid vss sg13_hv_nmos w=4u l=0.6u ng=1
+xmhs hmid pon vss vss sg13_hv_nmos w=4u l=0.6u ng=1
 
 * pseudo-cascode and diode nodes held at VDDA while the bias is off,
 * so that neither is dragged through C2 or the mirror before a wake-up

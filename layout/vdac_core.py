@@ -214,9 +214,9 @@ nmos_rows = [
         nmos(4, 0.6, 1, "gn", "gn_hold", "vss"),
         nmos(1, 0.6, 1, "bn", "buf_en_b", "vss"),
         nmos(120, 0.6, 20, "out", "clamp", "vrefl"),
-        nmos(1, 2, 1, "pon", "nbias", "vss"),
-        nmos(1, 0.6, 1, "gn_hold", "buf_en", "hmid"),
-        nmos(1, 0.6, 1, "hmid", "pon", "vss"),
+        nmos(2, 1, 1, "pon", "nbias", "vss"),
+        nmos(4, 0.6, 1, "gn_hold", "buf_en", "hmid"),
+        nmos(4, 0.6, 1, "hmid", "pon", "vss"),
     ]),
 ]
 
@@ -232,7 +232,7 @@ pmos_rows = [
         pmos(72, 0.5, 12, "out", "gp", "vdda"),
         pmos(8, 1, 2, "gp", "pbias", "vdda"),
         pmos(2, 0.5, 1, "gp", "buf_en", "vdda"),
-        pmos(4, 0.5, 1, "pon", "gp", "vdda"),
+        pmos(16, 0.5, 2, "pon", "gp", "vdda"),
         pmos(2, 0.5, 1, "gn_hold", "buf_en", "vdda"),
     ]),
     Row([
