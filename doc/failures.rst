@@ -261,3 +261,16 @@ Benches started with the clamp open
 Latch-up ties after the clamp grew
    The wider output row made the core 119 um wide, and KLayout flagged active area more than 20 um
    from a tie (LU.a, LU.b). Tie bars now go between rows wherever the rings alone are too far.
+
+NMOS held too long on the drawn core
+   On the extracted core the first sense (4/0.5 um against 1.25 uA) charged the pon and gn_hold
+   tracks slowly, gp fell to 1.97 V before gn was released, and the PMOS drove about 1 mA through the
+   clamp into VREFL: 9.07 LSB in the wake and pdown benches at typ. The sense now runs at 5 uA
+   (16/0.5 um against half a bias unit, same threshold) and gn_hold's pull-down at 4 um.
+
+Short spikes at switch and clamp edges (not met)
+   With the order fixed, what remains in the wake and pdown benches at typ (extracted core) are
+   spikes under 2 ns wide: 4.97 LSB in the wake bench at 22.5 ns, where code 0's end switches first
+   close after reset and pull the VREFL pin down 43 mV, and 5.55 LSB in the pdown bench as the clamp
+   closes, whose 120 um gate pushes the VREFL pin up 50 mV. OUT follows VREFL through the clamp with
+   a lag. A slower clamp gate edge or a smaller clamp with a gentler gp edge are the next attempts.
