@@ -274,3 +274,10 @@ Short spikes at switch and clamp edges (not met)
    close after reset and pull the VREFL pin down 43 mV, and 5.55 LSB in the pdown bench as the clamp
    closes, whose 120 um gate pushes the VREFL pin up 50 mV. OUT follows VREFL through the clamp with
    a lag. A slower clamp gate edge or a smaller clamp with a gentler gp edge are the next attempts.
+
+OUT above VREFL at the end of the VDDA ramp (not met)
+   In the supply bench at typ (extracted core) VDDA draws about 3 mA while it ramps with VDDD absent,
+   and at the end of the ramp OUT stands 164 mV (44.7 LSB) above the VREFL pin, which is itself
+   pushed 0.44 V above its source. Both settle within 100 ns of the ramp's end, and the wake-up at
+   8 us stays within 3.5 LSB. The source of the current, most likely the output PMOS conducting into
+   the clamp before the VDDD detector holds gp, is not yet traced.
