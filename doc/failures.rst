@@ -348,3 +348,72 @@ Mid-string set too slow for CI
    plus the steps to and from the rails, and the full-scale holds from 400 to 200 ns, which leaves
    their settled window well after 55 ns of settling. The bench now takes 248 s of CPU at typ and
    256 s at slow_hot.
+
+Power-down and wake
+-------------------
+
+These figures come from a core-alone transient with the controller's order driven by 0.3 ns
+sources (schematic core, tap at VREFL through 3.9 kohm, 2 pF load), except where a bench is named.
+
+OUT pushed up at every power-down
+   When BUF_EN fell, xswgn pulled gn down in about 1 ns, but the 2/0.5 um xswgp needed about 4 ns to
+   lift gp against C1 and the output PMOS's gate. The PMOS drove OUT alone against the 2/0.6 um clamp
+   (about 5 kohm), and OUT rose 33.6 LSB above VREFL at typ. Widening xswgp to 8 um made it worse
+   (44.6 LSB), because gp then rises within 1.5 ns and C1 couples the step straight into OUT. The fix
+   keeps xswgp at 2 um and makes the clamp strong enough to take what C1 couples in (next entries).
+
+OUT pulled down at every wake-up
+   At BUF_EN high, xmpab pours current into gn, whose node is about ten times smaller than gp's, so
+   the output NMOS came on before the PMOS and pulled OUT down to 189 LSB below VREFL at typ. Three
+   attempts:
+
+   1. gn's switch released on a separate, delayed control (0 to 20 ns, ideal sources). Only a window
+      of about 1 ns met 4 LSB with a 40 um clamp: shorter lets the NMOS pull OUT down (26.5 LSB at
+      3 ns), longer lets the PMOS push it up through the held class AB pair (11.5 LSB at 8 ns).
+   2. The same delay made from one bias unit discharging xswgn's gate. It did not follow the
+      buffer across corners: 7.7 LSB at slow_hot but 20.9 LSB at fast_hot with the same unit.
+   3. gn's switch released by the output PMOS itself. A 4/0.5 um PMOS on gp (xmdet) against an
+      eighth of a bias unit raises pon once the output PMOS conducts, and only then may gn_hold fall.
+      This follows the buffer at every corner: 3.1 (typ), 3.2 (slow_hot), 2.7 LSB (fast_hot) above
+      VREFL with a 40 um clamp. It went in.
+
+Clamp too weak for what remains
+   With the order fixed, gp still falls about 0.9 V in 2 ns at wake-up and rises as much at
+   power-down, and C1 carries up to about 300 uA into OUT each time. The 40 um clamp left 7.9 LSB
+   at slow_hot. At 120/0.6 um (26 to 50 ohm over the corners) the largest distance is 2.8 LSB at
+   slow_hot.
+
+Floating pseudo-cascode and diode nodes
+   pc and dio had no defined level in power-down (pc 3.24 V and dio 2.85 V at typ after a
+   power-down, other levels after a VDDA ramp), so the first wake-up could kick OUT through C2. Both
+   are now held at VDDA by 1/0.5 um PMOS switches while BIAS_EN is low.
+
+Benches started with the clamp open
+   At the operating point the controller's outputs are still low, so the whole-macro benches began
+   with the clamp open and OUT at 0.37 V (pdown bench, typ). The harness now brings VDDD up over the
+   first 3 ns: the operating point sees VDDD absent, the VDDD detector holds the clamp closed, and
+   OUT starts at VREFL.
+
+Latch-up ties after the clamp grew
+   The wider output row made the core 119 um wide, and KLayout flagged active area more than 20 um
+   from a tie (LU.a, LU.b). Tie bars now go between rows wherever the rings alone are too far.
+
+NMOS held too long on the drawn core
+   On the extracted core the first sense (4/0.5 um against 1.25 uA) charged the pon and gn_hold
+   tracks slowly, gp fell to 1.97 V before gn was released, and the PMOS drove about 1 mA through the
+   clamp into VREFL: 9.07 LSB in the wake and pdown benches at typ. The sense now runs at 5 uA
+   (16/0.5 um against half a bias unit, same threshold) and gn_hold's pull-down at 4 um.
+
+Short spikes at switch and clamp edges (not met)
+   With the order fixed, what remains in the wake and pdown benches at typ (extracted core) are
+   spikes under 2 ns wide: 4.97 LSB in the wake bench at 22.5 ns, where code 0's end switches first
+   close after reset and pull the VREFL pin down 43 mV, and 5.55 LSB in the pdown bench as the clamp
+   closes, whose 120 um gate pushes the VREFL pin up 50 mV. OUT follows VREFL through the clamp with
+   a lag. A slower clamp gate edge or a smaller clamp with a gentler gp edge are the next attempts.
+
+OUT above VREFL at the end of the VDDA ramp (not met)
+   In the supply bench at typ (extracted core) VDDA draws about 3 mA while it ramps with VDDD absent,
+   and at the end of the ramp OUT stands 164 mV (44.7 LSB) above the VREFL pin, which is itself
+   pushed 0.44 V above its source. Both settle within 100 ns of the ramp's end, and the wake-up at
+   8 us stays within 3.5 LSB. The source of the current, most likely the output PMOS conducting into
+   the clamp before the VDDD detector holds gp, is not yet traced.
