@@ -1,11 +1,12 @@
 // Real-number model of vdac's analog part: ladder, level shifters, buffer and clamp.
 // The enables select a code whose level comes from the ladder's DC run. After the
 // level-shifter delay the tap bus moves to that level with the code's own time
-// constant, its source resistance times the bus capacitance. The buffer's loop slews
-// at SR while its error is beyond SR/(2 pi GBW), then settles with a single pole at
-// the crossover, and OUT trails the loop through the second pole that the phase
-// margin gives. A closed clamp pulls OUT to VREFL through its on-resistance, against
-// the buffer's resistance while the buffer runs.
+// constant, which is the string's own (from its capacitance spread along the fine
+// string) plus the code's source resistance times the buffer's input capacitance.
+// The buffer's loop slews at SR while its error is beyond SR/(2 pi GBW), then settles
+// with a single pole at the crossover, and OUT trails the loop through the second
+// pole that the phase margin gives. A closed clamp pulls OUT to VREFL through its
+// on-resistance, against the buffer's resistance while the buffer runs.
 
 `timescale 1ns / 1ps
 
@@ -25,8 +26,12 @@ module vdac_model (
   real shifter_ns;
   real sr_up_vus, sr_down_vus;
   real gbw_low_mhz, pm_low_deg, gbw_high_mhz, pm_high_deg;
-  real offset_mv, vrefl_v, clamp_ns, clamp_ohm, buffer_ohm;
+  real offset_mv, vrefl_v, clamp_ns, clamp_ohm, buffer_ohm, input_ff;
   real level [0:255];
+  real string_ns [0:255];
+  real source_ohm [0:255];
+
+  // tap bus time constant of each code
   real lag [0:255];
 
   real target;
@@ -43,8 +48,9 @@ module vdac_model (
     real    value;
     int     index;
     bit     seen_level [0:255];
-    bit     seen_lag [0:255];
-    bit     seen_key [0:11];
+    bit     seen_string [0:255];
+    bit     seen_source [0:255];
+    bit     seen_key [0:12];
 
     if (!$value$plusargs("vdac_params=%s", path))
       $fatal(1, "vdac_model: no +vdac_params=FILE");
@@ -53,7 +59,8 @@ module vdac_model (
       $fatal(1, "vdac_model: cannot open %s", path);
 
     foreach (seen_level[i]) seen_level[i] = 1'b0;
-    foreach (seen_lag[i]) seen_lag[i] = 1'b0;
+    foreach (seen_string[i]) seen_string[i] = 1'b0;
+    foreach (seen_source[i]) seen_source[i] = 1'b0;
     foreach (seen_key[i]) seen_key[i] = 1'b0;
     while (!$feof(file)) begin
       status = $fgets(line, file);
@@ -68,15 +75,26 @@ module vdac_model (
         seen_level[number] = 1'b1;
         continue;
       end
-      if ($sscanf(line, "lag %d %f", number, value) == 2) begin
+      if ($sscanf(line, "string %d %f", number, value) == 2) begin
         if (number < 0 || number > 255)
-          $fatal(1, "vdac_model: lag %0d out of range", number);
-        if (seen_lag[number])
-          $fatal(1, "vdac_model: lag %0d given twice in %s", number, path);
+          $fatal(1, "vdac_model: string %0d out of range", number);
+        if (seen_string[number])
+          $fatal(1, "vdac_model: string %0d given twice in %s", number, path);
         if (value <= 0.0)
-          $fatal(1, "vdac_model: lag %0d is not positive", number);
-        lag[number] = value;
-        seen_lag[number] = 1'b1;
+          $fatal(1, "vdac_model: string %0d is not positive", number);
+        string_ns[number] = value;
+        seen_string[number] = 1'b1;
+        continue;
+      end
+      if ($sscanf(line, "source %d %f", number, value) == 2) begin
+        if (number < 0 || number > 255)
+          $fatal(1, "vdac_model: source %0d out of range", number);
+        if (seen_source[number])
+          $fatal(1, "vdac_model: source %0d given twice in %s", number, path);
+        if (value <= 0.0)
+          $fatal(1, "vdac_model: source %0d is not positive", number);
+        source_ohm[number] = value;
+        seen_source[number] = 1'b1;
         continue;
       end
       if ($sscanf(line, "%s %f", key, value) != 2)
@@ -94,6 +112,7 @@ module vdac_model (
         key == "clamp_ns":     begin index = 9;  clamp_ns = value; end
         key == "clamp_ohm":    begin index = 10; clamp_ohm = value; end
         key == "buffer_ohm":   begin index = 11; buffer_ohm = value; end
+        key == "input_ff":     begin index = 12; input_ff = value; end
         default: $fatal(1, "vdac_model: unknown key %s", key);
       endcase
       if (seen_key[index])
@@ -104,15 +123,22 @@ module vdac_model (
 
     foreach (seen_key[i])
       if (!seen_key[i])
-        $fatal(1, "vdac_model: key %0d of 12 missing in %s", i, path);
+        $fatal(1, "vdac_model: key %0d of 13 missing in %s", i, path);
     foreach (seen_level[i])
       if (!seen_level[i])
         $fatal(1, "vdac_model: level %0d missing in %s", i, path);
-    foreach (seen_lag[i])
-      if (!seen_lag[i])
-        $fatal(1, "vdac_model: lag %0d missing in %s", i, path);
-    if (clamp_ohm <= 0.0 || buffer_ohm < 0.0 || clamp_ns <= 0.0)
-      $fatal(1, "vdac_model: clamp_ohm, buffer_ohm or clamp_ns out of range in %s", path);
+    foreach (seen_string[i])
+      if (!seen_string[i])
+        $fatal(1, "vdac_model: string %0d missing in %s", i, path);
+    foreach (seen_source[i])
+      if (!seen_source[i])
+        $fatal(1, "vdac_model: source %0d missing in %s", i, path);
+    if (clamp_ohm <= 0.0 || buffer_ohm < 0.0 || clamp_ns <= 0.0 || input_ff < 0.0)
+      $fatal(1, "vdac_model: clamp_ohm, buffer_ohm, clamp_ns or input_ff out of range in %s", path);
+
+    // ohm times fF in ns
+    foreach (lag[i])
+      lag[i] = string_ns[i] + 1e-6 * source_ohm[i] * input_ff;
     share = clamp_ohm / (clamp_ohm + buffer_ohm);
     lsb = (level[255] - level[0]) / 255.0;
   end

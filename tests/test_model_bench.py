@@ -73,14 +73,60 @@ def test_tap_resistance_refuses_a_short_sweep_or_a_bus_that_falls():
         model.tap_resistance(levels, loaded, 0.1e-6)
 
 
-def test_code_lags_scale_with_resistance():
-    # 5.5 ns onto 5 kohm gives 1.1 pF; 4 kohm then lags 4.4 ns and 40 kohm 44 ns
+def impedance_text(tau_ns, resistance=20e3, frequency=model.STRING_HZ):
+    z = resistance / (1 + 2j * math.pi * frequency * tau_ns * 1e-9)
+    return f" {frequency:.10e}  {z.real:.10e} {z.imag:.10e} \n"
+
+
+def test_string_time_of_a_single_pole():
+    text = "".join(impedance_text(1.0 + 0.1 * index) for index in range(len(model.STRING_CODES)))
+    sampled = model.string_times(text)
+    assert list(sampled) == model.STRING_CODES
+    assert sampled[model.STRING_CODES[0]] == pytest.approx(1.0, rel=1e-6)
+    assert sampled[model.STRING_CODES[-1]] == pytest.approx(1.0 + 0.1 * (len(model.STRING_CODES) - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:-1],
+    lambda lines: lines + lines[:1],
+    lambda lines: lines[:3] + [" 1.0e+06 2.0e+04 oops\n"] + lines[4:],
+    lambda lines: lines[:3] + [" 1.0e+06 2.0e+04\n"] + lines[4:],
+    lambda lines: lines[:3] + [impedance_text(1.0, frequency=1e5)] + lines[4:],
+    lambda lines: lines[:3] + [impedance_text(-1.0)] + lines[4:],
+    lambda lines: [],
+], ids=["short", "long", "garbled", "missing column", "other frequency", "inductive", "empty"])
+def test_string_time_refuses_bad_impedances(edit):
+    lines = [impedance_text(2.0) for _ in model.STRING_CODES]
+    with pytest.raises(model.BenchError):
+        model.string_times("".join(edit(lines)))
+
+
+def test_string_lags_follow_the_middle_segment_and_the_coarse_shift():
+    # any shape along the fine string, plus a shift linear in the segment, is met exactly
+    def tau(code):
+        segment, fine = divmod(code, 16)
+        return 1.0 + 4.0 * math.sin(math.pi * (fine + 0.5) / 16) + 0.05 * segment + 0.01 * segment * fine
+
+    lags = model.string_lags({code: tau(code) for code in model.STRING_CODES})
+    assert len(lags) == 256
+    assert lags == pytest.approx([tau(code) for code in range(256)], rel=1e-9)
+
+
+def test_string_lags_need_every_sampled_code():
+    sampled = {code: 1.0 for code in model.STRING_CODES}
+    del sampled[136]
+    with pytest.raises(model.BenchError):
+        model.string_lags(sampled)
+
+
+def test_input_capacitance_beyond_the_string():
+    # 2.5 ns onto 15 kohm, of which the string holds 1.0 ns, leaves 100 fF
     resistance = numpy.full(256, 40e3)
-    resistance[0], resistance[255] = 4e3, 5e3
-    lags, bus_ff = model.code_lags(resistance, 5.5)
-    assert bus_ff == pytest.approx(1100.0)
-    assert lags[0] == pytest.approx(4.4) and lags[255] == pytest.approx(5.5)
-    assert lags[136] == pytest.approx(44.0)
+    resistance[255] = 15e3
+    strings = [5.0] * 255 + [1.0]
+    assert model.input_capacitance(resistance, strings, 2.5) == pytest.approx(100.0)
+    with pytest.raises(model.BenchError):
+        model.input_capacitance(resistance, strings, 0.9)
 
 
 def fight_waves(held, current_before, current_after):
@@ -123,19 +169,20 @@ SPAN = 0.975
 
 
 LEVELS = [LEVEL_0 + SPAN * code / 255 for code in range(256)]
-FAST_LAGS = [1e-3] * 256
+FAST_STRINGS = [1e-3] * 256
+SOURCES = [10e3] * 256
 
 
 def parameters(**changes):
     figures = {"shifter_ns": 0.0, "sr_up_vus": 1e6, "sr_down_vus": 1e6, "gbw_low_mhz": 50.0,
                "pm_low_deg": 89.99, "gbw_high_mhz": 50.0, "pm_high_deg": 89.99, "offset_mv": 0.0,
-               "vrefl_v": 1.2125, "clamp_ns": 10.0, "clamp_ohm": 3000.0, "buffer_ohm": 0.0}
+               "vrefl_v": 1.2125, "clamp_ns": 10.0, "clamp_ohm": 3000.0, "buffer_ohm": 0.0, "input_ff": 0.0}
     figures.update(changes)
     return figures
 
 
-def settle_times(folder, figures, lags=FAST_LAGS):
-    model.write_parameters(folder / model.PARAMETERS, figures, LEVELS, lags)
+def settle_times(folder, figures, strings=FAST_STRINGS, sources=SOURCES):
+    model.write_parameters(folder / model.PARAMETERS, figures, LEVELS, strings, sources)
     model.compile_model(folder, {})
     events, end = stimulus.model_schedule()
     return model.step_times(*model.model_run(folder, "steps", events, end, 50, {}))
@@ -153,10 +200,13 @@ def test_model_settles_with_the_pole_at_crossover(tmp_path):
 
 
 def test_model_lags_each_code_by_its_own_constant(tmp_path):
-    # a fast loop behind a 20 ns tap bus at the mid-string code alone
-    lags = list(FAST_LAGS)
-    lags[stimulus.MODEL_MID_CODE] = 20.0
-    up, _, mid = settle_times(tmp_path, parameters(gbw_low_mhz=5000.0, gbw_high_mhz=5000.0), lags)
+    # a fast loop behind a 20 ns tap bus at the mid-string code alone: 12 ns of string and 40 kohm into 200 fF
+    strings, sources = list(FAST_STRINGS), list(SOURCES)
+    strings[stimulus.MODEL_MID_CODE] = 12.0
+    sources[stimulus.MODEL_MID_CODE] = 40e3
+    sources[0] = sources[255] = 1.0
+    figures = parameters(gbw_low_mhz=5000.0, gbw_high_mhz=5000.0, input_ff=200.0)
+    up, _, mid = settle_times(tmp_path, figures, strings, sources)
     mid_span = SPAN * stimulus.MODEL_MID_CODE / 255
     loop_ns = math.log(SPAN / (0.5 / 256)) / (2 * math.pi * 5e9) * 1e9
     assert up == pytest.approx(stimulus.PERIOD_NS + loop_ns, abs=0.15)
@@ -179,7 +229,7 @@ def test_model_adds_the_shifter_delay(tmp_path):
 
 
 def run_with_parameter_text(folder, edit):
-    model.write_parameters(folder / model.PARAMETERS, parameters(), LEVELS, FAST_LAGS)
+    model.write_parameters(folder / model.PARAMETERS, parameters(), LEVELS, FAST_STRINGS, SOURCES)
     text = (folder / model.PARAMETERS).read_text()
     (folder / model.PARAMETERS).write_text(edit(text))
     model.compile_model(folder, {})
@@ -190,13 +240,18 @@ def run_with_parameter_text(folder, edit):
 @pytest.mark.parametrize("edit", [
     lambda text: "".join(line for line in text.splitlines(True) if not line.startswith("clamp_ohm")),
     lambda text: text.replace("level 128 ", "# level 128 "),
-    lambda text: text.replace("lag 136 ", "# lag 136 "),
+    lambda text: text.replace("string 136 ", "# string 136 "),
+    lambda text: text.replace("source 136 ", "# source 136 "),
+    lambda text: "".join(line for line in text.splitlines(True) if not line.startswith("input_ff")),
     lambda text: text + "buffer_ohm 5\n",
+    lambda text: text + "input_ff 5\n",
     lambda text: text + "level 7 1.3\n",
-    lambda text: text + "lag 7 3.0\n",
-    lambda text: text.replace("lag 9 0.001", "lag 9 0"),
-], ids=["missing key", "missing level", "missing lag", "doubled key", "doubled level", "doubled lag",
-        "zero lag"])
+    lambda text: text + "string 7 3.0\n",
+    lambda text: text + "source 7 3000\n",
+    lambda text: text.replace("string 9 0.001", "string 9 0"),
+    lambda text: text.replace("source 9 10000", "source 9 0"),
+], ids=["missing key", "missing level", "missing string", "missing source", "missing input", "doubled key",
+        "doubled input", "doubled level", "doubled string", "doubled source", "zero string", "zero source"])
 def test_model_stops_on_a_bad_parameter_file(tmp_path, edit):
     with pytest.raises(model.BenchError):
         run_with_parameter_text(tmp_path, edit)
@@ -212,7 +267,7 @@ def test_parameter_file_as_written_runs(tmp_path):
 
 def wake_out(folder, **changes):
     figures = parameters(vrefl_v=1.0, clamp_ns=2.0, **changes)
-    model.write_parameters(folder / model.PARAMETERS, figures, LEVELS, FAST_LAGS)
+    model.write_parameters(folder / model.PARAMETERS, figures, LEVELS, FAST_STRINGS, SOURCES)
     model.compile_model(folder, {})
     events, end = stimulus.wake_schedule()
     time_ns, out = model.model_run(folder, "wake", events, end, 50, {})

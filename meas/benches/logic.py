@@ -13,8 +13,9 @@ RESET_TEST = "bench/vdac_ctrl_reset_tb.sv"
 
 # The model runs at the plan's slow-corner budget, so that READY is judged against the slowest settling we
 # allow: 5 ns of level shifter after the half cycle, 30 V/us both ways, 40 MHz and 55 deg at both ends of the
-# ladder, no offset, and ideal levels from VREFL in steps of 1 V / 256. The tap bus lags 11 ns at every code,
-# above the slowest code's 10 ns at slow_hot. The clamp's 3 kohm loses to the buffer's 30 ohm, as in the core.
+# ladder, no offset, and ideal levels from VREFL in steps of 1 V / 256. The tap bus lags 11 ns at every code
+# (6 ns of string, and 50 kohm into 100 fF), above the slowest code's 10 ns at slow_hot. The clamp's 3 kohm
+# loses to the buffer's 30 ohm, as in the core.
 PARAMETERS = {
     "shifter_ns": 5.0,
     "sr_up_vus": 30.0,
@@ -28,8 +29,10 @@ PARAMETERS = {
     "clamp_ns": 3.0,
     "clamp_ohm": 3000.0,
     "buffer_ohm": 30.0,
+    "input_ff": 100.0,
 }
-LAG_NS = 11.0
+STRING_NS = 6.0
+SOURCE_OHM = 50e3
 LSB_V = 1.0 / 256
 SHOWN = 20
 
@@ -42,7 +45,8 @@ def parameter_text():
     lines = ["# slow-corner budget of the plan, ideal ladder"]
     lines += [f"{key} {value:g}" for key, value in PARAMETERS.items()]
     lines += [f"level {code} {PARAMETERS['vrefl_v'] + code * LSB_V:.9f}" for code in range(256)]
-    lines += [f"lag {code} {LAG_NS:g}" for code in range(256)]
+    lines += [f"string {code} {STRING_NS:g}" for code in range(256)]
+    lines += [f"source {code} {SOURCE_OHM:g}" for code in range(256)]
     return "\n".join(lines) + "\n"
 
 

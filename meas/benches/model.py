@@ -210,28 +210,32 @@ def crossover(frequency, loop):
     return float(10 ** log_f), float(180 + phase)
 
 
-def ladder_run(folder, timings):
-    """DC level and source resistance of every code at the tap bus.
+def swept_select(name):
+    if name.startswith("sel_c"):
+        node = int(name[5:])
+        return f"v = abs(segment(v(code)) - {node - 0.5}) < 1 ? vddd : 0"
+    return f"v = abs(tap_of(v(code)) - {int(name[5:])}) < 0.5 ? vddd : 0"
 
-    The selects follow a swept source. A second sweep pushes a small current into the tap bus.
-    """
-    def expression(name):
-        if name.startswith("sel_c"):
-            node = int(name[5:])
-            return f"v = abs(segment(v(code)) - {node - 0.5}) < 1 ? vddd : 0"
-        return f"v = abs(tap_of(v(code)) - {int(name[5:])}) < 0.5 ? vddd : 0"
 
-    body = f""".include $ROOT/ip/vdac_ladder.sp
+# ladder alone, its selects following the code that vcode sets
+SWEPT_LADDER = f""".include $ROOT/ip/vdac_ladder.sp
 {SUPPLIES}
-* selects for the code that vcode sets
 * The swept code and floor() are not exact whole numbers and == misses some of them,
 * so segments and taps are compared within half a step.
 .func segment(x) {{floor(x/16 + 1/32)}}
 .func fine(x) {{x - 16*segment(x)}}
 .func tap_of(x) {{segment(x) - 2*floor(segment(x)/2 + 1/4) > 0.5 ? 15 - fine(x) : fine(x)}}
 vcode code 0 0
-{select_sources(expression, element="b")}
-{LADDER}
+{select_sources(swept_select, element="b")}
+{LADDER}"""
+
+
+def ladder_run(folder, timings):
+    """DC level and source resistance of every code at the tap bus.
+
+    The selects follow a swept source. A second sweep pushes a small current into the tap bus.
+    """
+    body = f"""{SWEPT_LADDER}
 itest 0 tap dc 0
 """
     control = f"""set filetype=binary
@@ -261,13 +265,84 @@ def tap_resistance(levels, loaded, current):
     return resistance
 
 
-def code_lags(resistance, lag_ns):
-    """Lag of every code, with the bus capacitance from the small step onto code 255.
+# Codes of the string's AC runs: every tap of segment 8 and three taps (fine codes 0, 7 and 15) of
+# segments 0, 4, 12 and 15. Each code needs an operating point of its own, and every one of them falls
+# back to gmin stepping as the shifter latches flip, at about 0.7 s a code at typ.
+STRING_SEGMENTS = (0, 4, 8, 12, 15)
+STRING_FINE = (0, 7, 15)
+MIDDLE_SEGMENT = 8
+STRING_CODES = sorted({16 * segment + fine for segment in STRING_SEGMENTS for fine in STRING_FINE}
+                      | {16 * MIDDLE_SEGMENT + fine for fine in range(16)})
+STRING_HZ = 1e6
 
-    Returns the lags in ns and the capacitance in fF.
+
+def string_run(folder, timings):
+    """Impedance at the tap bus of the ladder alone at each of STRING_CODES."""
+    body = f"""{SWEPT_LADDER}
+itest 0 tap dc 0 ac 1
+"""
+    steps = "\n".join(f"alter vcode dc = {code}\nac lin 1 {STRING_HZ:g} {STRING_HZ:g}\nwrdata string.txt v(tap)"
+                       f"\ndestroy all" for code in STRING_CODES)
+    control = f"set wr_singlescale\nset appendwrite\n{steps}"
+    (folder / "string.txt").unlink(missing_ok=True)
+    run(folder, "string", deck("vdac model bench: tap bus impedance of the ladder at a few codes", body, control),
+        timings)
+    # A failed operating point becomes a transient one, which leaves the shifter latches undecided.
+    if "transient op" in (folder / "string.log").read_text().lower():
+        raise BenchError("an operating point of the string run fell back to a transient one")
+    try:
+        text = (folder / "string.txt").read_text()
+    except OSError as error:
+        raise BenchError(f"the string run wrote no impedances: {error.strerror}") from error
+    return string_times(text)
+
+
+def string_times(text):
+    """The string's own time constant in ns at each of STRING_CODES, from lines `f re(Z) im(Z)`.
+
+    A source resistance R with its capacitance gives Z = R / (1 + j w tau) at low frequency.
     """
-    capacitance = lag_ns / resistance[255]
-    return [float(capacitance * ohm) for ohm in resistance], capacitance * 1e6
+    try:
+        rows = numpy.array([[float(word) for word in line.split()] for line in text.splitlines() if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"unreadable string impedance: {error}") from error
+    if rows.shape != (len(STRING_CODES), 3) or not numpy.all(numpy.isfinite(rows)):
+        raise BenchError(f"the string run gave {rows.shape[0] if rows.ndim == 2 else 0} impedances of 3 columns, "
+                         f"not {len(STRING_CODES)}")
+    if not numpy.allclose(rows[:, 0], STRING_HZ, rtol=1e-6):
+        raise BenchError("the string impedances are not at the run's frequency")
+    tau_ns = -rows[:, 2] / (2 * math.pi * STRING_HZ * rows[:, 1]) * 1e9
+    if rows[:, 1].min() <= 0 or tau_ns.min() <= 0:
+        raise BenchError("the string's impedance is not resistive and capacitive at every code")
+    return dict(zip(STRING_CODES, (float(tau) for tau in tau_ns)))
+
+
+def string_lags(sampled):
+    """The string's own time constant at every code, from the sampled codes.
+
+    Segment 8 gives the shape along the fine string. The other segments differ from it through their
+    place on the coarse string and their end switches' bias, and that difference is taken linearly
+    between the sampled fine codes and then between the sampled segments.
+    """
+    if set(sampled) != set(STRING_CODES):
+        raise BenchError("the string's time constant is missing at some of its sampled codes")
+    middle = [sampled[16 * MIDDLE_SEGMENT + fine] for fine in range(16)]
+    lags = []
+    for code in range(256):
+        segment, fine = divmod(code, 16)
+        shifts = [numpy.interp(fine, STRING_FINE, [sampled[16 * other + near] - middle[near] for near in STRING_FINE])
+                  for other in STRING_SEGMENTS]
+        lags.append(float(middle[fine] + numpy.interp(segment, STRING_SEGMENTS, shifts)))
+    return lags
+
+
+def input_capacitance(resistance, string_ns, lag_ns):
+    """Capacitance in fF at the tap bus beyond the ladder's own, from the small step onto code 255."""
+    capacitance = (lag_ns - string_ns[255]) / resistance[255] * 1e6
+    if not capacitance > 0:
+        raise BenchError(f"the small step's lag of {lag_ns:.3f} ns is within the string's own "
+                         f"{string_ns[255]:.3f} ns at code 255")
+    return capacitance
 
 
 def offset_run(folder, timings):
@@ -535,15 +610,16 @@ def sine_sndr(folder, timings):
 
 
 KEYS = ["shifter_ns", "sr_up_vus", "sr_down_vus", "gbw_low_mhz", "pm_low_deg", "gbw_high_mhz", "pm_high_deg",
-        "offset_mv", "vrefl_v", "clamp_ns", "clamp_ohm", "buffer_ohm"]
+        "offset_mv", "vrefl_v", "clamp_ns", "clamp_ohm", "buffer_ohm", "input_ff"]
 
 
-def write_parameters(path, figures, levels, lags):
+def write_parameters(path, figures, levels, strings, sources):
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     lines = [f"# vdac_model parameters at corner {corner}, from the model bench's block runs"]
     lines += [f"{key} {figures[key]:.6g}" for key in KEYS]
     lines += [f"level {code} {level:.7f}" for code, level in enumerate(levels)]
-    lines += [f"lag {code} {lag:.5g}" for code, lag in enumerate(lags)]
+    lines += [f"string {code} {string:.5g}" for code, string in enumerate(strings)]
+    lines += [f"source {code} {ohm:.6g}" for code, ohm in enumerate(sources)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -557,7 +633,10 @@ def main():
         figures = loop_run(folder, timings)
         figures.update(step_run(folder, timings))
         levels, resistance = ladder_run(folder, timings)
-        lags, figures["bus_ff"] = code_lags(resistance, figures["lag_small_ns"])
+        strings = string_lags(string_run(folder, timings))
+        figures["input_ff"] = input_capacitance(resistance, strings, figures["lag_small_ns"])
+        lags = [string + 1e-6 * ohm * figures["input_ff"] for string, ohm in zip(strings, resistance)]
+        figures["string_max_ns"] = max(strings)
         figures["lag_max_ns"] = max(lags)
         figures["tap_max_kohm"] = float(resistance.max() / 1e3)
         figures["offset_mv"] = offset_run(folder, timings)
@@ -566,7 +645,7 @@ def main():
                if not math.isfinite(value) or (value <= 0 and key != "offset_mv")]
         if bad:
             raise BenchError(f"block figures out of range: {', '.join(bad)}")
-        write_parameters(folder / PARAMETERS, figures, levels, lags)
+        write_parameters(folder / PARAMETERS, figures, levels, strings, resistance)
 
         transistor = step_times(*macro_run(folder, timings))
         compile_model(folder, timings)
