@@ -332,9 +332,10 @@ Real-number model
 model/vdac_model.sv is a real-number model of the ladder, level shifters, buffer and clamp for records
 that are too long for transistors. The enables select a code, whose target is that code's DC level
 from the ladder plus the buffer offset. Every enable edge reaches the model after the level shifter's
-delay, and the tap bus then moves to the target with that code's own time constant, the source
-resistance that the ladder's DC run gives at the tap bus times the bus capacitance from the full-scale
-step up. The buffer slews at SR while its error is beyond SR/(2 pi GBW), then settles with one pole at
+delay, and the tap bus then moves to the target with that code's own time constant. That is the
+string's own constant at the code, from AC runs of the ladder alone, plus the source resistance that
+the ladder's DC run gives at the tap bus times the buffer's input capacitance. For example code 136 at
+typ has 5.54 ns of string and 40.4 kohm into 92 fF, 9.26 ns in all, where code 0 has 1.67 ns. The buffer slews at SR while its error is beyond SR/(2 pi GBW), then settles with one pole at
 the loop's crossover GBW, and OUT follows through a second pole at GBW tan(PM). GBW and PM are
 interpolated in the target between their values at codes 0 and 255. While no tap is selected the tap
 bus holds. While CLAMP is high the clamp's on-resistance pulls OUT to VREFL, against the buffer's

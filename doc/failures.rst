@@ -218,6 +218,70 @@ One string lag for every code
    with each of the 256 AC analyses and reached 19 GB near code 248. It needs the codes split over
    several short runs, or the 16 taps of a few segments only.
 
+String's own time constant per code
+   Since the clamp was redrawn (120/0.6 um), the single-capacitance version reads 3.43 and 10.32 % at
+   typ, with the transistors' mid-string step at 63.1 ns and the model's at 56.5 ns. The lag of each
+   code is now the ladder's own time constant at that code plus the code's source resistance times the
+   capacitance that the buffer's input adds to the tap bus, and the model adds the two itself from the
+   parameter file. An AC run of the ladder alone, with an AC current into the tap bus at 1 MHz, gives
+   the string's constant as -Im(Z) / (w Re(Z)). Every code needs an operating point of its own, and
+   each of them falls back to gmin stepping as the shifter latches flip (about 0.7 s a code at typ),
+   so all 256 codes take about three minutes. The run alters the code source in one deck and appends
+   each result to a text file, and ngspice stays at 140 MB even over all 256 codes, where the earlier
+   run with alterparam and reset grew to 19 GB.
+
+   The bench visits 28 codes: every tap of segment 8, and fine codes 0, 7 and 15 of segments 0, 4, 12
+   and 15. Segment 8 gives the shape along the fine string. The other segments differ from it through
+   their place on the coarse string and the bias of their end switches, and that shift is taken
+   linearly between the sampled fine codes and then between the sampled segments. Against all 256 codes
+   at typ the interpolation is within 0.09 ns (3.7 %). The input capacitance is the small step's lag
+   less the string's constant at code 255, divided by that code's resistance. The string run adds 10
+   to 19 s to the bench.
+
+   .. list-table:: Model bench, extracted core
+      :header-rows: 1
+
+      * - Corner
+        - String at codes 0, 136, 255, ns
+        - Input, fF
+        - Lag at 136, ns
+        - model_settle, %
+        - model_mid_settle, %
+        - Mid-string step, model and transistors, ns
+      * - typ
+        - 0.84, 5.54, 1.26
+        - 92.0
+        - 9.26
+        - 3.43
+        - 9.02
+        - 68.7, 63.1
+      * - slow_cold
+        - 0.96, 6.42, 1.66
+        - 90.5
+        - 10.68
+        - 8.53
+        - 7.19
+        - 76.8, 71.6
+      * - slow_hot
+        - 1.21, 6.69, 2.01
+        - 91.9
+        - 11.49
+        - 11.83
+        - 8.40
+        - 83.5, 77.0
+      * - fast_hot
+        - 0.73, 4.79, 0.86
+        - 100.8
+        - 8.45
+        - 4.94
+        - 14.54
+        - 64.1, 56.0
+
+   The mid-string step now settles 7 to 15 % late in the model. The AC constant is the string's mean
+   response at its tap, which for a line held at both ends is shorter than its slowest mode, so the
+   lateness is more likely in the input capacitance, which the small step reads with the tap switch's
+   own charge in it. No run separates the two.
+
 Ideal clamp
    While CLAMP was high the model pulled OUT to VREFL with one time constant, whatever the buffer did,
    so it could not show the buffer driving against the clamp in wake-up (buffer on 10 cycles before the

@@ -154,14 +154,15 @@ level shifters' controls on the top edge, which keeps every pin away from the po
 
 model/vdac_model.sv models the analog part in SystemVerilog reals for long records in Icarus. The
 enables select a code, whose level is the ladder's DC level plus the buffer offset. After the level
-shifter's delay the tap bus moves there with that code's time constant (its source resistance times
-the bus capacitance), and the buffer slews at SR until it is within SR/(2 pi GBW) of the bus, then
+shifter's delay the tap bus moves there with that code's time constant (the string's own at that code
+plus its source resistance times the buffer's input capacitance), and the buffer slews at SR until it is within SR/(2 pi GBW) of the bus, then
 settles with a pole at the loop's crossover and a second pole at GBW tan(PM). The tap bus holds while
 no tap is selected. The clamp pulls OUT to VREFL through its on-resistance, against the buffer's
 resistance while the buffer runs. The model reads its parameters from a file at run time
 (`+vdac_params=FILE`). The model bench (meas/benches/model.py) writes that file at each corner from
 block runs (loop AC at codes 0 and 255, a ladder step for SR, lag and the clamp against the buffer, the
-ladder's 256 DC levels and source resistances, the core's offset, a shifter's delay), then runs its own
+ladder's 256 DC levels and source resistances, the string's time constant from AC runs of the ladder
+at 28 codes, the core's offset, a shifter's delay), then runs its own
 schedule (full-scale up and down, then 0 to 136) on the transistors and on the model, and the SNDR
 record on the model. The logic bench runs the same model from the plan's slow-corner budget, so READY is checked
 against the slowest settling that the design allows.
