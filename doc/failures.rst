@@ -277,10 +277,18 @@ String's own time constant per code
         - 14.54
         - 64.1, 56.0
 
-   The mid-string step now settles 7 to 15 % late in the model. The AC constant is the string's mean
-   response at its tap, which for a line held at both ends is shorter than its slowest mode, so the
-   lateness is more likely in the input capacitance, which the small step reads with the tap switch's
-   own charge in it. No run separates the two.
+   The mid-string step now settles 7 to 15 % late in the model, closest to the limit at fast_hot. On
+   transistors at typ the tap bus of the step from 0 to 136 falls from 76 % to 4 % of its step in 26 ns
+   after its tap closes and then decays with 7.8 to 8.7 ns, against the model's 9.26 ns. The sum of
+   the two constants is the bus's mean response, which is its slowest pole only for a string with one
+   pole, and we take the cause to be the string's faster poles.
+
+   We first took the input capacitance to be too large instead, since the small step reads it while
+   the input pair may not follow, and an AC run of the core as a unity-gain follower at 1.7 V would
+   give the bootstrapped value. That run gives 87.5 fF at typ, against 92.0 fF from the small step,
+   so it would shorten the lag at code 136 by 0.2 ns only and was not kept. What remains is to take
+   the bus's slowest pole from the string's impedance over frequency with the input capacitance
+   attached, from the same AC runs at a few frequencies.
 
 Ideal clamp
    While CLAMP was high the model pulled OUT to VREFL with one time constant, whatever the buffer did,
@@ -294,6 +302,14 @@ Ideal clamp
    (OUT 0.14 % of its height above VREFL below its driven level at typ). OUT's rise after BUF_EN falls,
    where the output PMOS turns off after the NMOS, is a transient of the buffer's own turn-off that the
    model does not carry.
+
+   With the clamp redrawn at 120/0.6 um the bench reads 96 ohm of clamp against 18 ohm of buffer at
+   typ (209 and 19 ohm at slow_cold, 218 and 51 ohm at slow_hot, 62 and 8.4 ohm at fast_hot), and a
+   clamp time constant of 4.1 to 6.3 ns. The fight now draws 4.5 mA at typ from the output PMOS through
+   the clamp into VREFL, which lifts the bench's VREFL node by 0.45 V through its 100 ohm feed, and in
+   the first nanosecond the clamp pulls OUT down to 1.49 V before the buffer brings it back to 2.10 V
+   within about 20 ns. The model holds OUT against vrefl_v, the settled VREFL after power-down, so it
+   does not carry the reference's rise, and no row reads OUT during the fight.
 
 Integration
 -----------
