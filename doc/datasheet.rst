@@ -355,25 +355,30 @@ model's parameter file. The whole run gave:
      - slow_hot
      - fast_hot
    * - GBW at code 0, code 255, MHz
-     - 50.0, 47.3
-     - 48.4, 44.2
-     - 37.9, 35.5
-     - 51.8, 51.9
+     - 51.5, 49.6
+     - 49.9, 46.7
+     - 39.2, 37.6
+     - 53.2, 53.7
    * - PM at code 0, code 255, deg
-     - 70.8, 69.4
-     - 71.4, 70.4
-     - 73.9, 72.6
-     - 68.7, 66.7
+     - 70.1, 69.3
+     - 70.9, 70.6
+     - 73.9, 73.1
+     - 67.8, 66.1
    * - SR up, down, V/us
-     - 67.3, 51.0
-     - 60.1, 44.7
-     - 57.2, 46.5
-     - 75.4, 59.2
-   * - string and tap bus lag, ns
-     - 2.27
-     - 3.10
-     - 3.80
-     - 1.90
+     - 66.1, 51.4
+     - 58.9, 44.4
+     - 55.4, 46.8
+     - 74.2, 59.4
+   * - tap bus lag at codes 0, 136, 255, ns
+     - 1.67, 9.26, 2.68
+     - 1.81, 10.67, 3.39
+     - 2.42, 11.49, 4.18
+     - 1.58, 8.45, 1.95
+   * - buffer input capacitance, fF
+     - 92.0
+     - 90.5
+     - 91.9
+     - 100.8
    * - level shifter delay, ns
      - 2.03
      - 2.06
@@ -385,34 +390,44 @@ model's parameter file. The whole run gave:
      - -0.33
      - -2.68
    * - clamp time constant with 2 pF, ns
-     - 13.1
-     - 18.2
-     - 29.8
-     - 10.5
+     - 4.5
+     - 4.7
+     - 6.3
+     - 4.1
+   * - clamp, buffer against it, ohm
+     - 96, 18.4
+     - 209, 19.1
+     - 218, 50.9
+     - 62, 8.4
 
-.. list-table:: Full-scale settling, model against transistors, model bench
+.. list-table:: Settling, model against transistors, model bench
    :header-rows: 1
 
    * - Corner
-     - Model up, down, ns
-     - Transistors up, down, ns
-     - Larger difference, %
+     - Model up, down, mid-string, ns
+     - Transistors up, down, mid-string, ns
+     - Full-scale difference, %
+     - Mid-string difference, %
    * - typ
-     - 36.1, 38.5
-     - 32.5, 38.6
-     - 11.0
+     - 40.9, 42.9, 68.7
+     - 39.5, 43.8, 63.1
+     - 3.43
+     - 9.02
    * - slow_cold
-     - 39.3, 41.5
-     - 44.1, 43.0
-     - 11.0
+     - 44.0, 45.9, 76.8
+     - 40.6, 48.5, 71.6
+     - 8.53
+     - 7.19
    * - slow_hot
-     - 46.1, 46.6
-     - 50.3, 46.0
-     - 8.3
+     - 51.1, 49.9, 83.5
+     - 45.7, 51.6, 77.0
+     - 11.83
+     - 8.40
    * - fast_hot
-     - 33.4, 35.9
-     - 33.4, 35.9
-     - 0.2
+     - 38.1, 40.5, 64.1
+     - 38.9, 42.6, 56.0
+     - 4.94
+     - 14.54
 
 The transistor figures are the whole macro with the controller in d_cosim, as in the settle bench, on
 the extracted core. The model leaves out the buffer input's push on the tap bus during slewing, which at

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from meas.benches.logic import LAG_NS, PARAMETERS, count, parameter_text
+from meas.benches.logic import PARAMETERS, SOURCE_OHM, STRING_NS, count, parameter_text
 
 CASES = Path(__file__).parent / "cases"
 BENCH = ("failures", "logic bench finished", "check failed at")
@@ -54,13 +54,16 @@ def test_missing_or_garbled_count_fails():
 
 def test_parameter_file_has_every_key_and_level():
     items = [line.split() for line in parameter_text().splitlines() if not line.startswith("#")]
-    keys = {item[0]: float(item[1]) for item in items if item[0] not in ("level", "lag")}
+    keys = {item[0]: float(item[1]) for item in items if item[0] not in ("level", "string", "source")}
     levels = {int(item[1]): float(item[2]) for item in items if item[0] == "level"}
-    lags = [(int(item[1]), float(item[2])) for item in items if item[0] == "lag"]
-    assert keys == PARAMETERS and len(keys) == 12
+    assert keys == PARAMETERS and len(keys) == 13
     assert sorted(levels) == list(range(256))
-    assert sorted(code for code, _ in lags) == list(range(256))
-    assert {lag for _, lag in lags} == {LAG_NS}
+    for name, value in (("string", STRING_NS), ("source", SOURCE_OHM)):
+        given = [(int(item[1]), float(item[2])) for item in items if item[0] == name]
+        assert sorted(code for code, _ in given) == list(range(256))
+        assert {each for _, each in given} == {value}
+    # 11 ns at every code
+    assert STRING_NS + 1e-6 * SOURCE_OHM * PARAMETERS["input_ff"] == pytest.approx(11.0)
     assert levels[0] == pytest.approx(1.2, abs=1e-9)
     assert levels[255] == pytest.approx(1.2 + 255 / 256, abs=1e-9)
     assert (levels[255] - levels[0]) / 255 == pytest.approx(1 / 256, rel=1e-6)
