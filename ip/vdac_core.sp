@@ -9,5 +9,5 @@ xbias ibias bias_en bias_en_b nbias pbias vdda vss vdac_bias
 * inverting input on FB, tied to OUT one level up
 xbuf inp fb out buf_en buf_en_b bias_en nbias pbias tail dio pc gp gn vdda vss vdac_buffer
 
-xclamp out vrefl clamp vss vdac_clamp
+xclamp out vrefl clamp vdda vss vdac_clamp
 .ends vdac_core

@@ -213,7 +213,8 @@ nmos_rows = [
         nmos(2, 0.6, 1, "bnmid", "bnmid", "vss"),
         nmos(4, 0.6, 1, "gn", "gn_hold", "vss"),
         nmos(1, 0.6, 1, "bn", "buf_en_b", "vss"),
-        nmos(120, 0.6, 20, "out", "clamp", "vrefl"),
+        nmos(192, 0.6, 32, "out", "clamp_gate", "vrefl"),
+        nmos(1, 1, 1, "clamp", "vdda", "clamp_gate"),
         nmos(2, 1, 1, "pon", "nbias", "vss"),
         nmos(4, 0.6, 1, "gn_hold", "buf_en", "hmid"),
         nmos(4, 0.6, 1, "hmid", "pon", "vss"),
@@ -252,14 +253,16 @@ pmos_rows = [
         pmos(1, 0.5, 1, "bp", "buf_en", "vdda"),
         pmos(1, 0.5, 1, "pc", "bias_en", "vdda"),
         pmos(1, 0.5, 1, "dio", "bias_en", "vdda"),
+        pmos(1, 1, 1, "clamp", "vss", "clamp_gate"),
     ]),
 ]
 
 # Channel tracks, nearest the devices first. VSS runs between INP and FB, in the channel and
 # among the pair rows' gate straps, because FB is OUT one level up and couples onto the tap bus.
+# CLAMP is kept away from VREFL, where its fast edge coupled 17 fF straight into the reference.
 ORDER = ["vdda", "inp", "vss", "fb", "tail", "dio", "gp", "nbias", "pbias", "gn", "bn",
          "bnmid", "bp", "bpmid", "ibias", "bias_en", "bias_en_b", "buf_en", "buf_en_b",
-         "clamp", "vrefl", "out", "pc", "dmid", "gn_hold", "pon", "hmid"]
+         "clamp", "clamp_gate", "gn_hold", "pon", "vrefl", "out", "pc", "dmid", "hmid"]
 LOCAL = {"dmid", "hmid"}
 TRACK_PITCH = 0.8
 tracks = {}
