@@ -404,16 +404,47 @@ NMOS held too long on the drawn core
    clamp into VREFL: 9.07 LSB in the wake and pdown benches at typ. The sense now runs at 5 uA
    (16/0.5 um against half a bias unit, same threshold) and gn_hold's pull-down at 4 um.
 
-Short spikes at switch and clamp edges (not met)
-   With the order fixed, what remains in the wake and pdown benches at typ (extracted core) are
-   spikes under 2 ns wide: 4.97 LSB in the wake bench at 22.5 ns, where code 0's end switches first
-   close after reset and pull the VREFL pin down 43 mV, and 5.55 LSB in the pdown bench as the clamp
-   closes, whose 120 um gate pushes the VREFL pin up 50 mV. OUT follows VREFL through the clamp with
-   a lag. A slower clamp gate edge or a smaller clamp with a gentler gp edge are the next attempts.
+OUT held by a detector that let go during the VDDA ramp
+   In the supply bench at typ VDDA drew about 3 mA while it ramped with VDDD absent, and at the end
+   of the ramp OUT stood 164 mV (44.7 LSB) above the VREFL pin. The VDDD detector was the cause (supply
+   bench, typ, schematic). As VDDA rises, the channel of the 0.3/200 um load inverts and takes about
+   half of its charge from the sense node, which fell to -0.45 V. hold dropped at VDDA 0.6 V, the
+   level shifters settled with their outputs high, and the buffer came on against the clamp. A
+   0.3 pF cap_cmim from sense to VDDA now lifts sense to about 0.75 VDDA over the ramp at tt, ss
+   cold and ff hot, and hold stays high throughout. Both are capacitive, so the ratio holds for any
+   ramp rate. The supply current with VDDD absent is 0.04 uA and no switch closes (typ, extracted).
 
-OUT above VREFL at the end of the VDDA ramp (not met)
-   In the supply bench at typ (extracted core) VDDA draws about 3 mA while it ramps with VDDD absent,
-   and at the end of the ramp OUT stands 164 mV (44.7 LSB) above the VREFL pin, which is itself
-   pushed 0.44 V above its source. Both settle within 100 ns of the ramp's end, and the wake-up at
-   8 us stays within 3.5 LSB. The source of the current, most likely the output PMOS conducting into
-   the clamp before the VDDD detector holds gp, is not yet traced.
+Short spikes at switch and clamp edges
+   With the order fixed, spikes under 2 ns remained in the wake and pdown benches (typ, extracted
+   core, 120/0.6 um clamp). The first comes when code 0's end switches first close after reset and
+   draw the fine string's end bus up from VREFL: the VREFL pin falls about 50 mV in 0.15 ns and OUT
+   follows through the clamp about 70 ps late (4.95 LSB). The second comes as the clamp closes. Its
+   gate rose in 0.4 ns, and its channel charge together with 17 fF of wire coupling from the CLAMP
+   track, which ran beside VREFL, pushed the VREFL pin up 55 mV (5.59 LSB). Three attempts, all
+   on the extracted core:
+
+   1. A 1/2 um pass gate (NMOS on VDDA, PMOS on VSS) between the shifter and the clamp's gate,
+      120 um clamp. The closing spike fell to 4.40 LSB at typ, but the wire coupling remained, and
+      the gate was still low when the buffer turned off one cycle later.
+   2. Clamp at 200 um, CLAMP track removed from VREFL, pass gate at 2/1 um and at 1/1 um. The end
+      switch spike fell to 3.25 LSB (lag scales with the clamp's resistance), and the closing spike
+      to 4.58 LSB with 2/1 um and 3.46 LSB with 1/1 um, because a slower top of the gate edge moves
+      the channel charge slowly enough for OUT to follow.
+   3. The drawn design: a 192/0.6 um clamp (32 fingers of 6 um) behind 1/1 um pass devices, and the
+      track order CLAMP, clamp gate, gn_hold, pon, VREFL, OUT. The gate passes half of VDDA 1.5 to
+      2 ns after the shifter and 90 % of it after 11 to 15 ns. Results are in the table below.
+
+   ===========  ==========  ==========  ==========  ==========
+   bench        typ         slow_cold   slow_hot    fast_hot
+   ===========  ==========  ==========  ==========  ==========
+   wake         3.35        4.48        3.64        2.64
+   pdown        3.35        PDOWN_SC    PDOWN_SH    PDOWN_FH
+   supply       2.61        SUPPLY_SC   SUPPLY_SH   SUPPLY_FH
+   function     FN_TYP      FN_SC       FN_SH       FN_FH
+   ===========  ==========  ==========  ==========  ==========
+
+   Figures are LSB, extracted core. At slow_cold the end switch spike still exceeds 4 LSB in the
+   wake bench (VREFL falls 60 mV at 56 ns, OUT lags by 17 mV), because VDDA is 3.0 V there and the
+   clamp is weakest. The next step is a decoupling capacitor on VREFL inside the core, which would
+   supply the end bus's charge locally so that less of it flows through the clamp, and would also
+   lower the VREFL excursion at power-down.
