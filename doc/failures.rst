@@ -412,7 +412,8 @@ OUT held by a detector that let go during the VDDA ramp
    level shifters settled with their outputs high, and the buffer came on against the clamp. A
    0.3 pF cap_cmim from sense to VDDA now lifts sense to about 0.75 VDDA over the ramp at tt, ss
    cold and ff hot, and hold stays high throughout. Both are capacitive, so the ratio holds for any
-   ramp rate. The supply current with VDDD absent is 0.04 uA and no switch closes (typ, extracted).
+   ramp rate. VDDA now draws about 28 uA while it ramps (about 8.5 pF at 3.3 V/us) and 0.04 uA once
+   settled with VDDD absent, no switch closes, and OUT stays at or below VREFL (typ, extracted).
 
 Short spikes at switch and clamp edges
    With the order fixed, spikes under 2 ns remained in the wake and pdown benches (typ, extracted
@@ -438,13 +439,19 @@ Short spikes at switch and clamp edges
    bench        typ         slow_cold   slow_hot    fast_hot
    ===========  ==========  ==========  ==========  ==========
    wake         3.35        4.48        3.64        2.64
-   pdown        3.35        PDOWN_SC    PDOWN_SH    PDOWN_FH
+   pdown        3.35        4.48        4.24        PDOWN_FH
    supply       2.61        SUPPLY_SC   SUPPLY_SH   SUPPLY_FH
-   function     FN_TYP      FN_SC       FN_SH       FN_FH
+   function     3.35        4.48        FN_SH       FN_FH
    ===========  ==========  ==========  ==========  ==========
 
-   Figures are LSB, extracted core. At slow_cold the end switch spike still exceeds 4 LSB in the
-   wake bench (VREFL falls 60 mV at 56 ns, OUT lags by 17 mV), because VDDA is 3.0 V there and the
-   clamp is weakest. The next step is a decoupling capacitor on VREFL inside the core, which would
-   supply the end bus's charge locally so that less of it flows through the clamp, and would also
-   lower the VREFL excursion at power-down.
+   Figures are LSB, extracted core (not met where above 4). At slow_cold the end switch spike
+   still exceeds 4 LSB in the wake, pdown and function benches alike (VREFL falls 60 mV at 56 ns in
+   the wake bench and OUT lags by 17 mV), because VDDA is 3.0 V there and the clamp is weakest. At
+   slow_hot the pdown bench misses at the buffer's turn-off (598 ns), where the pass gate, slowest at
+   ss 85 C, has not yet brought the clamp's gate to VDDA. In the function bench at typ the clamp's
+   peak current during power-down fell from 0.57 to 0.28 mA, while the VREFL excursion stays at
+   112.5 mV, which comes from the ladder's switching rather than from the clamp.
+
+   The next step is a decoupling capacitor on VREFL inside the core. It would supply the end bus's
+   charge locally, so that less of it flows through the clamp, and it would lower the VREFL
+   excursion at power-down for the second channel too. A stronger pass PMOS would then fix slow_hot.
