@@ -450,7 +450,7 @@ Short spikes at switch and clamp edges
    slow_hot the pdown bench misses at the buffer's turn-off (598 ns), where the pass gate, slowest at
    ss 85 C, has not yet brought the clamp's gate to VDDA. In the function bench at typ the clamp's
    peak current during power-down fell from 0.57 to 0.28 mA, while the VREFL excursion stays at
-   112.5 mV, which comes from the ladder's switching rather than from the clamp.
+   112.5 mV. Its source has not been traced.
 
    The next step is a decoupling capacitor on VREFL inside the core. It would supply the end bus's
    charge locally, so that less of it flows through the clamp, and it would lower the VREFL
