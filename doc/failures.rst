@@ -439,15 +439,16 @@ Short spikes at switch and clamp edges
    bench        typ         slow_cold   slow_hot    fast_hot
    ===========  ==========  ==========  ==========  ==========
    wake         3.35        4.48        3.64        2.64
-   pdown        3.35        4.48        4.24        PDOWN_FH
-   supply       2.61        SUPPLY_SC   SUPPLY_SH   SUPPLY_FH
-   function     3.35        4.48        FN_SH       FN_FH
+   pdown        3.35        4.48        4.24        2.64
+   supply       2.61        3.48        3.63        2.22
+   function     3.35        4.48        4.24        2.64
    ===========  ==========  ==========  ==========  ==========
 
    Figures are LSB, extracted core (not met where above 4). At slow_cold the end switch spike
    still exceeds 4 LSB in the wake, pdown and function benches alike (VREFL falls 60 mV at 56 ns in
    the wake bench and OUT lags by 17 mV), because VDDA is 3.0 V there and the clamp is weakest. At
-   slow_hot the pdown bench misses at the buffer's turn-off (598 ns), where the pass gate, slowest at
+   slow_hot the pdown and function benches miss at the buffer's turn-off (598 ns in the pdown
+   bench), where the pass gate, slowest at
    ss 85 C, has not yet brought the clamp's gate to VDDA. In the function bench at typ the clamp's
    peak current during power-down fell from 0.57 to 0.28 mA, while the VREFL excursion stays at
    112.5 mV. Its source has not been traced.
