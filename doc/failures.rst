@@ -448,8 +448,7 @@ Short spikes at switch and clamp edges
    still exceeds 4 LSB in the wake, pdown and function benches alike (VREFL falls 60 mV at 56 ns in
    the wake bench and OUT lags by 17 mV), because VDDA is 3.0 V there and the clamp is weakest. At
    slow_hot the pdown and function benches miss at the buffer's turn-off (598 ns in the pdown
-   bench), where the pass gate, slowest at
-   ss 85 C, has not yet brought the clamp's gate to VDDA. In the function bench at typ the clamp's
+   bench), where the pass gate, slowest at ss 85 C, has not yet brought the clamp's gate to VDDA. In the function bench at typ the clamp's
    peak current during power-down fell from 0.57 to 0.28 mA, while the VREFL excursion stays at
    112.5 mV. Its source has not been traced.
 
