@@ -3,7 +3,8 @@ Design review
 
 Two reviews of the plan worked concrete cases by hand from the specification and the plan alone,
 the first before any design work and the second during the first cut. A third review read the
-first cut itself, with short runs of its own, and then the revised plan. Each finding below is one of
+first cut itself, with short runs of its own, and then the revised plan, and a fourth read the drawn
+core, the model and the controller's flow. Each finding below is one of
 those failing cases. The table keeps the case, its severity, what the design does about it, and the
 test or run that covers it. A run named here is a bench of ``signoff/vdac.toml`` unless it says
 otherwise. Where the covering part is not built yet, it stands in ``signoff/pending`` under the key
@@ -219,6 +220,88 @@ macro with the extracted core, unless the entry names another run.
        tap closing on the end switches' edge, read 0.42 to 0.78 LSB at typ.
      - Own row ``settle_glitch`` over the full-scale steps and seven mid-string segment changes:
        0.99 to 1.75 LSB over the four corners.
+
+Fourth review
+-------------
+
+The fourth review read the drawn and extracted core, the real-number model and the controller's flow
+as they had landed, with short variant benches at one corner each. The runs named below are on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - At every power-down gn fell in 2 ns while the 2 um switch lifted gp in 6 ns, so the output
+       PMOS alone pushed OUT 32 to 43 LSB above VREFL with the clamp closed. At wake-up the NMOS came
+       on first and pulled OUT down to 0.75 to 0.94 V.
+     - high
+     - At wake-up gn stays held low until a 16/0.5 um sense device on gp (node pon) shows that the
+       output PMOS conducts, and only then is gn's pull-down released (gn_hold). The clamp grew from
+       2/0.6 um to 192/0.6 um (16 to 31 ohm) and is driven through 1/1 um pass devices, which slow
+       its gate edge, and the CLAMP track no longer runs beside VREFL. At power-down gn_hold still
+       rises with BUF_EN low, a nanosecond or two before gp is up, so the clamp takes the PMOS's
+       last push there.
+     - Own rows ``clamp_hold`` (function), ``clamp_hold_wake``, ``clamp_hold_pdown`` and
+       ``clamp_hold_supply``: 2.22 to 4.48 LSB over the four benches and corners. The first three
+       miss at slow_cold (4.48 LSB) and slow_hot (4.24 LSB) and stand in ``signoff/pending`` with
+       three recorded attempts (doc/failures.rst, "Short spikes at switch and clamp edges").
+   * - 2
+     - pc and dio floated in power-down, so pc followed OUT through C2 and snapped back at bias-on,
+       which kicked OUT at the first wake-up after VDDA came up. The benches started with the clamp
+       open and OUT undefined.
+     - high
+     - pc and dio are held at VDDA by 1/0.5 um PMOS switches while BIAS_EN is low. The testbench
+       harness brings VDDD up over the first 3 ns, so at the operating point the VDDD detector holds
+       the clamp closed and the buffer off, and OUT starts at VREFL.
+     - Own rows ``clamp_hold_wake`` and ``clamp_hold`` (function bench, second wake after a
+       power-down), and ``clamp_hold_supply`` (supply bench, wake-up right after the VDDA ramp).
+   * - 3
+     - Steps to the fine string's middle taps settled in up to 68.8 ns at slow_hot, against 49.7 ns
+       for the full-scale step that the rows read, and the model's single lag read them 25 to 40 %
+       early.
+     - medium
+     - The settle bench steps from each rail to taps 7 and 8 (0 to 136, 255 to 120). The model's lag at
+       each code is the string's own time constant at the tap bus (a ladder run at 28 codes,
+       interpolated over tap position) plus the code's source resistance times the buffer's input
+       capacitance.
+     - Own rows ``settle_mid_up`` and ``settle_mid_down``: 49.7 to 69.6 ns over the four corners.
+       Own row ``model_mid_settle`` (bench ``model``, step 0 to 136): 7.2 to 14.5 %, the model late
+       by 5 to 8 ns, with ``model_settle`` at 3.4 to 11.8 %.
+   * - 4
+     - The wrong-way row read only full-scale steps. One-LSB segment changes in mid-string (128 to
+       127, 144 to 143, 112 to 111) went 4.0 to 4.2 LSB the wrong way at typ.
+     - medium
+     - The tap closes at the rising edge after a segment change, 5 ns after the new end switches,
+       so the kick of the closing switches has passed when the buffer sees the new tap. The settle
+       bench's set covers steps into and out of the middle segments in both directions, one-LSB
+       boundary crossings included.
+     - Own row ``settle_glitch``, now the worst over the full-scale steps and seven mid-string
+       segment changes: 0.99 to 1.75 LSB over the four corners.
+   * - 5
+     - INP ran beside FB over the core's full height (16.9 fF extracted between them), and the split
+       mirror stood as 3a, 4a, 3b, 4b with no dummies.
+     - medium
+     - A VSS track runs between the INP and FB tracks, and the dummies' VSS gate strap between their
+       gate straps in the pair rows. Each mirror device is split in halves in the order dummy, 3a
+       4a 4b 3b 3b 4b 4a 3a, dummy, with the dummies tied to VDDA.
+     - ``signoff extract signoff/vdac_core.toml vdac_core``: INP to FB 16.92 fF before, 0.55 fF
+       after. Stretch row ``offset`` on the redrawn core: -7.69 to 4.66 mV (3 sigma bounds of 30
+       samples, typ), against -7.73 to 5.34 mV before. Row ``phase_margin`` of
+       ``signoff/vdac_core.toml``: 72.8 to 76.7 deg.
+   * - 6
+     - With FLOW_HOME unset, make failed with "make: /Makefile: No such file or directory".
+     - low
+     - ``make synth`` and ``make flow`` stop first with a message that names FLOW_HOME and the flow
+       folder that holds its Makefile.
+     - ``tests/test_makefile.py`` runs both rules without FLOW_HOME, and with a folder that has no
+       Makefile, and reads the message.
 
 Planted faults
 --------------

@@ -528,10 +528,24 @@ Short spikes at switch and clamp edges
    still exceeds 4 LSB in the wake, pdown and function benches alike (VREFL falls 60 mV at 56 ns in
    the wake bench and OUT lags by 17 mV), because VDDA is 3.0 V there and the clamp is weakest. At
    slow_hot the pdown and function benches miss at the buffer's turn-off (598 ns in the pdown
-   bench), where the pass gate, slowest at ss 85 C, has not yet brought the clamp's gate to VDDA. In the function bench at typ the clamp's
+   bench), where the pass gate, slowest at ss 85 C, has not yet brought the clamp's gate to VDDA. A variant of the pdown
+   deck with gp, gn and gn_hold saved shows the other half of it: gn falls 1 ns after BUF_EN, while gp
+   has only risen from 2.10 to 2.26 V, so the PMOS pushes OUT up for that time. In the function bench at typ the clamp's
    peak current during power-down fell from 0.57 to 0.28 mA, while the VREFL excursion stays at
    112.5 mV. Its source has not been traced.
 
    The next step is a decoupling capacitor on VREFL inside the core. It would supply the end bus's
    charge locally, so that less of it flows through the clamp, and it would lower the VREFL
    excursion at power-down for the second channel too. A stronger pass PMOS would then fix slow_hot.
+
+Output PMOS left driving at a reset
+   RST_N low while the buffer drives code 0 turns off the bias and the buffer and closes the clamp on
+   one edge. gn falls within 1 ns, but the 2/0.5 um switch takes several nanoseconds to lift gp, so the
+   output PMOS drives OUT alone against a clamp whose gate is still rising behind its pass devices:
+   OUT 59.3 LSB above the VREFL pin at typ, 5.5 mA from VDDA for a few nanoseconds (a variant of the
+   pdown deck with RST_N low at 450 ns, extracted core). The same path sets the slow_hot miss of the
+   power-down benches, because gn_hold rises with BUF_EN low before gp is up. One attempt: gn_hold's
+   pull-up in series with a PMOS gated by pon, and a 0.5/10 um NMOS on BUF_EN_B pulling pon down
+   without the bias. It brought the reset case to 35.5 LSB at typ but the pdown bench at slow_hot
+   from 4.24 to 4.79 LSB (extracted core), so it was not kept. With the bias gone gn floats, and the
+   NMOS still turns off before gp is up. The case is listed as open.

@@ -52,8 +52,9 @@ xc2 out pc cap_cmim w=37.42u l=37.42u
 * power-down: both output gates and the class AB stacks to their rails
 * The output NMOS must come on after the PMOS at wake-up, or it pulls OUT down alone
 * through the clamp, and go off after it at power-down, or the PMOS pushes OUT up.
-* xswgn is therefore driven by gn_hold, which rises with BUF_EN low and falls only once
-* the output PMOS conducts, as sensed by xmdet. A larger xswgp lifts gp faster but
+* xswgn is therefore driven by gn_hold, which falls only once the output PMOS conducts, as
+* sensed by xmdet. At power-down gn_hold still rises with BUF_EN low, a nanosecond or two
+* before gp is up, and the clamp takes the PMOS's last push. A larger xswgp lifts gp faster but
 * kicks OUT through C1, so it stays small.
 xswgp gp buf_en vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 xswgn gn gn_hold vss vss sg13_hv_nmos w=4u l=0.6u ng=1
