@@ -112,13 +112,53 @@ LOAD, READY rises 345 ns after the EN edge at every corner.
 .. image:: wake.png
    :width: 90%
 
-OUT is not held exactly at VREFL while the clamp is closed during wake-up (wake bench, extracted core).
-When the bias starts, the split mirror pulls the pseudo-cascode node from about 1.3 V to 2.9 V, and C2
-couples that step into OUT against the clamp: OUT rises to 1.72 V at slow_hot and 1.66 V at fast_hot
-and decays back within about 60 ns, while at typ and slow_cold it stays within 0.1 V of VREFL. When the
-buffer starts at cycle 8, its output NMOS turns on ahead of the PMOS and OUT dips to between 0.78 V
-(slow_cold) and 0.93 V (fast_hot) for about 10 ns. Both are over well before the clamp opens, and the
-host must not rely on OUT before READY.
+While the clamp is closed, OUT stays near VREFL through wake-up and power-down. The pseudo-cascode
+and diode nodes are held at VDDA while the bias is off, so bias-on no longer kicks OUT through C2. At
+wake-up the output NMOS is held off until a sense device on gp shows that the output PMOS conducts, so
+the buffer starts without pulling OUT down. The clamp is a 192/0.6 um NMOS (16 to 31 ohm) whose gate is
+driven through small pass devices, which soften its edges. What remains are spikes shorter than 2 ns:
+the VREFL pin dips when code zero's end switches first close after reset, and OUT follows it a little
+late, and at power-down the output NMOS turns off a nanosecond or two before the PMOS. The largest
+distance of OUT from the VREFL pin while the clamp is closed is given below (extracted core, one whole
+run). It exceeds the 4 LSB target at the slow corners, and those rows are listed as open.
+
+.. list-table:: OUT from VREFL while the clamp is closed, LSB
+   :header-rows: 1
+
+   * - Bench
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - wake (first wake-up after reset)
+     - 3.35
+     - 4.48
+     - 3.64
+     - 2.64
+   * - pdown (power-down from code 255)
+     - 3.35
+     - 4.48
+     - 4.24
+     - 2.64
+   * - function (power-down and a second wake-up)
+     - 3.35
+     - 4.48
+     - 4.24
+     - 2.64
+   * - supply (wake-up right after VDDA ramps up)
+     - 2.61
+     - 3.48
+     - 3.63
+     - 2.22
+
+While the buffer meets the closed clamp (wake-up cycles 8 to 18), its half LSB and its offset drive a
+few hundred microamps through the clamp into VREFL. With the testbench's 100 ohm feed the VREFL pin
+rises to 1.25 to 1.27 V for about 100 ns and OUT follows it (wake bench, four corners), so a circuit
+that shares VREFL sees that step unless the reference is decoupled at the macro.
+
+The host must not rely on OUT before READY. An asynchronous reset, or VDDD lost while the buffer
+drives, still turns the output NMOS off before the PMOS: with RST_N pulled low at code zero, OUT rose
+59 LSB above VREFL for a few nanoseconds at typ (a variant of the pdown bench, extracted core).
 
 The stored code is kept through power-down. EN falling during wake-up enters power-down from wherever
 wake-up stands, and EN rising during power-down starts wake-up at cycle 0 once power-down is complete.
@@ -141,9 +181,9 @@ Supply rating
 
 Reference currents
    Each change of segment moves the charge of an end bus between the references. On a full-scale
-   step up VREFH delivers 0.87 to 0.97 pC more than its string current, and on the step down VREFL
-   takes back 1.00 to 1.01 pC. With 100 ohm in each reference line the VREFH current peaks at 0.70
-   to 1.06 mA (settle bench, four corners), and VREFL moves by 81 to 132 mV at the step from code 240
+   step up VREFH delivers 0.89 to 0.99 pC more than its string current, and on the step down VREFL
+   takes back 0.99 to 1.00 pC. With 100 ohm in each reference line the VREFH current peaks at 0.70
+   to 1.06 mA (settle bench, four corners), and VREFL moves by 80 to 131 mV at the step from code 240
    to 0 that starts power-down (function bench, four corners). The references must be decoupled at
    the macro if another circuit shares them.
 
@@ -153,9 +193,9 @@ Wrong-way excursion
    switch and settle. A tap whose index stays (codes 0 and 255 both use tap 0) opens as well. The
    delay matters most on one-LSB steps between mid-string segments (127 to 128, 144 to 143), where
    the moving bus drags the shared coarse node and nothing of the step itself hides it. What is left
-   is mostly the tap switch's own charge when it opens, at most 1.75 LSB against the step's
+   is mostly the tap switch's own charge when it opens, at most 1.70 LSB against the step's
    direction over the full-scale steps and seven mid-string segment changes (settle bench, fast_hot,
-   0 to 136).
+   0 to 255).
 
 Characteristics
 ---------------
@@ -185,7 +225,7 @@ Characteristics
      - 256 codes, 12 samples at typ
      - 0.106
      -
-     - 0.115
+     - 0.118
      - LSB
    * - INL, endpoint
      - 256 codes, four corners
@@ -202,56 +242,56 @@ Characteristics
    * - Full-scale settling to 0.5 LSB, up
      - 2 pF, from the registering CLK edge
      -
-     - 36.6
-     - 54.6
+     - 39.4
+     - 45.7
      - ns
    * - Full-scale settling to 0.5 LSB, down
      - 2 pF, from the registering CLK edge
      -
-     - 42.8
-     - 49.9
+     - 43.6
+     - 51.5
      - ns
    * - Settling to 0.5 LSB, code 0 to 136
      - 2 pF, from the registering CLK edge
      -
-     - 56.9
-     - 69.1
+     - 63.3
+     - 77.1
      - ns
    * - Settling to 0.5 LSB, code 255 to 120
      - 2 pF, from the registering CLK edge
      -
-     - 56.6
-     - 69.6
+     - 63.4
+     - 78.0
      - ns
    * - Wrong-way excursion
      - full-scale steps and seven mid-string segment changes
      -
-     - 1.37
-     - 1.75
+     - 1.46
+     - 1.70
      - LSB
    * - Buffer phase margin
      - 2 pF, driven by the ladder at six codes
-     - 66.9
-     - 69.4
+     - 65.6
+     - 68.7
      -
      - deg
    * - Buffer unity-gain frequency
      - at the code of least phase margin
-     - 35.2
-     - 47.6
-     - 51.8
+     - 37.3
+     - 49.8
+     - 53.5
      - MHz
    * - Slew rate, up and down
      - 1 V step through the ladder, 2 pF
-     - 57.5, 44.5
-     - 67.4, 51.1
+     - 55.7, 44.5
+     - 66.1, 51.8
      -
      - V/us
    * - Buffer offset
      - 3 sigma bounds of 30 samples, typ
-     - -7.7
+     - -8.5
      -
-     - 5.3
+     - 5.0
      - mV
    * - Wake-up, EN to settled output with READY
      - stored code 128
@@ -262,32 +302,32 @@ Characteristics
    * - Power-down current, VDDA and IBIAS
      - full sequence, clock running
      -
-     - 0.38
-     - 0.42
+     - 0.31
+     - 0.36
      - uA
    * - VDDA and IBIAS current with VDDD absent
      - supply bench, controls at reset
      -
-     - 0.051
-     - 0.091
+     - 0.041
+     - 0.471
      - uA
    * - Active power at mid-scale
-     - typ: string 0.12, analog 1.20, controller 0.22
+     - typ: string 0.12, analog 1.22, controller 0.24
      -
-     - 1.54
+     - 1.59
      -
      - mW
    * - Buffer quiescent current
      - from a transient, step bench
      -
-     - 354
-     - 388
+     - 361
+     - 395
      - uA
    * - Output noise, rms
      - code 128, 1 kHz to 100 MHz, estimate from .noise
-     - 197
-     - 228
-     - 279
+     - 199
+     - 232
+     - 282
      - uV
    * - Output noise density
      - code 128, at 1 kHz, 100 kHz and 1 MHz, typ, estimate from .noise
@@ -305,8 +345,9 @@ Characteristics
 The typical column is the typ corner, and min and max are over the four corners. The slew rate and
 quiescent current come from the step bench (``bench/blocks/core_step.sp``) and the unity-gain frequency
 from the loop bench, both benches of the same run. Steps onto the middle of the fine string settle
-slowest, since taps 7 and 8 see about 32 kohm of string and 14 kohm of switch. The worst, 69.6 ns from
-255 to 120 at slow_hot, leaves 30 ns of the 100 ns budget.
+slowest, since taps 7 and 8 see about 32 kohm of string and 14 kohm of switch. The worst, 78.0 ns from
+255 to 120 at slow_hot, is the slowest step of the macro and leaves 22 ns of the 100 ns budget, so
+the host should time its updates from it rather than from the full-scale figure.
 
 The noise figures are estimates from an ngspice .noise run of the core driven by the ladder at code
 128 with the codes held (noise bench), since ngspice has no periodic noise analysis. The same run
@@ -409,25 +450,25 @@ model's parameter file. The whole run gave:
      - Full-scale difference, %
      - Mid-string difference, %
    * - typ
-     - 40.9, 42.9, 68.7
-     - 39.5, 43.8, 63.1
-     - 3.43
-     - 9.02
+     - 41.0, 42.9, 69.1
+     - 39.4, 43.6, 63.3
+     - 4.03
+     - 9.06
    * - slow_cold
-     - 44.0, 45.9, 76.8
-     - 40.6, 48.5, 71.6
-     - 8.53
-     - 7.19
+     - 44.1, 45.9, 77.1
+     - 40.4, 48.6, 71.9
+     - 9.26
+     - 7.23
    * - slow_hot
-     - 51.1, 49.9, 83.5
-     - 45.7, 51.6, 77.0
-     - 11.83
-     - 8.40
+     - 51.2, 49.9, 83.9
+     - 45.7, 51.5, 77.4
+     - 12.19
+     - 8.41
    * - fast_hot
-     - 38.1, 40.5, 64.1
-     - 38.9, 42.6, 56.0
-     - 4.94
-     - 14.54
+     - 38.2, 40.5, 64.4
+     - 38.8, 41.1, 56.2
+     - 1.58
+     - 14.57
 
 The transistor figures are the whole macro with the controller in d_cosim, as in the settle bench, on
 the extracted core. The model leaves out the buffer input's push on the tap bus during slewing, which at

@@ -303,6 +303,63 @@ extracted core.
      - ``tests/test_makefile.py`` runs both rules without FLOW_HOME, and with a folder that has no
        Makefile, and reads the message.
 
+Review of the fourth-review repairs
+-----------------------------------
+
+Once the repairs were integrated, one reviewer with the specification, the plan and the change
+worked the mode changes, supplies and extraction by hand and ran short variants of the pdown bench
+on the extracted core at one corner each. The last row comes from reading the wake waveforms of the
+whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - RST_N low while the buffer drives code 0 drops BIAS_EN and BUF_EN and raises CLAMP on one
+       edge. gn falls within 1 ns while gp rises slowly, so the output PMOS drives OUT alone: 59.3
+       LSB above the VREFL pin at typ, 5.5 mA from VDDA for a few nanoseconds. VDDD lost while the
+       buffer drives takes the same path once the detector trips (2.3 to 4.6 us after VDDD falls).
+     - high
+     - Open. One attempt (gn_hold's pull-up gated by pon, and pon pulled down by a long NMOS on
+       BUF_EN_B) brought it to 35.5 LSB at typ but made the pdown bench at slow_hot worse (4.79 LSB),
+       so it was not kept (doc/failures.rst, "Output PMOS left driving at a reset"). The datasheet
+       states the case.
+     - A variant of the pdown deck with RST_N low at 450 ns (typ). No row reads it. Listed in
+       ``signoff/pending`` under ``reset_while_driving``.
+   * - 2
+     - At normal power-down gn_hold rises with BUF_EN low, so the output NMOS turns off about 1 ns
+       before gp is up. This, as well as the clamp's slow gate, sets the slow_hot miss of the
+       power-down benches (4.24 LSB).
+     - medium
+     - The buffer's comment and the failure note now say so. It shares its fix with row 1.
+     - Rows ``clamp_hold`` and ``clamp_hold_pdown`` (pending).
+   * - 3
+     - While the buffer meets the closed clamp (wake-up cycles 8 to 18), the buffer's half LSB and
+       offset drive a few hundred microamps through the 192 um clamp into VREFL, which lifts the
+       VREFL pin to 1.25 to 1.27 V through the bench's 100 ohm feed for about 100 ns.
+     - medium
+     - Open. OUT follows the pin, so the clamp rows read 3.4 LSB at typ, but a circuit sharing VREFL
+       sees the step. The datasheet's wake-up section states it.
+     - Wake bench, ``v(vrefl)`` of the whole run at the four corners.
+   * - 4
+     - pon floats after a power-down or a reset (3.43 V after a reset at typ), since its only
+       pull-down is biased from nbias. Bias-on discharges it about 20 ns before the buffer starts.
+     - low
+     - Left as it is. The second wake-up after a reset read 2.61 LSB at typ.
+     - A variant of the pdown deck with a wake-up after the reset (typ).
+
+The reviewer found the controller's sequences sound: EN falling in wake cycles 8 to 18 and on the
+cycle the clamp is released, LOAD during wake-up and power-down, a segment-changing LOAD followed at
+once by EN low, back-to-back loads, and power-down from code 255. The couplings that extraction adds
+between the new nets (pon to VREFL 23.1 fF, gn_hold to pon 32.4 fF, CLAMP to the clamp gate 28.4 fF)
+move VREFL by about 1 mV, estimated by hand.
+
 Planted faults
 --------------
 

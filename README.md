@@ -49,42 +49,46 @@ parameters the model bench takes from block runs at the same corner.
 | Row | Limit | Result | Worst case | Bench |
 |---|---|---|---|---|
 | Function, error from the endpoint line | at most 1 LSB | 0.089 to 0.131 LSB | slow_hot | function |
-| Full-scale settling up, to 0.5 LSB | at most 100 ns | 36.6 to 54.6 ns | slow_hot | settle |
-| Full-scale settling down, to 0.5 LSB | at most 100 ns | 40.2 to 49.9 ns | slow_hot | settle |
+| Full-scale settling up, to 0.5 LSB | at most 100 ns | 38.8 to 45.7 ns | slow_hot | settle |
+| Full-scale settling down, to 0.5 LSB | at most 100 ns | 41.1 to 51.5 ns | slow_hot | settle |
 | DNL, 256 codes | at most 0.5 LSB | 0.093 to 0.150 LSB | slow_hot | linearity |
-| DNL, 12 mismatch samples | at most 0.5 LSB | 0.106 to 0.115 LSB | | linearity |
+| DNL, 12 mismatch samples | at most 0.5 LSB | 0.106 to 0.118 LSB | | linearity |
 | Monotonic, corners and 12 samples | monotonic | monotonic | | linearity |
 | Endpoint INL | at most 1 LSB | 0.089 to 0.131 LSB | slow_hot | linearity |
-| Phase margin, 2 pF, ladder at codes 0, 8, 128, 136, 240, 248 | at least 55 deg | 66.9 to 72.9 deg | fast_hot | loop |
-| Phase margin, core alone, extracted (vdac_core.toml) | at least 55 deg | 72.6 to 76.0 deg | fast_hot | loop |
+| Phase margin, 2 pF, ladder at codes 0, 8, 128, 136, 240, 248 | at least 55 deg | 65.6 to 72.9 deg | fast_hot | loop |
+| Phase margin, core alone, extracted (vdac_core.toml) | at least 55 deg | 70.6 to 75.1 deg | fast_hot | loop |
 | Enable to settled mid-scale with READY | at most 500 ns | 345 ns | slow_cold | wake |
-| Power-down current from VDDA and IBIAS | at most 2 uA | 0.29 to 0.42 uA | fast_hot | pdown |
-| Active power at mid-scale | at most 2.5 mW | 1.54 mW | typ | power |
-| Offset, 3 sigma bounds of 30 samples (stretch) | within 10 mV | -7.7 to 5.3 mV | typ | offset |
-| SNDR, 1 MHz sine of codes at 10 MS/s (stretch, model) | at least 46 dB | 49.65 to 49.68 dB | slow_hot | model |
-| Model against transistors, full-scale settling | at most 15 % | 0.2 to 11.0 % | slow_cold | model |
+| Power-down current from VDDA and IBIAS | at most 2 uA | 0.20 to 0.36 uA | fast_hot | pdown |
+| Active power at mid-scale | at most 2.5 mW | 1.59 mW | typ | power |
+| Offset, 3 sigma bounds of 30 samples (stretch) | within 10 mV | -8.5 to 5.0 mV | typ | offset |
+| SNDR, 1 MHz sine of codes at 10 MS/s (stretch, model) | at least 46 dB | 49.63 to 49.68 dB | slow_hot | model |
+| Model against transistors, full-scale settling | at most 15 % | 1.6 to 12.2 % | slow_hot | model |
+| Model against transistors, code 0 to 136 (own row) | at most 15 % | 7.2 to 14.6 % | fast_hot | model |
 | Controller bench around the model, failed checks | none | none | | logic |
 | Controller outputs unknown after reset | none | none | | logic |
 | Controller routing violations, stock OpenROAD flow | none | none | | flow |
 | Controller setup and hold slack, 100 MHz, slow and fast Liberty, 5 % derate | at least 0 ns | 0.611 ns, 0.129 ns | | flow |
-| Slew rate up, 1 V step into 2 pF (own row) | at least 30 V/us | 57.5 to 75.6 V/us | slow_hot | step |
-| Slew rate down, 1 V step into 2 pF (own row) | at least 30 V/us | 44.5 to 59.1 V/us | slow_cold | step |
-| Wrong-way excursion, full-scale and mid-string segment changes (own row) | at most 4 LSB | 0.99 to 1.75 LSB | fast_hot | settle |
-| Settling up, code 0 to 136, to 0.5 LSB (own row) | at most 100 ns | 50.1 to 69.1 ns | slow_hot | settle |
-| Settling down, code 255 to 120, to 0.5 LSB (own row) | at most 100 ns | 49.7 to 69.6 ns | slow_hot | settle |
-| VDDA and IBIAS current with VDDD absent (own row) | at most 2 uA | 0.036 to 0.091 uA | fast_hot | supply |
+| Slew rate up, 1 V step into 2 pF (own row) | at least 30 V/us | 55.7 to 74.1 V/us | slow_hot | step |
+| Slew rate down, 1 V step into 2 pF (own row) | at least 30 V/us | 44.5 to 59.3 V/us | slow_cold | step |
+| Wrong-way excursion, full-scale and mid-string segment changes (own row) | at most 4 LSB | 1.10 to 1.70 LSB | fast_hot | settle |
+| Settling up, code 0 to 136, to 0.5 LSB (own row) | at most 100 ns | 56.2 to 77.1 ns | slow_hot | settle |
+| Settling down, code 255 to 120, to 0.5 LSB (own row) | at most 100 ns | 56.0 to 78.0 ns | slow_hot | settle |
+| VDDA and IBIAS current with VDDD absent (own row) | at most 2 uA | 0.031 to 0.471 uA | fast_hot | supply |
 | End switches closed with VDDD absent (own row) | none | none | | supply |
 | Controller sequence, break-before-make, stray enables, edges while Off, tap open on segment changes (own rows) | no error | no error | | ctrl |
-| Output noise at code 128, 1 kHz to 100 MHz, estimate from .noise (own row) | at most 977 uV | 197 to 279 uV | slow_hot | noise |
+| Output noise at code 128, 1 kHz to 100 MHz, estimate from .noise (own row) | at most 977 uV | 199 to 282 uV | slow_hot | noise |
+| OUT from VREFL with the clamp closed, function, wake and pdown benches (own rows) | at most 4 LSB | 2.64 to 4.48 LSB, missed at slow_cold and slow_hot (pending) | slow_cold | function, wake, pdown |
+| OUT from VREFL with the clamp closed, wake after the VDDA ramp (own row) | at most 4 LSB | 2.22 to 3.63 LSB | slow_hot | supply |
 | Core DRC, LVS (vdac_core.toml) | clean, match | clean, match | | |
 
 The whole-macro benches (function, settle, wake, pdown, and the model bench's transistor step) run the
 controller's RTL in Icarus through d_cosim, with a kit buffer cell at transistor level on every control.
-Their first operating point does not converge, because every level shifter is driven from a controller
-that has not run yet, so ngspice starts them from its transient operating point (signoff notes this).
-RST_N is low from time zero, which sets every control within the first cycle. The power figure adds
-the reference string (0.12 mW), the analog macro on VDDA and VDDD (1.20 mW) and the controller at
-transistor level as the OpenROAD flow synthesised it (0.22 mW, taken in the first cycles of wake-up).
+The testbench harness brings VDDD up over the first 3 ns, so at the operating point the VDDD detector
+holds every ladder switch open, the bias and buffer off and the clamp closed, and OUT starts at VREFL.
+RST_N is low from time zero, and the controller takes over from that held state within the first
+cycle. The power figure adds the reference string (0.12 mW), the analog macro on VDDA and VDDD
+(1.22 mW) and the controller at transistor level as the OpenROAD flow synthesised it (0.24 mW, taken in
+the first cycles of wake-up).
 
 Four planted faults stand as [[fault]] entries, and signoff catches each: C2 on the wrong node in the
 layout alone (LVS) and in schematic and layout alike (phase margin), both in signoff/vdac_core.toml;
