@@ -121,8 +121,8 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 | `make check` | the tests: Python unit tests, then `signoff run` on every configuration in signoff/, side by side, each with its own log in build/ci/ and its time |
 
 `.ci/run` installs what it uses and calls `make check`, then prints signoff/pending and its run time. A
-whole run takes 15 to 20 minutes on 8 cores (`.ci/run` took 928 s on a clean clone and 1211 s in a
-working tree). `make test` runs the Python tests alone, and `signoff sim signoff/vdac.toml BENCH
+whole run takes about 20 minutes on 8 cores (`.ci/run` took 1182 s on a clean clone; the function
+bench at the slow corners is the longest single run, about 10 minutes). `make test` runs the Python tests alone, and `signoff sim signoff/vdac.toml BENCH
 --corner typ` one bench at one corner.
 
 | Configuration | Kind | What it judges |
