@@ -1,4 +1,4 @@
-* whole-macro testbench: supplies, references, bias source, load and the controller
+* whole-macro testbench: supplies, references, bias sources, loads and the controller
 vvdda vdda 0 {vdd}
 * VDDD comes up over the first 3 ns. The operating point then sees VDDD absent, so the
 * core's VDDD detector holds the clamp closed and OUT at VREFL, as after a real power-up;
@@ -12,25 +12,35 @@ rrefh vrefh_src vrefh 100
 vrefl_src vrefl_src 0 1.2
 rrefl vrefl_src vrefl 100
 
-* IBIAS from a kit PMOS mirror on its own VDDA-level supply; vibias counts what it delivers
-vbias_sup bias_sup 0 {vdd}
-iref bias_ref 0 10u
-xpref bias_ref bias_ref bias_sup bias_sup sg13_hv_pmos w=4u l=2u
-xpout bias_out bias_ref bias_sup bias_sup sg13_hv_pmos w=4u l=2u
-vibias bias_out ibias 0
+* IBIASA and IBIASB, each from its own kit PMOS mirror on its own VDDA-level supply;
+* vibias_a and vibias_b count what each delivers
+vbias_sup_a bias_sup_a 0 {vdd}
+iref_a bias_ref_a 0 10u
+xpref_a bias_ref_a bias_ref_a bias_sup_a bias_sup_a sg13_hv_pmos w=4u l=2u
+xpout_a bias_out_a bias_ref_a bias_sup_a bias_sup_a sg13_hv_pmos w=4u l=2u
+vibias_a bias_out_a ibiasa 0
+vbias_sup_b bias_sup_b 0 {vdd}
+iref_b bias_ref_b 0 10u
+xpref_b bias_ref_b bias_ref_b bias_sup_b bias_sup_b sg13_hv_pmos w=4u l=2u
+xpout_b bias_out_b bias_ref_b bias_sup_b bias_sup_b sg13_hv_pmos w=4u l=2u
+vibias_b bias_out_b ibiasb 0
 
-cload out 0 2p
+cloada outa 0 2p
+cloadb outb 0 2p
 
-xctrl clk rst_n en load code0 code1 code2 code3 code4 code5 code6 code7
-+ sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11
-+ sel_c12 sel_c13 sel_c14 sel_c15 sel_c16
-+ sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11
-+ sel_f12 sel_f13 sel_f14 sel_f15
-+ bias_en buf_en clamp ready vddd 0 vdac_ctrl_dig
+xctrl clk rst_n ena enb load addr0 addr1 code0 code1 code2 code3 code4 code5 code6 code7
++ sel_c_a0 sel_c_a1 sel_c_a2 sel_c_a3 sel_c_a4 sel_c_a5 sel_c_a6 sel_c_a7 sel_c_a8 sel_c_a9 sel_c_a10 sel_c_a11 sel_c_a12 sel_c_a13 sel_c_a14 sel_c_a15 sel_c_a16
++ sel_f_a0 sel_f_a1 sel_f_a2 sel_f_a3 sel_f_a4 sel_f_a5 sel_f_a6 sel_f_a7 sel_f_a8 sel_f_a9 sel_f_a10 sel_f_a11 sel_f_a12 sel_f_a13 sel_f_a14 sel_f_a15
++ bias_en_a buf_en_a clamp_a readya
++ sel_c_b0 sel_c_b1 sel_c_b2 sel_c_b3 sel_c_b4 sel_c_b5 sel_c_b6 sel_c_b7 sel_c_b8 sel_c_b9 sel_c_b10 sel_c_b11 sel_c_b12 sel_c_b13 sel_c_b14 sel_c_b15 sel_c_b16
++ sel_f_b0 sel_f_b1 sel_f_b2 sel_f_b3 sel_f_b4 sel_f_b5 sel_f_b6 sel_f_b7 sel_f_b8 sel_f_b9 sel_f_b10 sel_f_b11 sel_f_b12 sel_f_b13 sel_f_b14 sel_f_b15
++ bias_en_b buf_en_b clamp_b readyb
++ vddd 0 vdac_ctrl_dig
 
-xdut vdda vddd 0 vrefh vrefl ibias out
-+ sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11
-+ sel_c12 sel_c13 sel_c14 sel_c15 sel_c16
-+ sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11
-+ sel_f12 sel_f13 sel_f14 sel_f15
-+ bias_en buf_en clamp vdac_analog
+xdut vdda vddd 0 vrefh vrefl ibiasa ibiasb outa outb
++ sel_c_a0 sel_c_a1 sel_c_a2 sel_c_a3 sel_c_a4 sel_c_a5 sel_c_a6 sel_c_a7 sel_c_a8 sel_c_a9 sel_c_a10 sel_c_a11 sel_c_a12 sel_c_a13 sel_c_a14 sel_c_a15 sel_c_a16
++ sel_f_a0 sel_f_a1 sel_f_a2 sel_f_a3 sel_f_a4 sel_f_a5 sel_f_a6 sel_f_a7 sel_f_a8 sel_f_a9 sel_f_a10 sel_f_a11 sel_f_a12 sel_f_a13 sel_f_a14 sel_f_a15
++ bias_en_a buf_en_a clamp_a
++ sel_c_b0 sel_c_b1 sel_c_b2 sel_c_b3 sel_c_b4 sel_c_b5 sel_c_b6 sel_c_b7 sel_c_b8 sel_c_b9 sel_c_b10 sel_c_b11 sel_c_b12 sel_c_b13 sel_c_b14 sel_c_b15 sel_c_b16
++ sel_f_b0 sel_f_b1 sel_f_b2 sel_f_b3 sel_f_b4 sel_f_b5 sel_f_b6 sel_f_b7 sel_f_b8 sel_f_b9 sel_f_b10 sel_f_b11 sel_f_b12 sel_f_b13 sel_f_b14 sel_f_b15
++ bias_en_b buf_en_b clamp_b vdac_analog

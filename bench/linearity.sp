@@ -1,4 +1,4 @@
-vdac linearity: 256 DC operating points of the analog macro
+vdac linearity: 256 DC operating points of the analog macro, both channels at the same code
 .include $ROOT/ip/vdac_analog.sp
 
 vvdda vdda 0 {vdd}
@@ -7,13 +7,20 @@ vrefh_src vrefh_src 0 2.2
 rrefh vrefh_src vrefh 100
 vrefl_src vrefl_src 0 1.2
 rrefl vrefl_src vrefl 100
-vbias_sup bias_sup 0 {vdd}
-iref bias_ref 0 10u
-xpref bias_ref bias_ref bias_sup bias_sup sg13_hv_pmos w=4u l=2u
-xpout ibias bias_ref bias_sup bias_sup sg13_hv_pmos w=4u l=2u
-cload out 0 2p
+vbias_sup_a bias_sup_a 0 {vdd}
+iref_a bias_ref_a 0 10u
+xpref_a bias_ref_a bias_ref_a bias_sup_a bias_sup_a sg13_hv_pmos w=4u l=2u
+xpout_a ibiasa bias_ref_a bias_sup_a bias_sup_a sg13_hv_pmos w=4u l=2u
+vbias_sup_b bias_sup_b 0 {vdd}
+iref_b bias_ref_b 0 10u
+xpref_b bias_ref_b bias_ref_b bias_sup_b bias_sup_b sg13_hv_pmos w=4u l=2u
+xpout_b ibiasb bias_ref_b bias_sup_b bias_sup_b sg13_hv_pmos w=4u l=2u
+cloada outa 0 2p
+cloadb outb 0 2p
 
 * code decoded by the deck, swept as a DC source
+* Both channels take the same code, so every segment carries both fine strings, the
+* larger of the two static loads that sharing puts on the string.
 vcode code 0 0
 bsegment segment 0 v = floor(v(code) / 16 + 0.01)
 bfine fine 0 v = floor(v(code) + 0.01) - 16 * v(segment)
@@ -56,7 +63,12 @@ vbias_en bias_en 0 {vddd}
 vbuf_en buf_en 0 {vddd}
 vclamp clamp 0 0
 
-xdut vdda vddd 0 vrefh vrefl ibias out
+xdut vdda vddd 0 vrefh vrefl ibiasa ibiasb outa outb
++ sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11
++ sel_c12 sel_c13 sel_c14 sel_c15 sel_c16
++ sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11
++ sel_f12 sel_f13 sel_f14 sel_f15
++ bias_en buf_en clamp
 + sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11
 + sel_c12 sel_c13 sel_c14 sel_c15 sel_c16
 + sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11
@@ -66,6 +78,6 @@ xdut vdda vddd 0 vrefh vrefl ibias out
 .control
 set filetype=binary
 dc vcode 0 255 1
-write linearity.raw v(out) v(code)
+write linearity.raw v(outa) v(outb) v(code)
 .endc
 .end

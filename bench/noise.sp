@@ -16,11 +16,15 @@ rrh rh vrefh 100
 vrl rl 0 dc 1.2 ac 1
 rrl rl vrefl 100
 
-* IBIAS from a PMOS mirror on its own supply
+* IBIASA and IBIASB, each from a PMOS mirror on its own supply
 vsupb supb 0 {vdd}
 iref pref 0 10u
 xpref pref pref supb supb sg13_hv_pmos w=10u l=2u ng=1
 xpout ibias pref supb supb sg13_hv_pmos w=10u l=2u ng=1
+vsupbb supbb 0 {vdd}
+irefb prefb 0 10u
+xprefb prefb prefb supbb supbb sg13_hv_pmos w=10u l=2u ng=1
+xpoutb ibiasb prefb supbb supbb sg13_hv_pmos w=10u l=2u ng=1
 
 * controls, powered up with the clamp open
 vben ben 0 {vdd}
@@ -102,13 +106,24 @@ rsf14 sf14 sel_f14 100
 vsf15 sf15 0 {ftap==15 ? vddd : 0}
 rsf15 sf15 sel_f15 100
 
-xladder vrefh vrefl tap
+* channel B at the same code, closed on its own core, so the two channels load the
+* string alike and either channel's loop is the one read here
+xladder vrefh vrefl tap tapb
++ sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11
++ sel_c12 sel_c13 sel_c14 sel_c15 sel_c16
++ sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11
++ sel_f12 sel_f13 sel_f14 sel_f15
 + sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11
 + sel_c12 sel_c13 sel_c14 sel_c15 sel_c16
 + sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11
 + sel_f12 sel_f13 sel_f14 sel_f15
 + vddd vdda 0 vdac_ladder
 xctap tap 0 cparasitic c=15f
+xctapb tapb 0 cparasitic c=15f
+
+* channel B's core in unity gain
+xcoreb tapb outb outb ibiasb vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
+cloadb outb 0 2p
 
 * core with its loop opened between OUT and FB
 * 1 GH carries the DC feedback and 1 F injects the test signal at FB.

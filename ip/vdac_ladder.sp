@@ -1,183 +1,36 @@
-* vdac ladder with its switches and level shifters
+* vdac ladder: the shared coarse string and both channels' selections
 
 .include vdac_coarse.sp
-.include vdac_fine.sp
-.include vdac_end_switch.sp
-.include vdac_tap_switch.sp
-.include vdac_level_shifter.sp
+.include vdac_select.sp
 .include vdac_vddd_detect.sp
 
-.subckt vdac_ladder vrefh vrefl tap sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11 sel_c12 sel_c13 sel_c14 sel_c15 sel_c16 sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11 sel_f12 sel_f13 sel_f14 sel_f15 vddd vdda vss
+.subckt vdac_ladder vrefh vrefl tapa tapb
++ sel_c_a0 sel_c_a1 sel_c_a2 sel_c_a3 sel_c_a4 sel_c_a5 sel_c_a6 sel_c_a7 sel_c_a8 sel_c_a9 sel_c_a10 sel_c_a11 sel_c_a12 sel_c_a13 sel_c_a14 sel_c_a15 sel_c_a16
++ sel_f_a0 sel_f_a1 sel_f_a2 sel_f_a3 sel_f_a4 sel_f_a5 sel_f_a6 sel_f_a7 sel_f_a8 sel_f_a9 sel_f_a10 sel_f_a11 sel_f_a12 sel_f_a13 sel_f_a14 sel_f_a15
++ sel_c_b0 sel_c_b1 sel_c_b2 sel_c_b3 sel_c_b4 sel_c_b5 sel_c_b6 sel_c_b7 sel_c_b8 sel_c_b9 sel_c_b10 sel_c_b11 sel_c_b12 sel_c_b13 sel_c_b14 sel_c_b15 sel_c_b16
++ sel_f_b0 sel_f_b1 sel_f_b2 sel_f_b3 sel_f_b4 sel_f_b5 sel_f_b6 sel_f_b7 sel_f_b8 sel_f_b9 sel_f_b10 sel_f_b11 sel_f_b12 sel_f_b13 sel_f_b14 sel_f_b15
++ vddd vdda vss
 * Ratios reached: a = Rc / 16 Rf = 0.0039 at every corner, b = 2 Ron / 16 Rf.
 * a + b is at most 0.0114 against 0.012, at ss, 85 C with bcs resistors (crossing runs).
+* A segment that both channels select carries both fine strings and sits about a lower.
 
-* Every switch is held open while VDDD is absent. The detector is the ladder's own, so that
-* the ladder keeps its ports for the benches that use it alone.
+* Every switch of both channels is held open while VDDD is absent. The detector is the
+* ladder's own, so that the ladder keeps its ports for the benches that use it alone.
 Xdetect vddd hold vdda vss vdac_vddd_detect
 
 * coarse string
 Xcoarse vrefl c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vrefh vss vdac_coarse
 
-* end switches, even nodes to ea and odd nodes to eb
-Xshift_c0 sel_c0 on_c0 on_b_c0 hold vss vddd vdda vss vdac_level_shifter
-Xend0 vrefl ea on_c0 on_b_c0 vdda vss vdac_end_switch
-Xshift_c1 sel_c1 on_c1 on_b_c1 hold vss vddd vdda vss vdac_level_shifter
-Xend1 c1 eb on_c1 on_b_c1 vdda vss vdac_end_switch
-Xshift_c2 sel_c2 on_c2 on_b_c2 hold vss vddd vdda vss vdac_level_shifter
-Xend2 c2 ea on_c2 on_b_c2 vdda vss vdac_end_switch
-Xshift_c3 sel_c3 on_c3 on_b_c3 hold vss vddd vdda vss vdac_level_shifter
-Xend3 c3 eb on_c3 on_b_c3 vdda vss vdac_end_switch
-Xshift_c4 sel_c4 on_c4 on_b_c4 hold vss vddd vdda vss vdac_level_shifter
-Xend4 c4 ea on_c4 on_b_c4 vdda vss vdac_end_switch
-Xshift_c5 sel_c5 on_c5 on_b_c5 hold vss vddd vdda vss vdac_level_shifter
-Xend5 c5 eb on_c5 on_b_c5 vdda vss vdac_end_switch
-Xshift_c6 sel_c6 on_c6 on_b_c6 hold vss vddd vdda vss vdac_level_shifter
-Xend6 c6 ea on_c6 on_b_c6 vdda vss vdac_end_switch
-Xshift_c7 sel_c7 on_c7 on_b_c7 hold vss vddd vdda vss vdac_level_shifter
-Xend7 c7 eb on_c7 on_b_c7 vdda vss vdac_end_switch
-Xshift_c8 sel_c8 on_c8 on_b_c8 hold vss vddd vdda vss vdac_level_shifter
-Xend8 c8 ea on_c8 on_b_c8 vdda vss vdac_end_switch
-Xshift_c9 sel_c9 on_c9 on_b_c9 hold vss vddd vdda vss vdac_level_shifter
-Xend9 c9 eb on_c9 on_b_c9 vdda vss vdac_end_switch
-Xshift_c10 sel_c10 on_c10 on_b_c10 hold vss vddd vdda vss vdac_level_shifter
-Xend10 c10 ea on_c10 on_b_c10 vdda vss vdac_end_switch
-Xshift_c11 sel_c11 on_c11 on_b_c11 hold vss vddd vdda vss vdac_level_shifter
-Xend11 c11 eb on_c11 on_b_c11 vdda vss vdac_end_switch
-Xshift_c12 sel_c12 on_c12 on_b_c12 hold vss vddd vdda vss vdac_level_shifter
-Xend12 c12 ea on_c12 on_b_c12 vdda vss vdac_end_switch
-Xshift_c13 sel_c13 on_c13 on_b_c13 hold vss vddd vdda vss vdac_level_shifter
-Xend13 c13 eb on_c13 on_b_c13 vdda vss vdac_end_switch
-Xshift_c14 sel_c14 on_c14 on_b_c14 hold vss vddd vdda vss vdac_level_shifter
-Xend14 c14 ea on_c14 on_b_c14 vdda vss vdac_end_switch
-Xshift_c15 sel_c15 on_c15 on_b_c15 hold vss vddd vdda vss vdac_level_shifter
-Xend15 c15 eb on_c15 on_b_c15 vdda vss vdac_end_switch
-Xshift_c16 sel_c16 on_c16 on_b_c16 hold vss vddd vdda vss vdac_level_shifter
-Xend16 vrefh ea on_c16 on_b_c16 vdda vss vdac_end_switch
+* channel A and channel B on the same coarse nodes
+Xsel_a vrefl c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vrefh tapa
++ sel_c_a0 sel_c_a1 sel_c_a2 sel_c_a3 sel_c_a4 sel_c_a5 sel_c_a6 sel_c_a7 sel_c_a8 sel_c_a9 sel_c_a10 sel_c_a11 sel_c_a12 sel_c_a13 sel_c_a14 sel_c_a15 sel_c_a16
++ sel_f_a0 sel_f_a1 sel_f_a2 sel_f_a3 sel_f_a4 sel_f_a5 sel_f_a6 sel_f_a7 sel_f_a8 sel_f_a9 sel_f_a10 sel_f_a11 sel_f_a12 sel_f_a13 sel_f_a14 sel_f_a15
++ hold vddd vdda vss vdac_select
+Xsel_b vrefl c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vrefh tapb
++ sel_c_b0 sel_c_b1 sel_c_b2 sel_c_b3 sel_c_b4 sel_c_b5 sel_c_b6 sel_c_b7 sel_c_b8 sel_c_b9 sel_c_b10 sel_c_b11 sel_c_b12 sel_c_b13 sel_c_b14 sel_c_b15 sel_c_b16
++ sel_f_b0 sel_f_b1 sel_f_b2 sel_f_b3 sel_f_b4 sel_f_b5 sel_f_b6 sel_f_b7 sel_f_b8 sel_f_b9 sel_f_b10 sel_f_b11 sel_f_b12 sel_f_b13 sel_f_b14 sel_f_b15
++ hold vddd vdda vss vdac_select
 
-* fine string
-Xfine ea eb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss vdac_fine
-
-* tap switches
-Xshift_f0 sel_f0 on_f0 on_b_f0 hold vss vddd vdda vss vdac_level_shifter
-Xtap0 t0 tap on_f0 on_b_f0 vdda vss vdac_tap_switch
-Xshift_f1 sel_f1 on_f1 on_b_f1 hold vss vddd vdda vss vdac_level_shifter
-Xtap1 t1 tap on_f1 on_b_f1 vdda vss vdac_tap_switch
-Xshift_f2 sel_f2 on_f2 on_b_f2 hold vss vddd vdda vss vdac_level_shifter
-Xtap2 t2 tap on_f2 on_b_f2 vdda vss vdac_tap_switch
-Xshift_f3 sel_f3 on_f3 on_b_f3 hold vss vddd vdda vss vdac_level_shifter
-Xtap3 t3 tap on_f3 on_b_f3 vdda vss vdac_tap_switch
-Xshift_f4 sel_f4 on_f4 on_b_f4 hold vss vddd vdda vss vdac_level_shifter
-Xtap4 t4 tap on_f4 on_b_f4 vdda vss vdac_tap_switch
-Xshift_f5 sel_f5 on_f5 on_b_f5 hold vss vddd vdda vss vdac_level_shifter
-Xtap5 t5 tap on_f5 on_b_f5 vdda vss vdac_tap_switch
-Xshift_f6 sel_f6 on_f6 on_b_f6 hold vss vddd vdda vss vdac_level_shifter
-Xtap6 t6 tap on_f6 on_b_f6 vdda vss vdac_tap_switch
-Xshift_f7 sel_f7 on_f7 on_b_f7 hold vss vddd vdda vss vdac_level_shifter
-Xtap7 t7 tap on_f7 on_b_f7 vdda vss vdac_tap_switch
-Xshift_f8 sel_f8 on_f8 on_b_f8 hold vss vddd vdda vss vdac_level_shifter
-Xtap8 t8 tap on_f8 on_b_f8 vdda vss vdac_tap_switch
-Xshift_f9 sel_f9 on_f9 on_b_f9 hold vss vddd vdda vss vdac_level_shifter
-Xtap9 t9 tap on_f9 on_b_f9 vdda vss vdac_tap_switch
-Xshift_f10 sel_f10 on_f10 on_b_f10 hold vss vddd vdda vss vdac_level_shifter
-Xtap10 t10 tap on_f10 on_b_f10 vdda vss vdac_tap_switch
-Xshift_f11 sel_f11 on_f11 on_b_f11 hold vss vddd vdda vss vdac_level_shifter
-Xtap11 t11 tap on_f11 on_b_f11 vdda vss vdac_tap_switch
-Xshift_f12 sel_f12 on_f12 on_b_f12 hold vss vddd vdda vss vdac_level_shifter
-Xtap12 t12 tap on_f12 on_b_f12 vdda vss vdac_tap_switch
-Xshift_f13 sel_f13 on_f13 on_b_f13 hold vss vddd vdda vss vdac_level_shifter
-Xtap13 t13 tap on_f13 on_b_f13 vdda vss vdac_tap_switch
-Xshift_f14 sel_f14 on_f14 on_b_f14 hold vss vddd vdda vss vdac_level_shifter
-Xtap14 t14 tap on_f14 on_b_f14 vdda vss vdac_tap_switch
-Xshift_f15 sel_f15 on_f15 on_b_f15 hold vss vddd vdda vss vdac_level_shifter
-Xtap15 t15 tap on_f15 on_b_f15 vdda vss vdac_tap_switch
-
-* wire loads
-* The end buses run past nine end switches each (about 400 um), the tap
-* bus past 16 tap switches (about 250 um), the hold net past all 33
-* shifters, and each coarse node and switch gate has a short stub.
-Xwire_ea ea vss cparasitic c=80f
-Xwire_eb eb vss cparasitic c=80f
-Xwire_tap tap vss cparasitic c=50f
-Xwire_hold hold vss cparasitic c=60f
-Xwire_c1 c1 vss cparasitic c=10f
-Xwire_c2 c2 vss cparasitic c=10f
-Xwire_c3 c3 vss cparasitic c=10f
-Xwire_c4 c4 vss cparasitic c=10f
-Xwire_c5 c5 vss cparasitic c=10f
-Xwire_c6 c6 vss cparasitic c=10f
-Xwire_c7 c7 vss cparasitic c=10f
-Xwire_c8 c8 vss cparasitic c=10f
-Xwire_c9 c9 vss cparasitic c=10f
-Xwire_c10 c10 vss cparasitic c=10f
-Xwire_c11 c11 vss cparasitic c=10f
-Xwire_c12 c12 vss cparasitic c=10f
-Xwire_c13 c13 vss cparasitic c=10f
-Xwire_c14 c14 vss cparasitic c=10f
-Xwire_c15 c15 vss cparasitic c=10f
-Xwire_on_c0 on_c0 vss cparasitic c=20f
-Xwire_on_b_c0 on_b_c0 vss cparasitic c=20f
-Xwire_on_c1 on_c1 vss cparasitic c=20f
-Xwire_on_b_c1 on_b_c1 vss cparasitic c=20f
-Xwire_on_c2 on_c2 vss cparasitic c=20f
-Xwire_on_b_c2 on_b_c2 vss cparasitic c=20f
-Xwire_on_c3 on_c3 vss cparasitic c=20f
-Xwire_on_b_c3 on_b_c3 vss cparasitic c=20f
-Xwire_on_c4 on_c4 vss cparasitic c=20f
-Xwire_on_b_c4 on_b_c4 vss cparasitic c=20f
-Xwire_on_c5 on_c5 vss cparasitic c=20f
-Xwire_on_b_c5 on_b_c5 vss cparasitic c=20f
-Xwire_on_c6 on_c6 vss cparasitic c=20f
-Xwire_on_b_c6 on_b_c6 vss cparasitic c=20f
-Xwire_on_c7 on_c7 vss cparasitic c=20f
-Xwire_on_b_c7 on_b_c7 vss cparasitic c=20f
-Xwire_on_c8 on_c8 vss cparasitic c=20f
-Xwire_on_b_c8 on_b_c8 vss cparasitic c=20f
-Xwire_on_c9 on_c9 vss cparasitic c=20f
-Xwire_on_b_c9 on_b_c9 vss cparasitic c=20f
-Xwire_on_c10 on_c10 vss cparasitic c=20f
-Xwire_on_b_c10 on_b_c10 vss cparasitic c=20f
-Xwire_on_c11 on_c11 vss cparasitic c=20f
-Xwire_on_b_c11 on_b_c11 vss cparasitic c=20f
-Xwire_on_c12 on_c12 vss cparasitic c=20f
-Xwire_on_b_c12 on_b_c12 vss cparasitic c=20f
-Xwire_on_c13 on_c13 vss cparasitic c=20f
-Xwire_on_b_c13 on_b_c13 vss cparasitic c=20f
-Xwire_on_c14 on_c14 vss cparasitic c=20f
-Xwire_on_b_c14 on_b_c14 vss cparasitic c=20f
-Xwire_on_c15 on_c15 vss cparasitic c=20f
-Xwire_on_b_c15 on_b_c15 vss cparasitic c=20f
-Xwire_on_c16 on_c16 vss cparasitic c=20f
-Xwire_on_b_c16 on_b_c16 vss cparasitic c=20f
-Xwire_on_f0 on_f0 vss cparasitic c=10f
-Xwire_on_b_f0 on_b_f0 vss cparasitic c=10f
-Xwire_on_f1 on_f1 vss cparasitic c=10f
-Xwire_on_b_f1 on_b_f1 vss cparasitic c=10f
-Xwire_on_f2 on_f2 vss cparasitic c=10f
-Xwire_on_b_f2 on_b_f2 vss cparasitic c=10f
-Xwire_on_f3 on_f3 vss cparasitic c=10f
-Xwire_on_b_f3 on_b_f3 vss cparasitic c=10f
-Xwire_on_f4 on_f4 vss cparasitic c=10f
-Xwire_on_b_f4 on_b_f4 vss cparasitic c=10f
-Xwire_on_f5 on_f5 vss cparasitic c=10f
-Xwire_on_b_f5 on_b_f5 vss cparasitic c=10f
-Xwire_on_f6 on_f6 vss cparasitic c=10f
-Xwire_on_b_f6 on_b_f6 vss cparasitic c=10f
-Xwire_on_f7 on_f7 vss cparasitic c=10f
-Xwire_on_b_f7 on_b_f7 vss cparasitic c=10f
-Xwire_on_f8 on_f8 vss cparasitic c=10f
-Xwire_on_b_f8 on_b_f8 vss cparasitic c=10f
-Xwire_on_f9 on_f9 vss cparasitic c=10f
-Xwire_on_b_f9 on_b_f9 vss cparasitic c=10f
-Xwire_on_f10 on_f10 vss cparasitic c=10f
-Xwire_on_b_f10 on_b_f10 vss cparasitic c=10f
-Xwire_on_f11 on_f11 vss cparasitic c=10f
-Xwire_on_b_f11 on_b_f11 vss cparasitic c=10f
-Xwire_on_f12 on_f12 vss cparasitic c=10f
-Xwire_on_b_f12 on_b_f12 vss cparasitic c=10f
-Xwire_on_f13 on_f13 vss cparasitic c=10f
-Xwire_on_b_f13 on_b_f13 vss cparasitic c=10f
-Xwire_on_f14 on_f14 vss cparasitic c=10f
-Xwire_on_b_f14 on_b_f14 vss cparasitic c=10f
-Xwire_on_f15 on_f15 vss cparasitic c=10f
-Xwire_on_b_f15 on_b_f15 vss cparasitic c=10f
+* hold net between the two channels' shifter columns, about 300 um
+Xwire_hold hold vss cparasitic c=30f
 .ends vdac_ladder

@@ -97,11 +97,15 @@ rsf14 sf14 sel_f14 100
 vsf15 sf15 0 0
 rsf15 sf15 sel_f15 100
 
-xladder vrefh vrefl tap
+* channel B's switches held open
+vsel_b_off sel_b_off 0 0
+xladder vrefh vrefl tap tapb
 + sel_c0 sel_c1 sel_c2 sel_c3 sel_c4 sel_c5 sel_c6 sel_c7 sel_c8 sel_c9 sel_c10 sel_c11
 + sel_c12 sel_c13 sel_c14 sel_c15 sel_c16
 + sel_f0 sel_f1 sel_f2 sel_f3 sel_f4 sel_f5 sel_f6 sel_f7 sel_f8 sel_f9 sel_f10 sel_f11
 + sel_f12 sel_f13 sel_f14 sel_f15
++ sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off
++ sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off
 + vddd vdda_ladder 0 vdac_ladder
 xctap tap 0 cparasitic c=15f
 
