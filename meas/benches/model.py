@@ -68,7 +68,9 @@ rcl cl clamp 100
 
 SELECTS = [f"sel_c{node}" for node in range(17)] + [f"sel_f{tap}" for tap in range(16)]
 
-LADDER = ("xladder vrefh vrefl tap\n+ " + " ".join(SELECTS[:17]) + "\n+ " + " ".join(SELECTS[17:])
+# channel A on the selects, channel B's switches held open
+LADDER = ("vsel_b_off sel_b_off 0 0\nxladder vrefh vrefl tap tapb\n+ " + " ".join(SELECTS[:17]) + "\n+ "
+          + " ".join(SELECTS[17:]) + "\n+ " + " ".join(["sel_b_off"] * 33)
           + "\n+ vddd vdda 0 vdac_ladder\nxctap tap 0 cparasitic c=15f\n")
 
 
