@@ -1,18 +1,117 @@
-// vdac_ctrl stores the code, decodes it into the ladder's end-switch and tap
-// enables, and sequences the analog part through wake-up and power-down. The
-// enables are registered on the rising edge and ANDed with a falling-edge copy,
-// so a switch opens on the edge that takes a code and closes half a cycle
-// later. A change of segment opens the tap for a whole cycle, even when its
-// index stays, so the tap closes half a cycle after the new end switches and
-// their kick on the end buses has died down before the buffer sees the string.
-// READY rises once the applied code has had 15 cycles to settle.
+// vdac_ctrl runs both channels of the DAC from one host port. LOAD with ADDR
+// writes the code register of one channel, and each channel sequences its own
+// wake-up and power-down on its own EN, decodes its code into end-switch and tap
+// enables, and raises its own READY. Both fine strings hang on the one coarse
+// string, so every coarse change of either channel opens the taps of both. The
+// changing channel closes its tap a cycle later, and the quiet one only once the
+// coarse nodes have recovered from the other's end-bus charge.
 
 module vdac_ctrl (
+  input  logic        clk, rst_n, ena, enb, load,
+  input  logic [1:0]  addr,
+  input  logic [7:0]  code,
+  output logic [16:0] sel_c_a,  output logic [15:0] sel_f_a,
+  output logic        bias_en_a, buf_en_a, clamp_a, readya,
+  output logic [16:0] sel_c_b,  output logic [15:0] sel_f_b,
+  output logic        bias_en_b, buf_en_b, clamp_b, readyb
+);
+
+  // Rising edges, counted from the other channel's coarse change, at which a
+  // quiet channel's tap may close again. Two leave the coarse nodes 15 ns after
+  // the new end switches close.
+  localparam int unsigned QuietHoldCycles = 2;
+
+  // addresses 2 and 3 are kept for the trim registers
+  localparam logic [1:0] CodeAddressA = 2'd0;
+  localparam logic [1:0] CodeAddressB = 2'd1;
+
+  logic       load_a, load_b;
+  logic [7:0] stored_a, stored_b;
+  logic       change_a, change_b;
+  logic       hold_a, hold_b;
+  logic [QuietHoldCycles-2:0] recent_a, recent_b;
+
+  // address decode and code registers
+  assign load_a = load && addr == CodeAddressA;
+  assign load_b = load && addr == CodeAddressB;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stored_a <= '0;
+      stored_b <= '0;
+    end else begin
+      if (load_a)
+        stored_a <= code;
+      if (load_b)
+        stored_b <= code;
+    end
+  end
+
+  // cross-channel tap hold
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      recent_a <= '0;
+      recent_b <= '0;
+    end else begin
+      recent_a <= (recent_a << 1) | (QuietHoldCycles - 1)'(change_a);
+      recent_b <= (recent_b << 1) | (QuietHoldCycles - 1)'(change_b);
+    end
+  end
+
+  assign hold_a = change_b || recent_b != '0;
+  assign hold_b = change_a || recent_a != '0;
+
+  // channels
+  vdac_ctrl_channel channel_a (
+    .clk, .rst_n,
+    .en            (ena),
+    .load          (load_a),
+    .code,
+    .stored_code   (stored_a),
+    .hold          (hold_a),
+    .coarse_change (change_a),
+    .sel_c         (sel_c_a),
+    .sel_f         (sel_f_a),
+    .bias_en       (bias_en_a),
+    .buf_en        (buf_en_a),
+    .clamp         (clamp_a),
+    .ready         (readya)
+  );
+
+  vdac_ctrl_channel channel_b (
+    .clk, .rst_n,
+    .en            (enb),
+    .load          (load_b),
+    .code,
+    .stored_code   (stored_b),
+    .hold          (hold_b),
+    .coarse_change (change_b),
+    .sel_c         (sel_c_b),
+    .sel_f         (sel_f_b),
+    .bias_en       (bias_en_b),
+    .buf_en        (buf_en_b),
+    .clamp         (clamp_b),
+    .ready         (readyb)
+  );
+
+endmodule
+
+// One channel: sequencer, decoder and the rising- and falling-edge enables. The
+// enables are registered on the rising edge and ANDed with a falling-edge copy,
+// so a switch opens on the edge that takes a code and closes half a cycle later.
+// The tap stays open from a change of coarse selection, its own or one flagged
+// by hold, to the first rising edge without one. READY rises once the applied
+// code has had 15 cycles to settle.
+
+module vdac_ctrl_channel (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        en,
   input  logic        load,
   input  logic [7:0]  code,
+  input  logic [7:0]  stored_code,
+  input  logic        hold,
+  output logic        coarse_change,
   output logic [16:0] sel_c,
   output logic [15:0] sel_f,
   output logic        bias_en,
@@ -27,8 +126,8 @@ module vdac_ctrl (
   localparam int unsigned ApplyCycle     = 19;
   localparam int unsigned ReadyCycle     = 34;
   localparam int unsigned ClampOnCycle   = 8;
-  localparam int unsigned BufferOffCycle = 9;
-  localparam int unsigned BiasOffCycle   = 10;
+  localparam int unsigned BufferOffCycle = 11;
+  localparam int unsigned BiasOffCycle   = 12;
 
   typedef enum logic [1:0] {
     Off,
@@ -40,25 +139,17 @@ module vdac_ctrl (
   state_t      state;
   logic [5:0]  count;
   logic [5:0]  count_next;
-  logic [7:0]  stored_code;
+  logic        active_next;
 
   logic        apply;
   logic [7:0]  apply_code;
   logic [16:0] coarse_rise, coarse_fall;
   logic [15:0] tap_rise, tap_fall, tap_target;
-  logic        segment_change;
+  logic        tap_open;
   logic [16:0] coarse_decoded;
   logic [15:0] tap_decoded;
   logic [3:0]  segment;
   logic [3:0]  tap;
-
-  // code register
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      stored_code <= '0;
-    else if (load)
-      stored_code <= code;
-  end
 
   // sequencer
   assign count_next = count + 6'd1;
@@ -129,6 +220,11 @@ module vdac_ctrl (
     end
   end
 
+  // Off after this edge: the other channel's changes then leave the tap alone,
+  // so an idle channel's enables never move.
+  assign active_next = !((state == Off && !en)
+                         || (state == PowerDown && count_next == BiasOffCycle));
+
   // code to apply on this edge
   always_comb begin
     apply      = 1'b0;
@@ -177,12 +273,12 @@ module vdac_ctrl (
     tap_decoded[tap] = 1'b1;
   end
 
-  assign segment_change = apply && coarse_decoded != coarse_rise;
+  assign coarse_change = apply && coarse_decoded != coarse_rise;
+  assign tap_open      = coarse_change || (hold && active_next);
 
   // rising-edge enables
-  // A segment-changing edge clears the tap enables and keeps the new tap in
-  // tap_target. The next rising edge takes it, back-to-back loads aside, half a
-  // cycle after the falling-edge copy has taken it.
+  // An open tap keeps its next index in tap_target, which the falling-edge copy
+  // takes at once and the rising-edge enables at the first edge without tap_open.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       coarse_rise <= 17'b11;
@@ -190,10 +286,10 @@ module vdac_ctrl (
       tap_target  <= 16'b1;
     end else if (apply) begin
       coarse_rise <= coarse_decoded;
-      tap_rise    <= segment_change ? '0 : tap_decoded;
+      tap_rise    <= tap_open ? '0 : tap_decoded;
       tap_target  <= tap_decoded;
     end else begin
-      tap_rise <= tap_target;
+      tap_rise <= tap_open ? '0 : tap_target;
     end
   end
 
