@@ -17,9 +17,9 @@ set_load 0.07 [all_outputs]
 
 # Port delays count from the registers' mean clock arrival, since the host sits on the same tree.
 set outside [at_mean_arrival clk]
-set inputs [get_ports {rst_n en load code[*]}]
+set inputs [get_ports {rst_n ena enb load addr[*] code[*]}]
 
-# The host launches CODE, LOAD and EN from its own registers and releases RST_N on a rising edge.
+# The host launches CODE, ADDR, LOAD and the ENs from its own registers and releases RST_N on a rising edge.
 set_input_delay {*}$outside -max 3.0 $inputs
 set_input_delay {*}$outside -min 0.2 $inputs
 
