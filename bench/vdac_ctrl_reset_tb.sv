@@ -5,19 +5,20 @@ module vdac_ctrl_reset_tb;
 
   logic        clk   = 1'b0;
   logic        rst_n = 1'b1;
-  logic        en    = 1'b0;
+  logic        ena   = 1'b0;
+  logic        enb   = 1'b0;
   logic        load  = 1'b0;
+  logic [1:0]  addr  = '0;
   logic [7:0]  code  = '0;
-  logic [16:0] sel_c;
-  logic [15:0] sel_f;
-  logic        bias_en;
-  logic        buf_en;
-  logic        clamp;
-  logic        ready;
+  logic [16:0] sel_c_a, sel_c_b;
+  logic [15:0] sel_f_a, sel_f_b;
+  logic        bias_en_a, buf_en_a, clamp_a, readya;
+  logic        bias_en_b, buf_en_b, clamp_b, readyb;
 
   vdac_ctrl dut (
-    .clk, .rst_n, .en, .load, .code,
-    .sel_c, .sel_f, .bias_en, .buf_en, .clamp, .ready
+    .clk, .rst_n, .ena, .enb, .load, .addr, .code,
+    .sel_c_a, .sel_f_a, .bias_en_a, .buf_en_a, .clamp_a, .readya,
+    .sel_c_b, .sel_f_b, .bias_en_b, .buf_en_b, .clamp_b, .readyb
   );
 
   always #5 clk = ~clk;
@@ -29,10 +30,15 @@ module vdac_ctrl_reset_tb;
 
   task automatic sample(input string where);
     samples++;
-    if ((^{sel_c, sel_f, bias_en, buf_en, clamp, ready}) === 1'bx) begin
+    if ((^{sel_c_a, sel_f_a, bias_en_a, buf_en_a, clamp_a, readya}) === 1'bx) begin
       unknowns++;
-      $display("unknown output at %t (%s): sel_c %b sel_f %b bias_en %b buf_en %b clamp %b ready %b",
-               $realtime, where, sel_c, sel_f, bias_en, buf_en, clamp, ready);
+      $display("unknown output at %t (%s): sel_c_a %b sel_f_a %b bias_en_a %b buf_en_a %b clamp_a %b readya %b",
+               $realtime, where, sel_c_a, sel_f_a, bias_en_a, buf_en_a, clamp_a, readya);
+    end
+    if ((^{sel_c_b, sel_f_b, bias_en_b, buf_en_b, clamp_b, readyb}) === 1'bx) begin
+      unknowns++;
+      $display("unknown output at %t (%s): sel_c_b %b sel_f_b %b bias_en_b %b buf_en_b %b clamp_b %b readyb %b",
+               $realtime, where, sel_c_b, sel_f_b, bias_en_b, buf_en_b, clamp_b, readyb);
     end
   endtask
 
@@ -54,8 +60,9 @@ module vdac_ctrl_reset_tb;
     #2;
   endtask
 
-  task automatic load_code(input int value);
+  task automatic load_code(input int address, input int value);
     load = 1'b1;
+    addr = address;
     code = value;
     next_cycle();
     load = 1'b0;
@@ -71,36 +78,46 @@ module vdac_ctrl_reset_tb;
     rst_n = 1'b1;
     next_cycle(4);
 
-    // Off, wake-up with LOADs before and after cycle 19, updates, power-down
-    load_code(200);
-    en = 1'b1;
+    // Off with trim writes, A wakes with LOADs before and after cycle 19, B wakes while A converts
+    load_code(2, 21);
+    load_code(3, 9);
+    load_code(0, 200);
+    ena = 1'b1;
     next_cycle(10);
-    load_code(37);
+    load_code(0, 37);
+    load_code(1, 90);
     next_cycle(15);
-    load_code(255);
+    load_code(0, 255);
+    enb = 1'b1;
     next_cycle(30);
-    load_code(0);
-    load_code(255);
-    load_code(16);
+    load_code(0, 0);
+    load_code(1, 255);
+    load_code(0, 255);
+    load_code(1, 16);
+    load_code(0, 16);
     next_cycle(10);
-    en = 1'b0;
+    ena = 1'b0;
     next_cycle(20);
 
-    // EN back during power-down, reset in the middle of wake-up
-    en = 1'b1;
+    // EN back during power-down, reset in the middle of both wake-ups
+    ena = 1'b1;
+    enb = 1'b0;
     next_cycle(3);
-    en = 1'b0;
+    ena = 1'b0;
+    enb = 1'b1;
     next_cycle(2);
-    en = 1'b1;
+    ena = 1'b1;
     next_cycle(40);
     #1;
     rst_n = 1'b0;
     next_cycle(2);
     rst_n = 1'b1;
     next_cycle(60);
-    load_code(128);
+    load_code(0, 128);
+    load_code(1, 127);
     next_cycle(20);
-    en = 1'b0;
+    ena = 1'b0;
+    enb = 1'b0;
     next_cycle(30);
 
     $display("reset_unknowns = %0d", unknowns);

@@ -1,4 +1,4 @@
-// Self-checking testbench of vdac_ctrl driving the real-number model
+// Self-checking testbench of the two-channel controller around the real-number model
 `timescale 1ns / 1ps
 
 module vdac_ctrl_tb;
@@ -7,33 +7,56 @@ module vdac_ctrl_tb;
   localparam real HalfCycle = Period / 2;
   localparam real HostDelay = 2.0;
   localparam real Tolerance = 0.001;
+  localparam real Never     = -1.0e9;
 
-  typedef enum {Off, Wake, On, PowerDown} state_t;
+  // reference states
+  localparam int Off       = 0;
+  localparam int Wake      = 1;
+  localparam int On        = 2;
+  localparam int PowerDown = 3;
+
+  // wake-up and power-down tables, in cycles from the edge that sees EN change
+  localparam int BufferOnCycle  = 8;
+  localparam int ClampOffCycle  = 18;
+  localparam int ApplyCycle     = 19;
+  localparam int ReadyCycle     = 34;
+  localparam int SettleCycles   = 15;
+  localparam int ClampOnCycle   = 8;
+  localparam int BufferOffCycle = 11;
+  localparam int BiasOffCycle   = 12;
 
   logic        clk   = 1'b0;
   logic        rst_n = 1'b1;
-  logic        en    = 1'b0;
+  logic        ena   = 1'b0;
+  logic        enb   = 1'b0;
   logic        load  = 1'b0;
+  logic [1:0]  addr  = '0;
   logic [7:0]  code  = '0;
-  logic [16:0] sel_c;
-  logic [15:0] sel_f;
-  logic        bias_en;
-  logic        buf_en;
-  logic        clamp;
-  logic        ready;
-  real         out;
+  logic [16:0] sel_c_a, sel_c_b;
+  logic [15:0] sel_f_a, sel_f_b;
+  logic        bias_en_a, buf_en_a, clamp_a, readya;
+  logic        bias_en_b, buf_en_b, clamp_b, readyb;
+  real         outa, outb;
 
   vdac_ctrl dut (
-    .clk, .rst_n, .en, .load, .code,
-    .sel_c, .sel_f, .bias_en, .buf_en, .clamp, .ready
+    .clk, .rst_n, .ena, .enb, .load, .addr, .code,
+    .sel_c_a, .sel_f_a, .bias_en_a, .buf_en_a, .clamp_a, .readya,
+    .sel_c_b, .sel_f_b, .bias_en_b, .buf_en_b, .clamp_b, .readyb
   );
 
   vdac_model model (
-    .sel_c, .sel_f, .bias_en, .buf_en, .clamp, .out
+    .sel_c_a, .sel_f_a, .bias_en_a, .buf_en_a, .clamp_a,
+    .sel_c_b, .sel_f_b, .bias_en_b, .buf_en_b, .clamp_b,
+    .outa, .outb
   );
 
   // 100 MHz, rising edges at 5 ns + k x 10 ns
   always #(HalfCycle) clk = ~clk;
+
+  // The quiet channel's hold is taken from the RTL, so the bench follows a change of
+  // it. It must leave at least a full cycle after the new end switches.
+  int quiet_hold;
+  initial quiet_hold = dut.QuietHoldCycles;
 
   // failure count
   int failures = 0;
@@ -45,6 +68,40 @@ module vdac_ctrl_tb;
       failures++;
       $display("check failed at %t: %s", $realtime, what);
     end
+  endfunction
+
+  // channel access
+  function automatic string name_of(input int channel);
+    return channel ? "B" : "A";
+  endfunction
+
+  function automatic logic [16:0] coarse_enables(input int channel);
+    return channel ? sel_c_b : sel_c_a;
+  endfunction
+
+  function automatic logic [15:0] tap_enables(input int channel);
+    return channel ? sel_f_b : sel_f_a;
+  endfunction
+
+  // {BIAS_EN, BUF_EN, CLAMP, READY}
+  function automatic logic [3:0] controls(input int channel);
+    return channel ? {bias_en_b, buf_en_b, clamp_b, readyb} : {bias_en_a, buf_en_a, clamp_a, readya};
+  endfunction
+
+  function automatic logic ready_of(input int channel);
+    return channel ? readyb : readya;
+  endfunction
+
+  function automatic logic enable_input(input int channel);
+    return channel ? enb : ena;
+  endfunction
+
+  function automatic int model_code(input int channel);
+    return channel ? model.code_b : model.code_a;
+  endfunction
+
+  function automatic real model_error(input int channel);
+    return channel ? (outb - model.target_b) / model.lsb : (outa - model.target_a) / model.lsb;
   endfunction
 
   // ladder decode, written from the ladder's tap order
@@ -62,91 +119,152 @@ module vdac_ctrl_tb;
     return enables;
   endfunction
 
-  function automatic int selected_code(input logic [16:0] coarse, input logic [15:0] taps);
-    for (int value = 0; value < 256; value++)
-      if (coarse === coarse_of(value) && taps === tap_of(value))
-        return value;
-    return -1;
+  // Reference sequencers of both channels, from the wake-up and power-down tables.
+  // They give the controls and the code whose switches should be selected after
+  // each edge, and which taps must be open.
+  int      ref_state [2];
+  int      ref_cycle [2];
+  int      ref_ready_at [2];
+  int      ref_stored [2];
+  int      ref_applied [2];
+  int      ref_before [2];
+  bit      ref_entry_buffer [2];
+  bit      ref_entry_clamp [2];
+  bit      ref_tap_open [2];
+  bit      ref_tap_open_before [2];
+  bit      ref_coarse_change [2];
+  int      ref_last_change_edge [2];
+  int      ref_closed_cycles [2];
+  realtime ref_coarse_time [2];
+  realtime ref_off_time [2];
+  bit      ref_closed = 1'b0;
+  int      edge_count = 0;
+
+  // coverage of the sequences and holds
+  int wakes_done [2];
+  int power_downs_done [2];
+  int quiet_closings [2];
+  int trim_writes = 0;
+  int ready_checks [2];
+
+  // cycles of wake-up at which EN falls again
+  int abort_cycles [3] = '{3, 12, 25};
+
+  function automatic logic [3:0] expected_controls(input int channel);
+    int cycle;
+    cycle = ref_cycle[channel];
+    case (ref_state[channel])
+      Off:  return 4'b0010;
+      Wake: return {1'b1, cycle >= BufferOnCycle, cycle < ClampOffCycle, 1'b0};
+      On:   return 4'b1101;
+      default:
+        return {cycle < BiasOffCycle, ref_entry_buffer[channel] && cycle < BufferOffCycle,
+                ref_entry_clamp[channel] || cycle >= ClampOnCycle, 1'b0};
+    endcase
   endfunction
 
-  function automatic bit same_segment(input int first, input int second);
-    return first / 16 == second / 16;
+  // One edge of one channel; returns the code applied after it.
+  function automatic int step_channel(input int channel);
+    int next;
+    bit taken, en;
+    next  = ref_applied[channel];
+    taken = load && addr == channel;
+    en    = enable_input(channel);
+    case (ref_state[channel])
+      Off:
+        if (en) begin
+          ref_state[channel] = Wake;
+          ref_cycle[channel] = 0;
+        end
+      Wake:
+        if (!en) begin
+          {ref_entry_buffer[channel], ref_entry_clamp[channel]} = expected_controls(channel) >> 1;
+          ref_state[channel] = PowerDown;
+          ref_cycle[channel] = 0;
+          next = 0;
+        end else begin
+          ref_cycle[channel]++;
+          if (ref_cycle[channel] >= ApplyCycle && taken) begin
+            next = code;
+            ref_ready_at[channel] = ref_cycle[channel] + SettleCycles;
+          end else if (ref_cycle[channel] == ApplyCycle) begin
+            next = ref_stored[channel];
+            ref_ready_at[channel] = ReadyCycle;
+          end else if (ref_cycle[channel] > ApplyCycle && ref_cycle[channel] == ref_ready_at[channel]) begin
+            ref_state[channel] = On;
+            wakes_done[channel]++;
+          end
+        end
+      On:
+        if (!en) begin
+          {ref_entry_buffer[channel], ref_entry_clamp[channel]} = expected_controls(channel) >> 1;
+          ref_state[channel] = PowerDown;
+          ref_cycle[channel] = 0;
+          next = 0;
+        end else if (taken)
+          next = code;
+      default: begin
+        ref_cycle[channel]++;
+        if (ref_cycle[channel] == BiasOffCycle) begin
+          ref_state[channel] = Off;
+          ref_off_time[channel] = $realtime;
+          power_downs_done[channel]++;
+        end
+      end
+    endcase
+    return next;
   endfunction
-
-  // Reference sequencer, from the wake-up and power-down tables. It gives the
-  // code whose switches should be selected, which the switch monitors need.
-  state_t  ref_state   = Off;
-  int      ref_cycle   = 0;
-  int      ref_ready   = 0;
-  int      ref_stored  = 0;
-  int      ref_applied = 0;
-  int      ref_before  = 0;
-  bit      ref_segment_change = 1'b0;
-  bit      ref_closed  = 1'b0;
-  realtime ref_change_time = 0;
 
   always @(posedge clk or negedge rst_n) begin
-    int next;
+    int next [2];
     if (!rst_n) begin
-      ref_state   = Off;
-      ref_stored  = 0;
-      ref_applied = 0;
-      ref_before  = 0;
-      ref_closed  = 1'b0;
-      ref_segment_change = 1'b0;
+      for (int channel = 0; channel < 2; channel++) begin
+        ref_state[channel]            = Off;
+        ref_stored[channel]           = 0;
+        ref_applied[channel]          = 0;
+        ref_before[channel]           = 0;
+        ref_tap_open[channel]         = 1'b0;
+        ref_tap_open_before[channel]  = 1'b0;
+        ref_closed_cycles[channel]    = 0;
+        ref_coarse_change[channel]    = 1'b0;
+        ref_last_change_edge[channel] = -1000;
+        ref_coarse_time[channel]      = Never;
+        ref_off_time[channel]         = $realtime;
+      end
+      ref_closed = 1'b0;
     end else begin
-      next = ref_applied;
-      case (ref_state)
-        Off:
-          if (en) begin
-            ref_state = Wake;
-            ref_cycle = 0;
-          end
-        Wake:
-          if (!en) begin
-            ref_state = PowerDown;
-            ref_cycle = 0;
-            next      = 0;
-          end else begin
-            ref_cycle++;
-            if (ref_cycle >= 19 && load) begin
-              next      = code;
-              ref_ready = ref_cycle + 15;
-            end else if (ref_cycle == 19) begin
-              next      = ref_stored;
-              ref_ready = 34;
-            end else if (ref_cycle > 19 && ref_cycle == ref_ready)
-              ref_state = On;
-          end
-        On:
-          if (!en) begin
-            ref_state = PowerDown;
-            ref_cycle = 0;
-            next      = 0;
-          end else if (load)
-            next = code;
-        PowerDown: begin
-          ref_cycle++;
-          if (ref_cycle == 10)
-            ref_state = Off;
+      edge_count++;
+      for (int channel = 0; channel < 2; channel++)
+        next[channel] = step_channel(channel);
+
+      for (int channel = 0; channel < 2; channel++) begin
+        ref_coarse_change[channel] = coarse_of(next[channel]) != coarse_of(ref_applied[channel]);
+        if (ref_coarse_change[channel]) begin
+          ref_last_change_edge[channel] = edge_count;
+          ref_coarse_time[channel]      = $realtime;
         end
-      endcase
-      if (load)
-        ref_stored = code;
-      ref_segment_change = !same_segment(next, ref_applied);
-      if (next != ref_applied)
-        ref_change_time = $realtime;
-      ref_before  = ref_applied;
-      ref_applied = next;
+        ref_before[channel]  = ref_applied[channel];
+        ref_applied[channel] = next[channel];
+      end
+
+      // Every tap opens on a coarse change of either channel. A channel that is Off
+      // after this edge leaves its tap alone.
+      for (int channel = 0; channel < 2; channel++) begin
+        ref_tap_open_before[channel] = ref_tap_open[channel];
+        ref_tap_open[channel] = ref_coarse_change[channel]
+            || (ref_state[channel] != Off && edge_count - ref_last_change_edge[1 - channel] < quiet_hold);
+        if (ref_applied[channel] != ref_before[channel])
+          ref_closed_cycles[channel] = 0;
+        else if (!ref_tap_open[channel])
+          ref_closed_cycles[channel]++;
+      end
+
+      if (load && addr < 2)
+        ref_stored[addr] = code;
+      if (load && addr >= 2)
+        trim_writes++;
     end
   end
-
-  // The applied code's end switches, with its tap closed or, for the cycle
-  // after a segment change, still open.
-  function automatic bit selects(input int value);
-    return sel_c === coarse_of(value)
-        && (sel_f === tap_of(value) || (ref_segment_change && sel_f === '0));
-  endfunction
 
   // Code zero closes on the first falling edge after reset. The flag is set
   // half a nanosecond later so that the Off monitor does not take that
@@ -157,386 +275,516 @@ module vdac_ctrl_tb;
       ref_closed = 1'b1;
   end
 
-  function automatic logic [16:0] expected_coarse();
+  function automatic logic [16:0] expected_coarse(input int channel);
     if (!rst_n || !ref_closed)
       return '0;
     if (clk)
-      return coarse_of(ref_before) & coarse_of(ref_applied);
-    return coarse_of(ref_applied);
+      return coarse_of(ref_before[channel]) & coarse_of(ref_applied[channel]);
+    return coarse_of(ref_applied[channel]);
   endfunction
 
-  function automatic logic [15:0] expected_taps();
-    if (!rst_n || !ref_closed)
-      return '0;
-    if (ref_segment_change)
+  function automatic logic [15:0] expected_taps(input int channel);
+    if (!rst_n || !ref_closed || ref_tap_open[channel])
       return '0;
     if (clk)
-      return tap_of(ref_before) & tap_of(ref_applied);
-    return tap_of(ref_applied);
+      return tap_of(ref_before[channel]) & tap_of(ref_applied[channel]);
+    return tap_of(ref_applied[channel]);
   endfunction
 
-  // switch enables on every edge
-  always @(clk) begin
-    #1;
-    check((^{sel_c, sel_f, bias_en, buf_en, clamp, ready}) !== 1'bx,
-          $sformatf("outputs unknown: sel_c %b sel_f %b", sel_c, sel_f));
-    // From a rising edge to the falling edge after it, a step to the next
-    // segment leaves the end switch on their shared node closed alone.
-    check($countones(sel_c) == 0 || ($countones(sel_c) == 2 && (sel_c & (sel_c >> 1)) != 0)
-          || (clk && $countones(sel_c) == 1),
-          $sformatf("sel_c %b is neither empty nor two adjacent enables", sel_c));
-    check($countones(sel_f) <= 1, $sformatf("sel_f %b has more than one tap enable", sel_f));
-    check(sel_c === expected_coarse() && sel_f === expected_taps(),
-          $sformatf("enables sel_c %b sel_f %b, expected %b %b for code %0d",
-                    sel_c, sel_f, expected_coarse(), expected_taps(), ref_applied));
-    if (!rst_n)
-      check(clamp === 1'b1 && buf_en === 1'b0 && bias_en === 1'b0 && ready === 1'b0,
-            "controls out of their reset state during reset");
-  end
-
-  // break-before-make, and no closing during reset
-  realtime coarse_fell[17];
-  realtime tap_fell[16];
-  logic [16:0] coarse_last = '0;
-  logic [15:0] tap_last    = '0;
-
-  initial begin
-    foreach (coarse_fell[index]) coarse_fell[index] = -1.0e9;
-    foreach (tap_fell[index]) tap_fell[index] = -1.0e9;
-  end
-
-  always @(sel_c) begin
-    realtime latest;
-    latest = -1.0e9;
-    for (int index = 0; index < 17; index++)
-      if (coarse_last[index] === 1'b1 && sel_c[index] !== 1'b1)
-        coarse_fell[index] = $realtime;
-    foreach (coarse_fell[index])
-      if (coarse_fell[index] > latest)
-        latest = coarse_fell[index];
-    for (int index = 0; index < 17; index++)
-      if (coarse_last[index] !== 1'b1 && sel_c[index] === 1'b1) begin
-        check(rst_n === 1'b1, $sformatf("sel_c[%0d] rose during reset", index));
-        check((sel_c & ~coarse_of(ref_applied)) == '0,
-              $sformatf("sel_c[%0d] rose with sel_c %b, code %0d", index, sel_c, ref_applied));
-        check($realtime - latest >= HalfCycle - Tolerance,
-              $sformatf("sel_c[%0d] rose %.3f ns after an end-switch enable fell", index, $realtime - latest));
-      end
-    coarse_last = sel_c;
-  end
-
-  always @(sel_f) begin
-    realtime latest;
-    latest = -1.0e9;
-    for (int index = 0; index < 16; index++)
-      if (tap_last[index] === 1'b1 && sel_f[index] !== 1'b1)
-        tap_fell[index] = $realtime;
-    foreach (tap_fell[index])
-      if (tap_fell[index] > latest)
-        latest = tap_fell[index];
-    for (int index = 0; index < 16; index++)
-      if (tap_last[index] !== 1'b1 && sel_f[index] === 1'b1) begin
-        check(rst_n === 1'b1, $sformatf("sel_f[%0d] rose during reset", index));
-        check((sel_f & ~tap_of(ref_applied)) == '0,
-              $sformatf("sel_f[%0d] rose with sel_f %b, code %0d", index, sel_f, ref_applied));
-        check($realtime - latest >= HalfCycle - Tolerance,
-              $sformatf("sel_f[%0d] rose %.3f ns after a tap enable fell", index, $realtime - latest));
-      end
-    tap_last = sel_f;
-  end
-
-  // tap open from a segment-changing edge to the rising edge after it
-  always @(sel_f)
-    if (ref_segment_change && sel_f != '0)
-      check(1'b0, $sformatf("sel_f %b closed before the rising edge after a segment change", sel_f));
+  // Controls and switch enables 1 ns after every edge and 0.5 ns ahead of the next.
+  task automatic check_outputs(input string when);
+    logic [16:0] coarse;
+    logic [15:0] taps;
+    string       where;
+    for (int channel = 0; channel < 2; channel++) begin
+      coarse = coarse_enables(channel);
+      taps   = tap_enables(channel);
+      where  = $sformatf("channel %s %s", name_of(channel), when);
+      check((^{coarse, taps, controls(channel)}) !== 1'bx,
+            $sformatf("%s: outputs unknown, sel_c %b sel_f %b", where, coarse, taps));
+      // From a rising edge to the falling edge after it, a step to the next
+      // segment leaves the end switch on their shared node closed alone.
+      check($countones(coarse) == 0 || ($countones(coarse) == 2 && (coarse & (coarse >> 1)) != 0)
+            || (clk && $countones(coarse) == 1),
+            $sformatf("%s: sel_c %b is neither empty nor two adjacent enables", where, coarse));
+      check($countones(taps) <= 1, $sformatf("%s: sel_f %b has more than one tap enable", where, taps));
+      check(coarse === expected_coarse(channel),
+            $sformatf("%s: sel_c %b, expected %b for code %0d", where, coarse, expected_coarse(channel),
+                      ref_applied[channel]));
+      check(taps === expected_taps(channel),
+            $sformatf("%s: sel_f %b, expected %b for code %0d%s", where, taps, expected_taps(channel),
+                      ref_applied[channel], ref_tap_open[channel] ? " with the tap held open" : ""));
+      if (!rst_n)
+        check(controls(channel) === 4'b0010,
+              $sformatf("%s: controls %b during reset", where, controls(channel)));
+      else
+        check(controls(channel) === expected_controls(channel),
+              $sformatf("%s: BIAS_EN BUF_EN CLAMP READY %b, expected %b (state %0d, cycle %0d)", where,
+                        controls(channel), expected_controls(channel), ref_state[channel],
+                        ref_cycle[channel]));
+    end
+  endtask
 
   always @(clk) begin
     #1;
-    if (ref_segment_change)
-      check(sel_f === '0, $sformatf("sel_f %b after a segment-changing edge", sel_f));
-    #(HalfCycle - 2.2);
-    if (ref_segment_change)
-      check(sel_f === '0, $sformatf("sel_f %b just ahead of an edge after a segment change", sel_f));
+    check_outputs(clk ? "after a rising edge" : "after a falling edge");
+    #(HalfCycle - 1.5);
+    check_outputs(clk ? "ahead of a falling edge" : "ahead of a rising edge");
   end
 
-  // no switch-enable edge while Off
-  always @(sel_c or sel_f)
-    if (rst_n && ref_closed && ref_state == Off)
-      check(1'b0, $sformatf("switch enables moved while Off: sel_c %b sel_f %b", sel_c, sel_f));
+  // Break-before-make, no closing during reset, and the tap holds. Each channel's
+  // enables are watched on their own.
+  realtime coarse_fell [2][17];
+  realtime tap_fell [2][16];
+  logic [16:0] coarse_last [2];
+  logic [15:0] tap_last [2];
 
-  // READY against the model's output
-  always @(posedge ready) begin
-    check(model.code == ref_applied,
-          $sformatf("READY rose with the model at code %0d, applied %0d", model.code, ref_applied));
-    check($abs(out - model.target) <= 0.5 * model.lsb,
-          $sformatf("READY rose with OUT %.2f LSB from its level", (out - model.target) / model.lsb));
-  end
+  initial
+    for (int channel = 0; channel < 2; channel++) begin
+      for (int index = 0; index < 17; index++) coarse_fell[channel][index] = Never;
+      for (int index = 0; index < 16; index++) tap_fell[channel][index] = Never;
+      coarse_last[channel] = '0;
+      tap_last[channel]    = '0;
+      wakes_done[channel]       = 0;
+      power_downs_done[channel] = 0;
+      quiet_closings[channel]   = 0;
+      ready_checks[channel]     = 0;
+    end
 
-  // Once READY is high, OUT holds the applied code's level from 10 cycles
-  // after the code changed, checked 1 ns ahead of each rising edge.
+  task automatic coarse_moved(input int channel);
+    logic [16:0] coarse;
+    realtime     latest;
+    coarse = coarse_enables(channel);
+    latest = Never;
+    for (int index = 0; index < 17; index++)
+      if (coarse_last[channel][index] === 1'b1 && coarse[index] !== 1'b1)
+        coarse_fell[channel][index] = $realtime;
+    for (int index = 0; index < 17; index++)
+      if (coarse_fell[channel][index] > latest)
+        latest = coarse_fell[channel][index];
+    for (int index = 0; index < 17; index++)
+      if (coarse_last[channel][index] !== 1'b1 && coarse[index] === 1'b1) begin
+        check(rst_n === 1'b1, $sformatf("sel_c_%s[%0d] rose during reset", name_of(channel), index));
+        check((coarse & ~coarse_of(ref_applied[channel])) == '0,
+              $sformatf("sel_c_%s[%0d] rose with sel_c %b, code %0d", name_of(channel), index, coarse,
+                        ref_applied[channel]));
+        check($realtime - latest >= HalfCycle - Tolerance,
+              $sformatf("sel_c_%s[%0d] rose %.3f ns after an end-switch enable fell", name_of(channel),
+                        index, $realtime - latest));
+      end
+    coarse_last[channel] = coarse;
+    switches_moved(channel);
+  endtask
+
+  task automatic tap_moved(input int channel);
+    logic [15:0] taps;
+    realtime     latest;
+    realtime     since_own, since_other;
+    taps   = tap_enables(channel);
+    latest = Never;
+    for (int index = 0; index < 16; index++)
+      if (tap_last[channel][index] === 1'b1 && taps[index] !== 1'b1)
+        tap_fell[channel][index] = $realtime;
+    for (int index = 0; index < 16; index++)
+      if (tap_fell[channel][index] > latest)
+        latest = tap_fell[channel][index];
+    for (int index = 0; index < 16; index++)
+      if (tap_last[channel][index] !== 1'b1 && taps[index] === 1'b1) begin
+        check(rst_n === 1'b1, $sformatf("sel_f_%s[%0d] rose during reset", name_of(channel), index));
+        check((taps & ~tap_of(ref_applied[channel])) == '0,
+              $sformatf("sel_f_%s[%0d] rose with sel_f %b, code %0d", name_of(channel), index, taps,
+                        ref_applied[channel]));
+        check($realtime - latest >= HalfCycle - Tolerance,
+              $sformatf("sel_f_%s[%0d] rose %.3f ns after a tap enable fell", name_of(channel), index,
+                        $realtime - latest));
+
+        // Own coarse change: the tap closes a cycle after the edge. The other
+        // channel's: a full cycle after its new end switches, unless this channel
+        // goes Off on this edge.
+        since_own   = $realtime - ref_coarse_time[channel];
+        since_other = $realtime - ref_coarse_time[1 - channel];
+        check(since_own >= Period - Tolerance,
+              $sformatf("sel_f_%s[%0d] closed %.3f ns after its own coarse change", name_of(channel),
+                        index, since_own));
+        if (ref_state[channel] != Off) begin
+          check(since_other >= HalfCycle + Period - Tolerance,
+                $sformatf("sel_f_%s[%0d] closed %.3f ns after channel %s's new end switches",
+                          name_of(channel), index, since_other - HalfCycle, name_of(1 - channel)));
+          if (since_other < (quiet_hold + 1) * Period)
+            quiet_closings[channel]++;
+        end
+      end
+    tap_last[channel] = taps;
+    switches_moved(channel);
+  endtask
+
+  // no switch-enable edge while Off, the edge that enters Off excepted
+  task automatic switches_moved(input int channel);
+    if (rst_n && ref_closed && ref_state[channel] == Off && $realtime > ref_off_time[channel])
+      check(1'b0, $sformatf("channel %s's switch enables moved while Off: sel_c %b sel_f %b",
+                            name_of(channel), coarse_enables(channel), tap_enables(channel)));
+  endtask
+
+  always @(sel_c_a) coarse_moved(0);
+  always @(sel_c_b) coarse_moved(1);
+  always @(sel_f_a) tap_moved(0);
+  always @(sel_f_b) tap_moved(1);
+
+  // READY against the model's output. The model sees the enables of the edge
+  // before, so a tap held open there hides its code. The tap bus moves only while
+  // the tap is closed, so OUT is judged once the tap has been closed for 12 of the
+  // 15 cycles. Holds that take more than that come from the other channel loading
+  // faster than the host may, and are only counted.
+  task automatic ready_rose(input int channel);
+    check(model_code(channel) == ref_applied[channel] || ref_tap_open_before[channel],
+          $sformatf("READY%s rose with the model at code %0d, applied %0d", name_of(channel),
+                    model_code(channel), ref_applied[channel]));
+    if (ref_closed_cycles[channel] >= 12) begin
+      ready_checks[channel]++;
+      check($abs(model_error(channel)) <= 0.5,
+            $sformatf("READY%s rose with OUT %.2f LSB from its level", name_of(channel), model_error(channel)));
+    end
+  endtask
+
+  always @(posedge readya) ready_rose(0);
+  always @(posedge readyb) ready_rose(1);
+
+  // Once READY is high, OUT holds the applied code's level once its tap has been
+  // closed for 9 cycles after the code changed (10 cycles without a hold), checked
+  // 1 ns ahead of each rising edge.
   always @(negedge clk) begin
     #(HalfCycle - 1.0);
-    if (rst_n && ready === 1'b1 && $realtime - ref_change_time >= 10 * Period - 1.0 - Tolerance) begin
-      check(model.code == ref_applied,
-            $sformatf("model at code %0d with READY high, applied %0d", model.code, ref_applied));
-      check($abs(out - model.target) <= 0.5 * model.lsb,
-            $sformatf("OUT %.2f LSB from its level with READY high", (out - model.target) / model.lsb));
-    end
+    for (int channel = 0; channel < 2; channel++)
+      if (rst_n && ready_of(channel) === 1'b1
+          && ref_closed_cycles[channel] >= 9) begin
+        check(model_code(channel) == ref_applied[channel] || ref_tap_open[channel],
+              $sformatf("model of channel %s at code %0d with READY high, applied %0d", name_of(channel),
+                        model_code(channel), ref_applied[channel]));
+        check($abs(model_error(channel)) <= 0.5,
+              $sformatf("OUT%s %.2f LSB from its level with READY high", name_of(channel),
+                        model_error(channel)));
+      end
   end
 
   // host: inputs change 2 ns after the rising edge
-  int stored = 0;
-  int wake_loads[64];
-  int codes[$];
-
   task automatic next_cycle(input int count = 1);
     repeat (count) @(posedge clk);
     #(HostDelay);
   endtask
 
-  task automatic clear_wake_loads();
-    foreach (wake_loads[cycle]) wake_loads[cycle] = -1;
-  endtask
-
-  task automatic drive_load(input int value);
-    load = value >= 0;
-    if (value >= 0)
-      code = value;
-  endtask
-
-  // Raises EN and follows wake-up edge by edge, cycle 0 being the next edge.
-  // wake_loads[k] is the code of a LOAD seen on edge k. With stop_at set, EN
-  // falls so that edge stop_at sees it low, and the task returns before it.
-  task automatic wake_up(input int stop_at = -1);
-    int applied  = 0;
-    int ready_at = 34;
-    en = 1'b1;
-    drive_load(wake_loads[0]);
-    for (int cycle = 0; cycle <= ready_at + 2; cycle++) begin
-      next_cycle();
-      if (cycle >= 19 && load) begin
-        applied  = code;
-        ready_at = cycle + 15;
-      end else if (cycle == 19)
-        applied = stored;
-      if (load)
-        stored = code;
-
-      check(bias_en === 1'b1, $sformatf("wake-up cycle %0d: BIAS_EN low", cycle));
-      check(buf_en === (cycle >= 8), $sformatf("wake-up cycle %0d: BUF_EN %b", cycle, buf_en));
-      check(clamp === (cycle < 18), $sformatf("wake-up cycle %0d: CLAMP %b", cycle, clamp));
-      check(ready === (cycle >= ready_at), $sformatf("wake-up cycle %0d: READY %b", cycle, ready));
-
-      if (cycle + 1 == stop_at) begin
-        load = 1'b0;
-        en   = 1'b0;
-        return;
-      end
-      drive_load(cycle + 1 < 64 ? wake_loads[cycle + 1] : -1);
-
-      #(HalfCycle);
-      check(selects(applied),
-            $sformatf("wake-up cycle %0d: switches select code %0d, expected %0d",
-                      cycle, selected_code(sel_c, sel_f), applied));
-    end
-    load = 1'b0;
+  task automatic write(input int address, input int value);
+    load = 1'b1;
+    addr = address;
+    code = value;
     next_cycle();
+    load = 1'b0;
   endtask
 
-  // Lowers EN, unless a caller already has, and follows power-down from the
-  // edge m that sees it low. With rise_at set, EN rises again for edge m + rise_at.
-  task automatic power_down(input int rise_at = -1);
-    logic clamp_before  = clamp;
-    logic buffer_before = buf_en;
-    en = 1'b0;
-    for (int cycle = 0; cycle <= 10; cycle++) begin
-      next_cycle();
-      check(ready === 1'b0, $sformatf("power-down cycle %0d: READY high", cycle));
-      check(clamp === (clamp_before || cycle >= 8), $sformatf("power-down cycle %0d: CLAMP %b", cycle, clamp));
-      check(buf_en === (buffer_before && cycle < 9), $sformatf("power-down cycle %0d: BUF_EN %b", cycle, buf_en));
-      check(bias_en === (cycle < 10), $sformatf("power-down cycle %0d: BIAS_EN %b", cycle, bias_en));
-      if (cycle + 1 == rise_at)
-        en = 1'b1;
-      if (cycle < 10) begin
-        #(HalfCycle);
-        check(selects(0),
-              $sformatf("power-down cycle %0d: switches select code %0d", cycle, selected_code(sel_c, sel_f)));
-      end
-    end
-  endtask
+  // the codes of `codes` to one channel, one every `spacing` cycles
+  int codes [$];
+  int codes_a [$];
+  int codes_b [$];
 
-  // LOADs of `codes` while READY is high, one every `spacing` cycles
-  task automatic load_codes(input int spacing);
+  task automatic convert(input int channel, input int spacing);
     foreach (codes[index]) begin
-      if (index == 0 || spacing > 1)
-        drive_load(codes[index]);
-      next_cycle();
-      stored = codes[index];
-      if (spacing == 1 && index + 1 < codes.size())
-        drive_load(codes[index + 1]);
-      else
-        load = 1'b0;
-
-      #(HalfCycle);
-      check(selects(codes[index]),
-            $sformatf("LOAD of %0d: switches select code %0d", codes[index], selected_code(sel_c, sel_f)));
-      check(ready === 1'b1, $sformatf("LOAD of %0d: READY low", codes[index]));
+      write(channel, codes[index]);
       if (spacing > 1)
         next_cycle(spacing - 1);
     end
-    if (spacing == 1)
-      next_cycle();
   endtask
 
-  // Off with the clock running, LOADs only storing their codes
-  task automatic stay_off(input int cycles, input int value);
-    drive_load(value);
-    next_cycle();
-    if (value >= 0)
-      stored = value;
-    load = 1'b0;
-    for (int cycle = 0; cycle < cycles; cycle++) begin
-      next_cycle();
-      check(bias_en === 1'b0 && buf_en === 1'b0 && clamp === 1'b1 && ready === 1'b0,
-            "controls moved while Off");
-      check(selected_code(sel_c, sel_f) == 0, "switches left code zero while Off");
+  // Alternate codes to A and B, back to back when spacing is 1.
+  task automatic convert_both(input int spacing);
+    for (int index = 0; index < codes_a.size() || index < codes_b.size(); index++) begin
+      if (index < codes_a.size()) begin
+        write(0, codes_a[index]);
+        if (spacing > 1)
+          next_cycle(spacing - 1);
+      end
+      if (index < codes_b.size()) begin
+        write(1, codes_b[index]);
+        if (spacing > 1)
+          next_cycle(spacing - 1);
+      end
     end
   endtask
 
-  // Asserts RST_N between edges, holds it for three cycles with LOAD and EN
-  // moving, and releases it between edges.
+  // A trim write must leave every output as it was.
+  task automatic trim_write(input int address, input int value);
+    logic [16:0] coarse_before [2];
+    logic [15:0] taps_before [2];
+    logic [3:0]  controls_before [2];
+    for (int channel = 0; channel < 2; channel++) begin
+      coarse_before[channel]   = coarse_enables(channel);
+      taps_before[channel]     = tap_enables(channel);
+      controls_before[channel] = controls(channel);
+    end
+    write(address, value);
+    for (int cycle = 0; cycle < quiet_hold + 2; cycle++) begin
+      #(HalfCycle);
+      for (int channel = 0; channel < 2; channel++)
+        check(coarse_enables(channel) === coarse_before[channel] && tap_enables(channel) === taps_before[channel]
+              && controls(channel) === controls_before[channel],
+              $sformatf("a write of %0d to address %0d moved channel %s's outputs", value, address,
+                        name_of(channel)));
+      next_cycle();
+    end
+  endtask
+
+  task automatic set_enable(input int channel, input bit level);
+    if (channel)
+      enb = level;
+    else
+      ena = level;
+  endtask
+
+  // Asserts RST_N between edges, holds it for three cycles with LOAD and both
+  // ENs moving, and releases it between edges.
   task automatic reset_pulse(input string where);
     #1;
     rst_n = 1'b0;
     #(Tolerance);
-    check(clamp === 1'b1 && buf_en === 1'b0 && bias_en === 1'b0 && ready === 1'b0,
-          $sformatf("reset in %s: controls not in their reset state at once", where));
-    check(sel_c === '0 && sel_f === '0,
-          $sformatf("reset in %s: enables sel_c %b sel_f %b at once", where, sel_c, sel_f));
+    for (int channel = 0; channel < 2; channel++) begin
+      check(controls(channel) === 4'b0010,
+            $sformatf("reset in %s: channel %s's controls %b at once", where, name_of(channel),
+                      controls(channel)));
+      check(coarse_enables(channel) === '0 && tap_enables(channel) === '0,
+            $sformatf("reset in %s: channel %s's enables sel_c %b sel_f %b at once", where,
+                      name_of(channel), coarse_enables(channel), tap_enables(channel)));
+    end
     load = 1'b1;
+    addr = 2'd1;
     code = 8'd171;
     next_cycle();
-    en = ~en;
+    ena = ~ena;
+    enb = ~enb;
+    addr = 2'd0;
     next_cycle();
     load = 1'b0;
-    en   = 1'b0;
+    ena  = 1'b0;
+    enb  = 1'b0;
     next_cycle();
-    rst_n  = 1'b1;
-    stored = 0;
+    rst_n = 1'b1;
     #(HalfCycle - HostDelay - 0.5);
-    check(sel_c === '0 && sel_f === '0,
-          $sformatf("reset in %s: enables sel_c %b sel_f %b before the first falling edge", where, sel_c, sel_f));
+    for (int channel = 0; channel < 2; channel++)
+      check(coarse_enables(channel) === '0 && tap_enables(channel) === '0,
+            $sformatf("reset in %s: channel %s's enables sel_c %b sel_f %b before the first falling edge",
+                      where, name_of(channel), coarse_enables(channel), tap_enables(channel)));
     @(negedge clk);
     #0.5;
-    check(sel_c === 17'b11 && sel_f === 16'b1,
-          $sformatf("reset in %s: enables sel_c %b sel_f %b after the first falling edge", where, sel_c, sel_f));
+    for (int channel = 0; channel < 2; channel++)
+      check(coarse_enables(channel) === 17'b11 && tap_enables(channel) === 16'b1,
+            $sformatf("reset in %s: channel %s's enables sel_c %b sel_f %b after the first falling edge",
+                      where, name_of(channel), coarse_enables(channel), tap_enables(channel)));
     next_cycle();
   endtask
 
   // watchdog
   initial begin
-    #200us;
+    #400us;
     $fatal(1, "logic bench did not finish");
   end
 
   initial begin
     $timeformat(-9, 3, " ns", 12);
-    clear_wake_loads();
     #(HostDelay);
 
-    // first reset, then Off with LOADs storing only
+    // first reset, then Off with LOADs storing only and trim writes changing nothing
     reset_pulse("the first reset");
-    stay_off(20, 200);
-    stay_off(5, 37);
+    write(0, 200);
+    write(1, 37);
+    next_cycle(5);
+    trim_write(2, 31);
+    trim_write(3, 17);
+    write(2, 255);
+    write(3, 0);
+    next_cycle(5);
 
-    // plain wake-up with the stored code
-    wake_up();
-
-    // 10 MS/s, full-scale and segment-boundary steps
+    // A wakes alone with its stored code, and converts at 10 MS/s
+    ena = 1'b1;
+    next_cycle(40);
     codes = '{0, 255, 128, 127, 15, 16, 240, 1, 31, 32, 200, 55};
-    load_codes(10);
+    convert(0, 10);
 
-    // back-to-back loads: full scale, taps kept across segment changes, taps moving inside a segment
-    codes = '{255, 0, 255, 0, 15, 16, 15, 16, 31, 32, 17, 14, 100, 101, 102, 85, 170};
-    load_codes(1);
+    // B wakes while A converts; B's stored code is applied at cycle 19, a coarse change A must hold for
+    enb = 1'b1;
+    codes = '{255, 0, 136, 120, 255, 16, 15, 99, 100, 250, 3, 64, 63, 128};
+    convert(0, 3);
+    next_cycle(12);
+    check(wakes_done[1] == 1, "channel B did not wake while A converted");
+
+    // both convert: full scale against mid-scale, segment changes, both on one segment
+    codes_a = '{255, 0, 255, 0};
+    codes_b = '{128, 128, 127, 128};
+    convert_both(10);
+    codes_a = '{136, 120, 143, 130};
+    codes_b = '{135, 121, 140, 129};
+    convert_both(10);
+    codes_a = '{16, 15, 31, 32, 200};
+    codes_b = '{17, 14, 33, 30, 201};
+    convert_both(4);
+
+    // back-to-back loads on alternate channels and on one channel
+    codes_a = '{255, 0, 255, 0, 15, 16, 15, 16};
+    codes_b = '{0, 255, 0, 255, 16, 15, 16, 15};
+    convert_both(1);
+    codes = '{31, 32, 17, 14, 100, 101, 102, 85, 170};
+    convert(0, 1);
+    codes = '{31, 32, 17, 14, 100, 101, 102, 85, 170};
+    convert(1, 1);
+    next_cycle(12);
+
+    // trim writes while both run
+    trim_write(2, 9);
+    trim_write(3, 30);
+    codes_a = '{128};
+    codes_b = '{127};
+    convert_both(12);
+
+    // A powers down from a high code while B converts, and wakes again with the kept code
     codes = '{255};
-    load_codes(12);
+    convert(0, 12);
+    ena = 1'b0;
+    codes = '{0, 255, 64, 192, 128};
+    convert(1, 3);
+    next_cycle(4);
+    check(power_downs_done[0] == 1, "channel A did not power down while B converted");
+    ena = 1'b1;
+    codes = '{255, 0, 255, 0, 255, 0, 200, 20, 180, 40, 160, 60, 128};
+    convert(1, 3);
+    next_cycle(12);
 
-    // power-down from the top code, then wake-up with the kept code
-    power_down();
-    stay_off(10, -1);
-    wake_up();
-    power_down();
+    // B powers down while A converts, and wakes with LOADs before and after its apply cycle
+    enb = 1'b0;
+    codes = '{0, 255, 0, 255, 128};
+    convert(0, 3);
+    next_cycle(3);
+    enb = 1'b1;
+    next_cycle(4);
+    write(1, 128);
+    codes = '{0, 255, 0, 255};
+    convert(0, 3);
+    write(1, 64);
+    codes = '{0, 255};
+    convert(0, 3);
+    write(1, 255);
+    codes = '{0, 255};
+    convert(0, 3);
+    next_cycle(1);
+    write(1, 3);
+    next_cycle(20);
 
-    // wake-up with LOADs at cycles 5 (stored only), 19, 25 and 33
-    wake_loads[5]  = 128;
-    wake_loads[19] = 64;
-    wake_loads[25] = 255;
-    wake_loads[33] = 3;
-    wake_up();
-    clear_wake_loads();
-    power_down();
+    // EN falling during wake-up: before BUF_EN, before CLAMP falls, after the code is applied
+    for (int index = 0; index < 3; index++) begin
+      enb = 1'b0;
+      next_cycle(20);
+      enb = 1'b1;
+      codes = '{255, 0, 255, 0, 255, 0, 128};
+      fork
+        begin
+          next_cycle(abort_cycles[index]);
+          enb = 1'b0;
+        end
+        convert(0, 4);
+      join
+      next_cycle(20);
+      enb = 1'b1;
+      next_cycle(40);
 
-    // a LOAD of 255 at cycle 25 over a stored 128
-    stay_off(3, 128);
-    wake_loads[25] = 255;
-    wake_up();
-    clear_wake_loads();
-    power_down();
-
-    // EN falling during wake-up, before BUF_EN, before CLAMP falls and after the code is applied
-    wake_up(3);
-    power_down();
-    wake_up(12);
-    power_down();
-    wake_up(25);
-    power_down();
+      ena = 1'b0;
+      next_cycle(20);
+      ena = 1'b1;
+      codes = '{255, 0, 255, 0, 255, 0, 128};
+      fork
+        begin
+          next_cycle(abort_cycles[index]);
+          ena = 1'b0;
+        end
+        convert(1, 4);
+      join
+      next_cycle(20);
+      ena = 1'b1;
+      next_cycle(40);
+    end
 
     // EN rising during power-down, and on its last edge; wake-up restarts once it is complete
-    wake_up();
-    power_down(4);
-    wake_up();
-    power_down(10);
-    wake_up();
-    codes = '{240};
-    load_codes(12);
+    ena = 1'b0;
+    next_cycle(4);
+    ena = 1'b1;
+    codes = '{0, 255, 0, 255, 0, 255, 0, 255, 128};
+    convert(1, 5);
+    enb = 1'b0;
+    next_cycle(BiasOffCycle);
+    enb = 1'b1;
+    codes = '{0, 255, 0, 255, 0, 255, 0, 255, 77};
+    convert(0, 5);
+    next_cycle(10);
+    check(power_downs_done[0] >= 3 && power_downs_done[1] >= 3, "aborted wake-ups did not power down");
 
-    // reset while On, then the stored code is zero
+    // both power down on one edge, and wake on one edge
+    ena = 1'b0;
+    enb = 1'b0;
+    next_cycle(20);
+    ena = 1'b1;
+    enb = 1'b1;
+    next_cycle(40);
+    codes_a = '{255, 0};
+    codes_b = '{0, 255};
+    convert_both(12);
+
+    // reset while On, then both stored codes are zero
     reset_pulse("On");
-    wake_up();
-    codes = '{77};
-    load_codes(12);
+    ena = 1'b1;
+    enb = 1'b1;
+    next_cycle(40);
+    codes_a = '{77};
+    codes_b = '{199};
+    convert_both(12);
 
-    // reset during power-down
-    en = 1'b0;
+    // reset during power-down and during wake-up
+    ena = 1'b0;
+    enb = 1'b0;
     next_cycle(5);
     reset_pulse("power-down");
-    stay_off(5, -1);
-
-    // reset during wake-up, before and after the stored code is applied
-    stay_off(2, 250);
-    wake_up(13);
-    en = 1'b1;
+    write(0, 250);
+    write(1, 5);
+    ena = 1'b1;
+    enb = 1'b1;
+    next_cycle(13);
     reset_pulse("wake-up at cycle 12");
-    wake_up();
-    codes = '{199};
-    load_codes(12);
-    power_down();
-    stay_off(2, 19);
-    wake_up(26);
-    en = 1'b1;
+    write(0, 250);
+    write(1, 5);
+    ena = 1'b1;
+    enb = 1'b1;
+    next_cycle(26);
     reset_pulse("wake-up at cycle 25");
-    wake_up();
-    power_down();
 
-    // reset while Off, with a code stored
-    stay_off(5, 222);
+    // reset while Off with codes stored, then a last wake-up and power-down
+    write(0, 222);
+    write(1, 111);
+    next_cycle(3);
     reset_pulse("Off");
-    stay_off(5, -1);
-    wake_up();
-    power_down();
-    stay_off(5, -1);
+    ena = 1'b1;
+    enb = 1'b1;
+    next_cycle(40);
+    ena = 1'b0;
+    enb = 1'b0;
+    next_cycle(20);
 
+    // the sequences and holds that the run must have met
+    for (int channel = 0; channel < 2; channel++) begin
+      check(wakes_done[channel] >= 8, $sformatf("channel %s completed %0d wake-ups", name_of(channel),
+                                                wakes_done[channel]));
+      check(ready_checks[channel] >= 6, $sformatf("READY%s judged against OUT %0d times", name_of(channel),
+                                                  ready_checks[channel]));
+      check(quiet_closings[channel] >= 20, $sformatf("channel %s's tap closed after %0d holds",
+                                                     name_of(channel), quiet_closings[channel]));
+    end
+    check(trim_writes >= 6, $sformatf("%0d trim writes", trim_writes));
+
+    $display("coverage: wake-ups %0d %0d, power-downs %0d %0d, READY judged %0d %0d, held taps closed %0d %0d, trim writes %0d",
+             wakes_done[0], wakes_done[1], power_downs_done[0], power_downs_done[1],
+             ready_checks[0], ready_checks[1], quiet_closings[0], quiet_closings[1], trim_writes);
     $display("failures = %0d", failures);
     $display("logic bench finished after %0d checks", checks);
     $finish;

@@ -1,4 +1,4 @@
-// Controller and real-number model playing a host schedule, OUT written to a text file
+// Controller and real-number model playing a host schedule, the outputs written to a text file
 `timescale 1ns / 1ps
 
 module vdac_model_tb;
@@ -7,20 +7,29 @@ module vdac_model_tb;
   // rising CLK edge at mid-swing, as in the SPICE host stimulus
   localparam real ClockDelayNs = 5.05;
 
-  logic        clk, rst_n, en, load;
+  logic        clk, rst_n, ena, enb, load;
+  logic [1:0]  addr;
   logic [7:0]  code;
-  logic [16:0] sel_c;
-  logic [15:0] sel_f;
-  logic        bias_en, buf_en, clamp, ready;
-  real         out;
+  logic [16:0] sel_c_a, sel_c_b;
+  logic [15:0] sel_f_a, sel_f_b;
+  logic        bias_en_a, buf_en_a, clamp_a, readya;
+  logic        bias_en_b, buf_en_b, clamp_b, readyb;
+  real         outa, outb;
+
+  // A schedule of five fields a line drives channel A alone, and the record holds OUTA alone.
+  bit          both_channels;
+  bit          format_known = 1'b0;
 
   vdac_ctrl ctrl (
-    .clk, .rst_n, .en, .load, .code,
-    .sel_c, .sel_f, .bias_en, .buf_en, .clamp, .ready
+    .clk, .rst_n, .ena, .enb, .load, .addr, .code,
+    .sel_c_a, .sel_f_a, .bias_en_a, .buf_en_a, .clamp_a, .readya,
+    .sel_c_b, .sel_f_b, .bias_en_b, .buf_en_b, .clamp_b, .readyb
   );
 
   vdac_model model (
-    .sel_c, .sel_f, .bias_en, .buf_en, .clamp, .out
+    .sel_c_a, .sel_f_a, .bias_en_a, .buf_en_a, .clamp_a,
+    .sel_c_b, .sel_f_b, .bias_en_b, .buf_en_b, .clamp_b,
+    .outa, .outb
   );
 
   // clock
@@ -35,10 +44,12 @@ module vdac_model_tb;
     end
   end
 
-  // host schedule: one line per change, "cycle rst_n en load code", inputs set at the cycle's start
+  // Host schedule, one line per change with the inputs set at the cycle's start:
+  // "cycle rst_n ena enb load addr code", or "cycle rst_n en load code" for channel A
+  // alone. A file keeps to one of the two.
   initial begin : host_inputs
-    string  path;
-    integer host, cycle, rst_level, en_level, load_level, code_value;
+    string  path, line;
+    integer host, fields, lines, cycle, rst_level, ena_level, enb_level, load_level, addr_value, code_value;
 
     if (!$value$plusargs("host=%s", path))
       $fatal(1, "vdac_model_tb: no +host=FILE");
@@ -47,24 +58,49 @@ module vdac_model_tb;
       $fatal(1, "vdac_model_tb: cannot open %s", path);
 
     rst_n = 1'b0;
-    en    = 1'b0;
+    ena   = 1'b0;
+    enb   = 1'b0;
     load  = 1'b0;
+    addr  = '0;
     code  = '0;
-    while ($fscanf(host, "%d %d %d %d %d\n", cycle, rst_level, en_level, load_level, code_value) == 5) begin
+    lines = 0;
+    while ($fgets(line, host) != 0) begin
+      if (line.len() < 2)
+        continue;
+      fields = $sscanf(line, "%d %d %d %d %d %d %d", cycle, rst_level, ena_level, enb_level,
+                       load_level, addr_value, code_value);
+      if (fields == 5) begin
+        // channel A alone: the fields read as cycle rst_n en load code
+        code_value = load_level;
+        load_level = enb_level;
+        enb_level  = 0;
+        addr_value = 0;
+      end else if (fields != 7)
+        $fatal(1, "vdac_model_tb: unreadable line in %s: %s", path, line);
+      if (lines == 0) begin
+        both_channels = fields == 7;
+        format_known  = 1'b1;
+      end
+      else if (both_channels != (fields == 7))
+        $fatal(1, "vdac_model_tb: %s mixes lines of one channel and of both", path);
+      lines++;
+
       if (cycle * PeriodNs < $realtime)
         $fatal(1, "vdac_model_tb: cycle %0d out of order", cycle);
       #(cycle * PeriodNs - $realtime);
       rst_n = rst_level[0];
-      en    = en_level[0];
+      ena   = ena_level[0];
+      enb   = enb_level[0];
       load  = load_level[0];
+      addr  = addr_value[1:0];
       code  = code_value[7:0];
     end
-    if (!$feof(host))
-      $fatal(1, "vdac_model_tb: unreadable line in %s", path);
+    if (lines == 0)
+      $fatal(1, "vdac_model_tb: no schedule in %s", path);
     $fclose(host);
   end
 
-  // OUT at a fixed step until the stop cycle
+  // outputs at a fixed step until the stop cycle
   initial begin : record
     string  path;
     integer wave, step_ps, stop_cycle;
@@ -75,8 +111,12 @@ module vdac_model_tb;
     wave = $fopen(path, "w");
     if (wave == 0)
       $fatal(1, "vdac_model_tb: cannot write %s", path);
+    wait (format_known);
     while ($realtime <= stop_cycle * PeriodNs) begin
-      $fdisplay(wave, "%0.3f %0.7f", $realtime, out);
+      if (both_channels)
+        $fdisplay(wave, "%0.3f %0.7f %0.7f", $realtime, outa, outb);
+      else
+        $fdisplay(wave, "%0.3f %0.7f", $realtime, outa);
       #(step_ps * 1ps);
     end
     $fclose(wave);

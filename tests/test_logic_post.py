@@ -56,7 +56,7 @@ def test_parameter_file_has_every_key_and_level():
     items = [line.split() for line in parameter_text().splitlines() if not line.startswith("#")]
     keys = {item[0]: float(item[1]) for item in items if item[0] not in ("level", "string", "source")}
     levels = {int(item[1]): float(item[2]) for item in items if item[0] == "level"}
-    assert keys == PARAMETERS and len(keys) == 13
+    assert keys == PARAMETERS and len(keys) == 14
     assert sorted(levels) == list(range(256))
     for name, value in (("string", STRING_NS), ("source", SOURCE_OHM)):
         given = [(int(item[1]), float(item[2])) for item in items if item[0] == name]

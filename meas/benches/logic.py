@@ -15,7 +15,8 @@ RESET_TEST = "bench/vdac_ctrl_reset_tb.sv"
 # allow: 5 ns of level shifter after the half cycle, 30 V/us both ways, 40 MHz and 55 deg at both ends of the
 # ladder, no offset, and ideal levels from VREFL in steps of 1 V / 256. The tap bus lags 11 ns at every code
 # (6 ns of string, and 50 kohm into 100 fF), above the slowest code's 10 ns at slow_hot. The clamp's 3 kohm
-# loses to the buffer's 30 ohm, as in the core.
+# loses to the buffer's 30 ohm, as in the core. A second fine string on a segment takes a = Rc / 16 Rf = 0.0039
+# of it, about 0.06 LSB.
 PARAMETERS = {
     "shifter_ns": 5.0,
     "sr_up_vus": 30.0,
@@ -30,6 +31,7 @@ PARAMETERS = {
     "clamp_ohm": 3000.0,
     "buffer_ohm": 30.0,
     "input_ff": 100.0,
+    "fine_load_ratio": 0.0039,
 }
 STRING_NS = 6.0
 SOURCE_OHM = 50e3
