@@ -176,7 +176,8 @@ SOURCES = [10e3] * 256
 def parameters(**changes):
     figures = {"shifter_ns": 0.0, "sr_up_vus": 1e6, "sr_down_vus": 1e6, "gbw_low_mhz": 50.0,
                "pm_low_deg": 89.99, "gbw_high_mhz": 50.0, "pm_high_deg": 89.99, "offset_mv": 0.0,
-               "vrefl_v": 1.2125, "clamp_ns": 10.0, "clamp_ohm": 3000.0, "buffer_ohm": 0.0, "input_ff": 0.0}
+               "vrefl_v": 1.2125, "clamp_ns": 10.0, "clamp_ohm": 3000.0, "buffer_ohm": 0.0, "input_ff": 0.0,
+               "fine_load_ratio": 0.0}
     figures.update(changes)
     return figures
 
@@ -258,7 +259,7 @@ def test_model_stops_on_a_bad_parameter_file(tmp_path, edit):
 
 
 def test_parameter_file_as_written_runs(tmp_path):
-    time_ns, _ = run_with_parameter_text(tmp_path, lambda text: text)
+    time_ns, *_ = run_with_parameter_text(tmp_path, lambda text: text)
     assert time_ns[-1] >= stimulus.MODEL_END * stimulus.PERIOD_NS - 0.05
 
 
@@ -270,7 +271,7 @@ def wake_out(folder, **changes):
     model.write_parameters(folder / model.PARAMETERS, figures, LEVELS, FAST_STRINGS, SOURCES)
     model.compile_model(folder, {})
     events, end = stimulus.wake_schedule()
-    time_ns, out = model.model_run(folder, "wake", events, end, 50, {})
+    time_ns, out, *_ = model.model_run(folder, "wake", events, end, 50, {})
     fighting = numpy.interp(stimulus.edge_ns(stimulus.WAKE_EN + 18) - 1.0, time_ns, out)
     clamped = numpy.interp(stimulus.edge_ns(stimulus.WAKE_EN + 7) - 1.0, time_ns, out)
     released = numpy.interp(stimulus.edge_ns(stimulus.WAKE_EN + 18) + 4.0, time_ns, out)
@@ -285,3 +286,23 @@ def test_clamp_and_buffer_meet_where_their_resistances_divide(tmp_path):
     assert released == pytest.approx(LEVEL_0, abs=1e-3)
     _, stronger, _ = wake_out(tmp_path, buffer_ohm=9000.0)
     assert stronger == pytest.approx(1.0 + 0.25 * (LEVEL_0 - 1.0), abs=1e-3)
+
+
+def test_model_moves_a_quiet_channel_by_the_other_fine_string(tmp_path):
+    # B at 128 sits 8.03 units up the string. A's string on segment 0 takes a whole loaded unit below
+    # it and on segment 15 none, so B moves by 16 x 0.004 LSB between them, and A's steps only add that.
+    model.write_parameters(tmp_path / model.PARAMETERS, parameters(fine_load_ratio=0.004), LEVELS, FAST_STRINGS,
+                           SOURCES)
+    model.compile_model(tmp_path, {})
+    peak, settled = model.model_crosstalk(tmp_path, LEVELS, {})
+    assert settled == pytest.approx(16 * 0.004, abs=0.004)
+    assert peak == pytest.approx(settled, abs=0.004)
+
+
+def test_host_file_of_both_channels(tmp_path):
+    events, _ = model.crosstalk_schedule()
+    model.host_file(tmp_path / "crosstalk.host", events)
+    lines = [line.split() for line in (tmp_path / "crosstalk.host").read_text().splitlines()]
+    assert all(len(line) == 7 for line in lines)
+    first = {int(line[0]): line[1:] for line in lines}[model.CROSSTALK_FIRST]
+    assert first == ["1", "1", "1", "1", "0", str(model.CROSSTALK_A_CODES[0])]

@@ -31,6 +31,9 @@ SETTLED_NS = 20.0
 # small against the string's current, so the switches keep their operating points
 TEST_CURRENT_A = 0.1e-6
 
+# A's code for the shared-segment run, at the bottom of its segment, where B's string moves it most
+SHARED_CODE = 128
+
 # sine of codes: 103 cycles over 1024 updates of 10 clock cycles, after the model schedule's wake-up
 SINE_CYCLES = 103
 SINE_UPDATES = 1024
@@ -67,10 +70,24 @@ rcl cl clamp 100
 """
 
 SELECTS = [f"sel_c{node}" for node in range(17)] + [f"sel_f{tap}" for tap in range(16)]
+SELECTS_B = [f"selb_c{node}" for node in range(17)] + [f"selb_f{tap}" for tap in range(16)]
 
-# channel A on the selects, channel B's switches held open
-LADDER = ("vsel_b_off sel_b_off 0 0\nxladder vrefh vrefl tap tapb\n+ " + " ".join(SELECTS[:17]) + "\n+ "
-          + " ".join(SELECTS[17:]) + "\n+ " + " ".join(["sel_b_off"] * 33)
+
+def held_code_b(code):
+    """Channel B's select sources at the code that the parameter bcode sets."""
+    lines = [f".param bcode={code}", ".param bseg={floor(bcode/16)}", ".param bfine={bcode-16*floor(bcode/16)}",
+             ".param btap={(bseg-2*floor(bseg/2)) > 0.5 ? 15-bfine : bfine}"]
+    for node in range(17):
+        lines.append(f"vselb_c{node} selb_c{node} 0 {{(bseg=={node} || bseg=={node - 1}) ? vddd : 0}}")
+    for tap in range(16):
+        lines.append(f"vselb_f{tap} selb_f{tap} 0 {{btap=={tap} ? vddd : 0}}")
+    return "\n".join(lines) + "\n"
+
+
+# Channel A on the selects. Channel B holds code zero, as it does while Off, so the level table
+# carries B's fine string on segment 0.
+LADDER = ("xladder vrefh vrefl tap tapb\n+ " + " ".join(SELECTS[:17]) + "\n+ " + " ".join(SELECTS[17:])
+          + "\n+ " + " ".join(SELECTS_B[:17]) + "\n+ " + " ".join(SELECTS_B[17:])
           + "\n+ vddd vdda 0 vdac_ladder\nxctap tap 0 cparasitic c=15f\n")
 
 
@@ -82,6 +99,9 @@ def selected(code):
     segment, fine = divmod(code, 16)
     tap = 15 - fine if segment % 2 else fine
     return {f"sel_c{segment}", f"sel_c{segment + 1}", f"sel_f{tap}"}
+
+
+HELD_B = held_code_b(0)
 
 
 def select_sources(value_of, element="v"):
@@ -171,6 +191,7 @@ def loop_run(folder, timings):
 {POWERED_UP}
 * ladder selects for the code
 {select_sources(expression)}
+{HELD_B}
 {LADDER}
 * core with its loop opened between OUT and FB
 * 1 GH carries the DC feedback and 1 F injects the test signal at FB.
@@ -229,6 +250,7 @@ SWEPT_LADDER = f""".include $ROOT/ip/vdac_ladder.sp
 .func tap_of(x) {{segment(x) - 2*floor(segment(x)/2 + 1/4) > 0.5 ? 15 - fine(x) : fine(x)}}
 vcode code 0 0
 {select_sources(swept_select, element="b")}
+{HELD_B}
 {LADDER}"""
 
 
@@ -245,7 +267,17 @@ dc vcode 0 255 1
 write ladder.raw v(tap) v(code)
 alter itest dc = {TEST_CURRENT_A:g}
 dc vcode 0 255 1
-write ladder_loaded.raw v(tap) v(code)"""
+write ladder_loaded.raw v(tap) v(code)
+alter itest dc = 0
+alter vcode dc = {SHARED_CODE}
+op
+write shared_alone.raw v(tap)
+alterparam bcode = {SHARED_CODE}
+reset
+alter itest dc = 0
+alter vcode dc = {SHARED_CODE}
+op
+write shared_both.raw v(tap)"""
     run(folder, "ladder", deck("vdac model bench: ladder levels and tap resistance of all codes", body, control),
         timings)
     sweeps = []
@@ -256,7 +288,24 @@ write ladder_loaded.raw v(tap) v(code)"""
         if levels.size != 256 or not numpy.allclose(codes, numpy.arange(256), atol=1e-6):
             raise BenchError(f"the {name} sweep holds {levels.size} points, not codes 0 to 255")
         sweeps.append(levels)
-    return [float(level) for level in sweeps[0]], tap_resistance(*sweeps, TEST_CURRENT_A)
+    alone, both = (float(numpy.real(vectors(folder, name)["v(tap)"])[0]) for name in ("shared_alone", "shared_both"))
+    ratio = load_ratio(sweeps[0], alone, both)
+    return [float(level) for level in sweeps[0]], tap_resistance(*sweeps, TEST_CURRENT_A), ratio
+
+
+def load_ratio(levels, alone, both):
+    """The part of a coarse unit that a second fine string takes, from SHARED_CODE with B moved onto its segment.
+
+    B's string leaves segment 0, below every point of segment 8, for the unit under SHARED_CODE, which lies
+    almost wholly above the tap, so the tap rises by the ratio times (1 - the part of the unit below it) units.
+    """
+    unit = 16 * (levels[255] - levels[0]) / 255
+    below = (SHARED_CODE + 0.5) / 16 - SHARED_CODE // 16
+    ratio = (both - alone) / (unit * (1 - below))
+    if not 0 < ratio < 0.1:
+        raise BenchError(f"a second fine string moves code {SHARED_CODE} by {1e3 * (both - alone):.3f} mV, "
+                         f"a load ratio of {ratio:.4f}")
+    return float(ratio)
 
 
 def tap_resistance(levels, loaded, current):
@@ -440,6 +489,7 @@ rcl cl clamp 100
 
 * code 240 to 255, to 0 and back
 {select_sources(expression)}
+{HELD_B}
 {LADDER}
 xcore tap out out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
 cload out 0 2p
@@ -517,13 +567,13 @@ def macro_run(folder, timings):
 {inline("bench/stim/model.inc")}
 """
     control = f"""set filetype=binary
-save v(out) v(xdut.tap)
+save v(outa) v(xdut.tapa)
 tran 0.05n {stimulus.MODEL_END * stimulus.PERIOD_NS:g}n 0 0.5n
 write macro.raw"""
     run(folder, "macro", deck("vdac model bench: full-scale and mid-string steps on the whole macro", body,
                               control), timings)
     wave = vectors(folder, "macro")
-    return wave["time"] * 1e9, wave["v(out)"]
+    return wave["time"] * 1e9, wave["v(outa)"]
 
 
 def step_times(time_ns, out):
@@ -543,12 +593,20 @@ def error_pct(model_ns, transistor_ns):
 
 
 def host_file(path, events):
-    """The controller's inputs at each cycle where one changes."""
-    state = {"rst_n": 0, "en": 0, "load": 0, "code": 0}
+    """The controller's inputs at each cycle where one changes.
+
+    A schedule that names ena, enb or addr gets lines of both channels; one with en alone drives channel A.
+    """
+    both = any(key in change for _, change in events for key in ("ena", "enb", "addr"))
+    state = {"rst_n": 0, "en": 0, "ena": 0, "enb": 0, "load": 0, "addr": 0, "code": 0}
     lines = {}
     for cycle, change in sorted(events, key=lambda event: event[0]):
         state.update(change)
-        lines[cycle] = f"{cycle} {state['rst_n']} {state['en']} {state['load']} {state['code']}"
+        if both:
+            lines[cycle] = (f"{cycle} {state['rst_n']} {state['ena']} {state['enb']} {state['load']} "
+                            f"{state['addr']} {state['code']}")
+        else:
+            lines[cycle] = f"{cycle} {state['rst_n']} {state['en']} {state['load']} {state['code']}"
     path.write_text("\n".join(lines.values()) + "\n")
 
 
@@ -569,10 +627,10 @@ def model_run(folder, name, events, end_cycle, step_ps, timings):
         wave = numpy.loadtxt(folder / f"{name}.wave", ndmin=2)
     except ValueError as error:
         raise BenchError(f"model run {name} wrote an unreadable wave: {error}") from error
-    if wave.shape[1] != 2 or wave[-1, 0] < end_cycle * stimulus.PERIOD_NS - step_ps * 1e-3:
+    if wave.shape[1] not in (2, 3) or wave[-1, 0] < end_cycle * stimulus.PERIOD_NS - step_ps * 1e-3:
         raise BenchError(f"model run {name} stopped short of {end_cycle * stimulus.PERIOD_NS:g} ns")
     timings[f"model_{name}"] = time.monotonic() - started
-    return wave[:, 0], wave[:, 1]
+    return (wave[:, 0],) + tuple(wave[:, column] for column in range(1, wave.shape[1]))
 
 
 def compile_model(folder, timings):
@@ -603,7 +661,7 @@ def sine_sndr(folder, timings):
     for index, code in enumerate(sine_codes()):
         events += stimulus.load(SINE_FIRST + SINE_HOLD * index, int(code))
     end = SINE_FIRST + SINE_HOLD * SINE_UPDATES + 1
-    time_ns, out = model_run(folder, "sine", events, end, 1000, timings)
+    time_ns, out, *_ = model_run(folder, "sine", events, end, 1000, timings)
     samples = sine_samples(time_ns, out)
     try:
         return sndr.sndr_db(samples, SINE_CYCLES)
@@ -611,8 +669,44 @@ def sine_sndr(folder, timings):
         raise BenchError(f"SNDR not measured: {error}") from error
 
 
+# Crosstalk in the model: B holds mid-scale while A makes full-scale steps, steps onto and off B's
+# segment and within it. This two-channel schedule stands here until the host stimulus has one.
+CROSSTALK_B_CODE = 128
+CROSSTALK_A_CODES = [255, 0, 143, 128, 127, 112, 255, 136, 0]
+CROSSTALK_FIRST = 50
+CROSSTALK_HOLD = 15
+
+
+def crosstalk_schedule():
+    events = [(2, {"rst_n": 1}), (3, {"load": 1, "addr": 1, "code": CROSSTALK_B_CODE}), (4, {"load": 0}),
+              (5, {"ena": 1, "enb": 1})]
+    for index, code in enumerate(CROSSTALK_A_CODES):
+        cycle = CROSSTALK_FIRST + CROSSTALK_HOLD * index
+        events += [(cycle, {"load": 1, "addr": 0, "code": code}), (cycle + 1, {"load": 0})]
+    return events, CROSSTALK_FIRST + CROSSTALK_HOLD * len(CROSSTALK_A_CODES) + 1
+
+
+def crosstalk_figures(time_ns, quiet, lsb):
+    """Peak and settled change of the quiet channel over each of A's steps, in LSB of the level table."""
+    reference = mean_before(time_ns, quiet, stimulus.edge_ns(CROSSTALK_FIRST), 5.0)
+    peak = settled = 0.0
+    for index in range(len(CROSSTALK_A_CODES)):
+        start = stimulus.edge_ns(CROSSTALK_FIRST + CROSSTALK_HOLD * index)
+        stop = start + CROSSTALK_HOLD * stimulus.PERIOD_NS
+        inside = (time_ns > start) & (time_ns <= stop)
+        peak = max(peak, float(numpy.abs(quiet[inside] - reference).max()))
+        settled = max(settled, abs(mean_before(time_ns, quiet, stop, 5.0) - reference))
+    return peak / lsb, settled / lsb
+
+
+def model_crosstalk(folder, levels, timings):
+    events, end = crosstalk_schedule()
+    time_ns, _, quiet = model_run(folder, "crosstalk", events, end, 100, timings)
+    return crosstalk_figures(time_ns, quiet, (levels[255] - levels[0]) / 255)
+
+
 KEYS = ["shifter_ns", "sr_up_vus", "sr_down_vus", "gbw_low_mhz", "pm_low_deg", "gbw_high_mhz", "pm_high_deg",
-        "offset_mv", "vrefl_v", "clamp_ns", "clamp_ohm", "buffer_ohm", "input_ff"]
+        "offset_mv", "vrefl_v", "clamp_ns", "clamp_ohm", "buffer_ohm", "input_ff", "fine_load_ratio"]
 
 
 def write_parameters(path, figures, levels, strings, sources):
@@ -634,7 +728,7 @@ def main():
 
         figures = loop_run(folder, timings)
         figures.update(step_run(folder, timings))
-        levels, resistance = ladder_run(folder, timings)
+        levels, resistance, figures["fine_load_ratio"] = ladder_run(folder, timings)
         strings = string_lags(string_run(folder, timings))
         figures["input_ff"] = input_capacitance(resistance, strings, figures["lag_small_ns"])
         lags = [string + 1e-6 * ohm * figures["input_ff"] for string, ohm in zip(strings, resistance)]
@@ -652,7 +746,8 @@ def main():
         transistor = step_times(*macro_run(folder, timings))
         compile_model(folder, timings)
         events, end = stimulus.model_schedule()
-        ours = step_times(*model_run(folder, "steps", events, end, 50, timings))
+        ours = step_times(*model_run(folder, "steps", events, end, 50, timings)[:2])
+        crosstalk = model_crosstalk(folder, levels, timings)
         sndr_db = sine_sndr(folder, timings)
         full_scale_pct = error_pct(ours[:2], transistor[:2])
         mid_pct = error_pct(ours[2:], transistor[2:])
@@ -665,6 +760,8 @@ def main():
     print(f"settle_error_pct = {full_scale_pct:.2f}")
     print(f"mid_settle_error_pct = {mid_pct:.2f}")
     print(f"sndr_db = {sndr_db:.2f}")
+    print(f"model_crosstalk_peak_lsb = {crosstalk[0]:.4f}")
+    print(f"model_crosstalk_settled_lsb = {crosstalk[1]:.4f}")
     for key, value in figures.items():
         print(f"{key} = {value:.4f}")
     print("run times: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in timings.items()),
