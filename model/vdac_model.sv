@@ -1,14 +1,9 @@
-// Real-number model of vdac's analog part: the shared ladder, and each channel's level
-// shifters, buffer and clamp, both channels with the same parameters. A channel's
-// enables select a code whose level comes from the ladder's DC run, moved by the
-// other channel's fine string where that one hangs on the coarse string. After the
-// level-shifter delay the tap bus moves to that level with the code's own time
-// constant, which is the string's own (from its capacitance spread along the fine
-// string) plus the code's source resistance times the buffer's input capacitance.
-// The buffer's loop slews at SR while its error is beyond SR/(2 pi GBW), then settles
-// with a single pole at the crossover, and OUT trails the loop through the second
-// pole that the phase margin gives. A closed clamp pulls OUT to VREFL through its
-// on-resistance, against the buffer's resistance while the buffer runs.
+// Real-number model of vdac's analog part, both channels on one ladder with the same
+// parameters. A channel's enables select a code whose level comes from the ladder's DC
+// run, moved by the other channel's fine string, and after the level-shifter delay the
+// tap bus follows with the code's own time constant. The buffer slews at SR and settles
+// with a pole at crossover and a second one from the phase margin, and a closed clamp
+// pulls OUT to VREFL against the buffer's resistance.
 
 `timescale 1ns / 1ps
 
