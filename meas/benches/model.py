@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -16,6 +17,8 @@ FAILURES = ("error", "fatal", "simulation(s) aborted", "timestep too small", "un
             "mismatched xspice", "failed")
 MODEL_SOURCES = ["rtl/vdac_ctrl.sv", "model/vdac_model.sv", "bench/vdac_model_tb.sv"]
 PARAMETERS = "vdac_model.params"
+# ngspice runs at once, one thread each
+JOBS = int(os.environ.get("VDAC_MODEL_JOBS", "2"))
 
 # ladder step run: starts at code 240, a small step to 255 within the segment, full-scale down and up,
 # the clamp against the buffer at code 255, then power-down
@@ -587,8 +590,11 @@ def step_times(time_ns, out):
 
 def error_pct(model_ns, transistor_ns):
     """Largest relative difference of the model's settling times from the transistors', in %."""
-    if len(model_ns) != len(transistor_ns) or not transistor_ns or min(transistor_ns) <= 0:
+    if len(model_ns) != len(transistor_ns) or not transistor_ns:
         raise BenchError("settling times to compare are missing")
+    if min(transistor_ns) <= 0:
+        raise BenchError(f"the transistors' settling times {', '.join(f'{ns:g}' for ns in transistor_ns)} ns "
+                         f"are not all positive, so OUTA never stepped")
     return 100 * max(abs(ours - theirs) / theirs for ours, theirs in zip(model_ns, transistor_ns))
 
 
@@ -726,24 +732,37 @@ def main():
         if not (ROOT / "build/rtl/vdac_ctrl.vvp").exists():
             raise BenchError("build/rtl/vdac_ctrl.vvp is missing; run make rtl")
 
-        figures = loop_run(folder, timings)
-        figures.update(step_run(folder, timings))
-        levels, resistance, figures["fine_load_ratio"] = ladder_run(folder, timings)
-        strings = string_lags(string_run(folder, timings))
+        # The SPICE runs are independent, so they share JOBS workers, the longest first.
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            macro = pool.submit(macro_run, folder, timings)
+            ladder = pool.submit(ladder_run, folder, timings)
+            step = pool.submit(step_run, folder, timings)
+            string = pool.submit(string_run, folder, timings)
+            loop = pool.submit(loop_run, folder, timings)
+            offset = pool.submit(offset_run, folder, timings)
+            shifter = pool.submit(shifter_run, folder, timings)
+            try:
+                figures = loop.result()
+                figures.update(step.result())
+                levels, resistance, figures["fine_load_ratio"] = ladder.result()
+                strings = string_lags(string.result())
+                figures["offset_mv"] = offset.result()
+                figures["shifter_ns"] = shifter.result()
+                transistor = step_times(*macro.result())
+            except BenchError:
+                pool.shutdown(cancel_futures=True)
+                raise
         figures["input_ff"] = input_capacitance(resistance, strings, figures["lag_small_ns"])
         lags = [string + 1e-6 * ohm * figures["input_ff"] for string, ohm in zip(strings, resistance)]
         figures["string_max_ns"] = max(strings)
         figures["lag_max_ns"] = max(lags)
         figures["tap_max_kohm"] = float(resistance.max() / 1e3)
-        figures["offset_mv"] = offset_run(folder, timings)
-        figures["shifter_ns"] = shifter_run(folder, timings)
         bad = [key for key, value in figures.items()
                if not math.isfinite(value) or (value <= 0 and key != "offset_mv")]
         if bad:
             raise BenchError(f"block figures out of range: {', '.join(bad)}")
         write_parameters(folder / PARAMETERS, figures, levels, strings, resistance)
 
-        transistor = step_times(*macro_run(folder, timings))
         compile_model(folder, timings)
         events, end = stimulus.model_schedule()
         ours = step_times(*model_run(folder, "steps", events, end, 50, timings)[:2])
