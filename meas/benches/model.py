@@ -329,6 +329,11 @@ STRING_CODES = sorted({16 * segment + fine for segment in STRING_SEGMENTS for fi
                       | {16 * MIDDLE_SEGMENT + fine for fine in range(16)})
 STRING_HZ = 1e6
 
+# The impedance at 1 MHz gives the string's Elmore delay. A distributed RC line's dominant pole is
+# 8/pi^2 of that, and the tail of a step follows the pole, so the string's part of each lag is scaled.
+# Unscaled, the model settled the mid-string step 14 % late at typ (schematic core).
+DISTRIBUTED_RC = 8 / math.pi ** 2
+
 
 def string_run(folder, timings):
     """Impedance at the tap bus of the ladder alone at each of STRING_CODES."""
@@ -745,7 +750,7 @@ def main():
                 figures = loop.result()
                 figures.update(step.result())
                 levels, resistance, figures["fine_load_ratio"] = ladder.result()
-                strings = string_lags(string.result())
+                strings = [DISTRIBUTED_RC * lag for lag in string_lags(string.result())]
                 figures["offset_mv"] = offset.result()
                 figures["shifter_ns"] = shifter.result()
                 transistor = step_times(*macro.result())
