@@ -14,7 +14,7 @@ def case(name):
 
 
 def test_failures_of_the_tap_fault_run():
-    assert count(case("logic_bench_tap_fault.log"), *BENCH) == 98
+    assert count(case("logic_bench_tap_fault.log"), *BENCH) == 208
 
 
 def test_clean_reset_test():
@@ -39,7 +39,7 @@ def test_vvp_error_fails_even_with_an_end_line():
 
 
 def test_count_that_disagrees_with_the_reports_fails():
-    log = case("logic_bench_tap_fault.log").replace("failures = 98", "failures = 49")
+    log = case("logic_bench_tap_fault.log").replace("failures = 208", "failures = 104")
     with pytest.raises(ValueError):
         count(log, *BENCH)
 

@@ -6,7 +6,7 @@
 | rc_step_ascii.spiceraw | the same run, ASCII | `ngspice -b rc_cases.sp` |
 | rc_ac_binary.spiceraw | the same circuit's AC response (17 points, 1 kHz to 10 MHz), binary complex | `ngspice -b rc_cases.sp` |
 | rc_ac_ascii.spiceraw | the same AC run, ASCII complex | `ngspice -b rc_cases.sp` |
-| logic_bench_tap_fault.log | the logic bench on a copy with tests/faults/tap_without_fall_copy.patch applied, 98 failed checks | `python3 -m meas.benches.logic` in that copy (its logic_bench.log) |
+| logic_bench_tap_fault.log | the logic bench on a copy with tests/faults/tap_without_fall_copy.patch applied, 208 failed checks | `python3 -m meas.benches.logic` in that copy (its logic_bench.log) |
 | logic_bench_no_params.log | the logic bench stopped by the model's $fatal, since its parameter file is missing | `vvp -n logic_bench.vvp +vdac_params=missing_params.txt` in the bench's run folder |
 | logic_reset_clean.log | the reset test on the controller as it stands, no unknown output | `python3 -m meas.benches.logic` (its logic_reset.log) |
 | flow_route_drc.rpt | detailed routing's DRC report with two violations | written by hand in the router's format |
