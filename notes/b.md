@@ -46,3 +46,22 @@ This is the d_cosim node order of vdac_ctrl_dig.
   1400 ns to about 860 ns.
 - A model crosstalk schedule (B at code 128 while A steps full scale, onto and off B's segment and
   inside it) would replace model.crosstalk_schedule, which stands in for it.
+
+## Runs on this branch
+
+| Bench | Corner | Figures | Wall time |
+|---|---|---|---|
+| logic | (Icarus) | failures 0, reset_unknowns 0 | 7 s |
+| logic with quiet_tap_early.patch | (Icarus) | failures 1146 | 5 s |
+| logic with tap_without_fall_copy.patch | (Icarus) | failures 208 | 6 s |
+| ctrl | typ, slow_cold, slow_hot, fast_hot | all five figures 0, 12 coarse changes seen | 33 s at typ |
+| ctrl on the quiet_tap_early RTL | typ | tap_misses 20 | 33 s |
+| ctrl on the tap_without_fall_copy RTL | typ | bbm_errors 4 | 33 s |
+| flow | slow and fast Liberty, 5 % derate | violations 0, setup slack 0.404 ns, hold slack 0.139 ns | 184 s |
+| model, schematic core | typ | settle_error_pct 5.69, mid_settle_error_pct 9.69, sndr_db 49.67, model crosstalk 0.062 LSB peak and settled, fine_load_ratio 0.0039 | 430 s |
+| model, schematic core | slow_hot | settle_error_pct 7.61, mid_settle_error_pct 9.23, sndr_db 49.64, model crosstalk 0.062 LSB | 426 s |
+
+The two model runs used a local copy of bench/stim/model.inc with EN on ENA and ENB, ADDR held
+low, which was not committed. The whole-macro run inside the model bench took 368 to 376 s of the
+wall time, so it is the critical path once the block runs share two workers. The block runs alone
+took 104 to 126 s (ladder), 79 to 90 s (step), 31 to 62 s (string) and 32 to 35 s (loop).
