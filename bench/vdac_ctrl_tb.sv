@@ -163,7 +163,7 @@ module vdac_ctrl_tb;
     endcase
   endfunction
 
-  // One edge of one channel; returns the code applied after it.
+  // one edge of one channel, returning the code applied after it
   function automatic int step_channel(input int channel);
     int next;
     bit taken, en;
