@@ -329,9 +329,10 @@ STRING_CODES = sorted({16 * segment + fine for segment in STRING_SEGMENTS for fi
                       | {16 * MIDDLE_SEGMENT + fine for fine in range(16)})
 STRING_HZ = 1e6
 
-# The impedance at 1 MHz gives the string's Elmore delay. A distributed RC line's dominant pole is
-# 8/pi^2 of that, and the tail of a step follows the pole, so the string's part of each lag is scaled.
-# Unscaled, the model settled the mid-string step 14 % late at typ (schematic core).
+# The impedance at 1 MHz and the small step give each tap's Elmore delay. A step's tail follows the
+# network's dominant pole, which for a distributed RC line is 8/pi^2 of the Elmore delay, so the lags
+# written for the model are scaled by it. Unscaled, the model settled the mid-string step 14 % late
+# at typ and 20 % late at fast_hot (schematic core).
 DISTRIBUTED_RC = 8 / math.pi ** 2
 
 
@@ -750,7 +751,7 @@ def main():
                 figures = loop.result()
                 figures.update(step.result())
                 levels, resistance, figures["fine_load_ratio"] = ladder.result()
-                strings = [DISTRIBUTED_RC * lag for lag in string_lags(string.result())]
+                strings = string_lags(string.result())
                 figures["offset_mv"] = offset.result()
                 figures["shifter_ns"] = shifter.result()
                 transistor = step_times(*macro.result())
@@ -758,7 +759,8 @@ def main():
                 pool.shutdown(cancel_futures=True)
                 raise
         figures["input_ff"] = input_capacitance(resistance, strings, figures["lag_small_ns"])
-        lags = [string + 1e-6 * ohm * figures["input_ff"] for string, ohm in zip(strings, resistance)]
+        lags = [DISTRIBUTED_RC * (string + 1e-6 * ohm * figures["input_ff"])
+                for string, ohm in zip(strings, resistance)]
         figures["string_max_ns"] = max(strings)
         figures["lag_max_ns"] = max(lags)
         figures["tap_max_kohm"] = float(resistance.max() / 1e3)
@@ -766,7 +768,9 @@ def main():
                if not math.isfinite(value) or (value <= 0 and key != "offset_mv")]
         if bad:
             raise BenchError(f"block figures out of range: {', '.join(bad)}")
-        write_parameters(folder / PARAMETERS, figures, levels, strings, resistance)
+        scaled = dict(figures, input_ff=DISTRIBUTED_RC * figures["input_ff"])
+        write_parameters(folder / PARAMETERS, scaled, levels, [DISTRIBUTED_RC * string for string in strings],
+                         resistance)
 
         compile_model(folder, timings)
         events, end = stimulus.model_schedule()
