@@ -58,10 +58,13 @@ This is the d_cosim node order of vdac_ctrl_dig.
 | ctrl on the quiet_tap_early RTL | typ | tap_misses 20 | 33 s |
 | ctrl on the tap_without_fall_copy RTL | typ | bbm_errors 4 | 33 s |
 | flow | slow and fast Liberty, 5 % derate | violations 0, setup slack 0.404 ns, hold slack 0.139 ns | 184 s |
-| model, schematic core | typ | settle_error_pct 5.69, mid_settle_error_pct 9.69, sndr_db 49.67, model crosstalk 0.062 LSB peak and settled, fine_load_ratio 0.0039 | 430 s |
-| model, schematic core | slow_hot | settle_error_pct 7.61, mid_settle_error_pct 9.23, sndr_db 49.64, model crosstalk 0.062 LSB | 426 s |
+| model, schematic core, lags scaled | slow_cold | settle_error_pct 5.35, mid_settle_error_pct 4.64, sndr_db 49.65, model crosstalk 0.062 LSB peak and settled, fine_load_ratio 0.0039 | about 420 s |
+| model, schematic core, lags scaled | slow_hot | settle_error_pct 6.06, mid_settle_error_pct 2.14, sndr_db 49.64, model crosstalk 0.062 LSB | 410 s |
+| model, schematic core, lags unscaled | typ | settle_error_pct 5.68, mid_settle_error_pct 14.01, sndr_db 49.67 | 430 s |
+| model, schematic core, string part scaled | fast_hot | settle_error_pct 6.86, mid_settle_error_pct 15.71 (missed), sndr_db 49.68 | about 430 s |
+| model alone on those runs' block data, lags scaled | typ, fast_hot | settle_error_pct 5.74 and 7.03, mid_settle_error_pct 0.94 and 4.58 | seconds |
 
-The two model runs used a local copy of bench/stim/model.inc with EN on ENA and ENB, ADDR held
+The model runs used a local copy of bench/stim/model.inc with EN on ENA and ENB, ADDR held
 low, which was not committed. The whole-macro run inside the model bench took 368 to 376 s of the
 wall time, so it is the critical path once the block runs share two workers. The block runs alone
 took 104 to 126 s (ladder), 79 to 90 s (step), 31 to 62 s (string) and 32 to 35 s (loop).
