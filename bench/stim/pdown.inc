@@ -1,13 +1,19 @@
 * host stimulus of bench pdown, written by meas/benches/stimulus.py
-.param tstop_ns=1000
+.param tstop_ns=720
 vclk clk_src 0 pulse(0 {vddd} 5n 0.1n 0.1n 4.9n 10n)
 rclk clk_src clk 50
 vrst_n rst_n_src 0 pwl(0n {0*vddd} 20n {0*vddd} 20.1n {1*vddd})
 rrst_n rst_n_src rst_n 50
-ven en_src 0 pwl(0n {0*vddd} 50n {0*vddd} 50.1n {1*vddd} 500n {1*vddd} 500.1n {0*vddd})
-ren en_src en 50
-vload load_src 0 pwl(0n {0*vddd} 30n {0*vddd} 30.1n {1*vddd} 40n {1*vddd} 40.1n {0*vddd})
+vena ena_src 0 pwl(0n {0*vddd} 50n {0*vddd} 50.1n {1*vddd} 320n {1*vddd} 320.1n {0*vddd})
+rena ena_src ena 50
+venb enb_src 0 pwl(0n {0*vddd} 50n {0*vddd} 50.1n {1*vddd} 320n {1*vddd} 320.1n {0*vddd})
+renb enb_src enb 50
+vload load_src 0 pwl(0n {0*vddd} 30n {0*vddd} 30.1n {1*vddd} 50n {1*vddd} 50.1n {0*vddd})
 rload load_src load 50
+vaddr0 addr0_src 0 pwl(0n {0*vddd} 40n {0*vddd} 40.1n {1*vddd})
+raddr0 addr0_src addr0 50
+vaddr1 addr1_src 0 pwl(0n {0*vddd})
+raddr1 addr1_src addr1 50
 vcode0 code0_src 0 pwl(0n {0*vddd} 30n {0*vddd} 30.1n {1*vddd})
 rcode0 code0_src code0 50
 vcode1 code1_src 0 pwl(0n {0*vddd} 30n {0*vddd} 30.1n {1*vddd})
