@@ -1,12 +1,15 @@
 """Shared pieces of the whole-macro post scripts."""
 import os
+import re
+import sys
 from pathlib import Path
 
 import numpy
 
-from meas import raw
+from meas import raw, worst
 
 LSB_V = 1.0 / 256
+CHANNELS = ("a", "b")
 
 
 def waveforms(name):
@@ -72,8 +75,38 @@ def clamp_hold_lsb(time, clamp, clamp_high, out, vrefl, after_ns=None):
     return float(numpy.abs(out[closed] - vrefl[closed]).max() / LSB_V)
 
 
+def print_worse(name, figures, digits=4):
+    """Each channel's figure as NAME_a and NAME_b, then the worse (larger) one as NAME."""
+    for channel in CHANNELS:
+        if channel not in figures:
+            raise ValueError(f"{name} lacks channel {channel.upper()}")
+    for channel in CHANNELS:
+        print(f"{name}_{channel} = {figures[channel]:.{digits}f}")
+    channel, value = worst.worst({channel: figures[channel] for channel in CHANNELS})
+    print(f"{name} = {value:.{digits}f}")
+    return channel, value
+
+
 def print_clamp_hold(wave, after_ns=None):
-    """clamp_lsb of a whole-macro bench, from the shifted clamp gate against VDDA."""
-    figure = clamp_hold_lsb(wave["time"], vector(wave, "v(xdut.clamp_on)"), vector(wave, "v(vdda)"),
-                            vector(wave, "v(out)"), vector(wave, "v(vrefl)"), after_ns)
-    print(f"clamp_lsb = {figure:.4f}")
+    """clamp_lsb of a whole-macro bench, each channel's shifted clamp gate against VDDA."""
+    figures = {channel: clamp_hold_lsb(wave["time"], vector(wave, f"v(xdut.clamp_on_{channel})"),
+                                       vector(wave, "v(vdda)"), vector(wave, f"v(out{channel})"),
+                                       vector(wave, "v(vrefl)"), after_ns)
+               for channel in CHANNELS}
+    print_worse("clamp_lsb", figures)
+
+
+def run_seconds(log_text):
+    """ngspice's analysis time from its log (the deck's rusage line), or None if it is not there."""
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log_text, re.MULTILINE)
+    return float(found[-1]) if found else None
+
+
+def print_run_time():
+    """The simulator's analysis time as sim_s, for the run-time budget; a note if the log lacks it."""
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    seconds = run_seconds(path.read_text(errors="replace")) if path.exists() else None
+    if seconds is None:
+        print(f"note: no analysis time in {path}", file=sys.stderr)
+    else:
+        print(f"sim_s = {seconds:.1f}")

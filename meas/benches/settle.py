@@ -75,52 +75,61 @@ def _checked(time, values, start_ns, stop_ns):
     return time, values
 
 
+TIMED = {"up_ns": stimulus.SETTLE_FULL_UP, "down_ns": stimulus.SETTLE_FULL_DOWN,
+         "mid_up_ns": stimulus.SETTLE_MID_UP, "mid_down_ns": stimulus.SETTLE_MID_DOWN}
+
+
 def main():
     wave = common.waveforms("settle")
-    time, out = wave["time"], wave["v(out)"]
-    print(f"up_ns = {step_ns(time, out, stimulus.SETTLE_UP, stimulus.SETTLE_DOWN):.3f}")
-    print(f"down_ns = {step_ns(time, out, stimulus.SETTLE_DOWN, stimulus.SETTLE_END):.3f}")
+    time = wave["time"]
+    roles = stimulus.settle_roles()
+    figures = {name: {} for name in (*TIMED, "glitch_lsb")}
+    for channel, steps in roles.items():
+        out = common.vector(wave, f"v(out{channel})")
+        for name, codes in TIMED.items():
+            _, _, load_cycle, end_cycle = find_step(steps, *codes)
+            figures[name][channel] = step_ns(time, out, load_cycle, end_cycle)
 
-    # rails to the middle taps
-    steps = stimulus.settle_steps()
-    for name, codes in (("mid_up", stimulus.SETTLE_MID_UP), ("mid_down", stimulus.SETTLE_MID_DOWN)):
-        _, _, load_cycle, end_cycle = find_step(steps, *codes)
-        print(f"{name}_ns = {step_ns(time, out, load_cycle, end_cycle):.3f}")
-
-    # wrong-way excursion of every step, and reference charge of the full-scale ones
-    excursions = wrong_way_lsb(time, out, steps)
-    for index, ((before, after, load_cycle, end_cycle), excursion) in enumerate(zip(steps, excursions)):
-        name = ("up", "down")[index] if index < 2 else f"{before}_{after}"
-        print(f"glitch_{name}_lsb = {excursion:.3f}")
-        if index < 2:
-            start, stop = stimulus.change_ns(load_cycle), stimulus.change_ns(end_cycle)
-            print(f"qrefh_{name}_pc = {charge_pc(time, wave['i(vrefh_src)'], start, stop):.4f}")
-            print(f"qrefl_{name}_pc = {charge_pc(time, wave['i(vrefl_src)'], start, stop):.4f}")
-    worst = int(numpy.argmax(excursions))
-    print(f"glitch_lsb = {excursions[worst]:.3f}")
-    print(f"glitch_from_code = {steps[worst][0]}")
-    print(f"glitch_to_code = {steps[worst][1]}")
+        # wrong-way excursion of every step, and reference charge of the full-scale ones
+        excursions = wrong_way_lsb(time, out, steps)
+        for (before, after, load_cycle, end_cycle), excursion in zip(steps, excursions):
+            print(f"glitch_{channel}_{before}_{after}_lsb = {excursion:.3f}")
+            if (before, after) in (stimulus.SETTLE_FULL_UP, stimulus.SETTLE_FULL_DOWN):
+                start, stop = stimulus.change_ns(load_cycle), stimulus.change_ns(end_cycle)
+                name = "up" if after > before else "down"
+                for reference in ("vrefh", "vrefl"):
+                    charge = charge_pc(time, common.vector(wave, f"i({reference}_src)"), start, stop)
+                    print(f"q{reference[1:]}_{name}_{channel}_pc = {charge:.4f}")
+        worst = int(numpy.argmax(excursions))
+        figures["glitch_lsb"][channel] = excursions[worst]
+        print(f"glitch_from_code_{channel} = {steps[worst][0]}")
+        print(f"glitch_to_code_{channel} = {steps[worst][1]}")
+    for name, values in figures.items():
+        common.print_worse(name, values, 3)
 
     # VREFH current beyond its string current, over every step
-    start = stimulus.change_ns(stimulus.SETTLE_UP)
-    before = common.value_at(time, wave["i(vrefh_src)"], start)
+    vrefh = common.vector(wave, "i(vrefh_src)")
+    start = stimulus.change_ns(roles["a"][0][2])
+    before = common.value_at(time, vrefh, start)
     inside = time > start
-    print(f"vrefh_peak_ma = {numpy.abs(wave['i(vrefh_src)'][inside] - before).max() * 1e3:.4f}")
-    print(f"overlap_ns = {overlap_ns(wave):.3f}")
+    print(f"vrefh_peak_ma = {numpy.abs(vrefh[inside] - before).max() * 1e3:.4f}")
+    print(f"overlap_ns = {max(overlap_ns(wave, channel) for channel in common.CHANNELS):.3f}")
 
     # highest and lowest end-bus level once awake, against VREFH and VREFL
-    awake = time > stimulus.change_ns(stimulus.SETTLE_UP)
-    buses = [wave[f"v(xdut.xladder.{bus})"][awake] for bus in ("ea", "eb")]
+    buses = [common.vector(wave, f"v(xdut.xladder.xsel_{channel}.{bus})")[inside]
+             for channel in common.CHANNELS for bus in ("ea", "eb")]
     print(f"bus_max_v = {max(bus.max() for bus in buses):.4f}")
     print(f"bus_min_v = {min(bus.min() for bus in buses):.4f}")
+    common.print_run_time()
 
 
-def overlap_ns(wave):
-    """Longest time that two end switches on one bus conduct together (NMOS gates past half of VDDA)."""
+def overlap_ns(wave, channel):
+    """Longest time that two end switches on one of a channel's buses conduct together (NMOS gates
+    past half of VDDA)."""
     time = wave["time"]
     longest = 0.0
     for parity in (0, 1):
-        names = [f"v(xdut.xladder.on_c{node})" for node in range(parity, 17, 2)]
+        names = [f"v(xdut.xladder.xsel_{channel}.on_c{node})" for node in range(parity, 17, 2)]
         missing = [name for name in names if name not in wave]
         if missing:
             raise ValueError(f"the settle raw file lacks {', '.join(missing)}")

@@ -1,16 +1,14 @@
 """Post script of the supply bench: currents and switch states with VDDD absent, then present."""
-import numpy
-
 from meas.benches import common
 
 # settled windows, in ns: VDDA up and VDDD absent, then both up with the controls at reset
 ABSENT_NS = (3000.0, 4000.0)
 PRESENT_NS = (7000.0, 8000.0)
-# end of the VDDA ramp; the clamp is read from here to its release in the wake-up at 8 us
+# end of the VDDA ramp; the clamps are read from here to their release in the wake-up at 8 us
 RAMP_END_NS = 1000.0
 
-END_GATES = [f"v(xdut.xladder.on_c{node})" for node in range(17)]
-TAP_GATES = [f"v(xdut.xladder.on_f{tap})" for tap in range(16)]
+END_GATES = [f"v(xdut.xladder.xsel_{channel}.on_c{node})" for channel in common.CHANNELS for node in range(17)]
+TAP_GATES = [f"v(xdut.xladder.xsel_{channel}.on_f{tap})" for channel in common.CHANNELS for tap in range(16)]
 
 
 def _vector(wave, name):
@@ -31,15 +29,17 @@ def high_count(wave, names, window):
 
 
 def supply_ua(wave, window):
-    """VDDA pin current plus what the bench's IBIAS source delivers, in uA."""
-    return (-mean_in(wave, "i(vvdda)", window) + mean_in(wave, "i(vibias)", window)) * 1e6
+    """VDDA pin current plus what the bench's two IBIAS sources deliver, in uA."""
+    bias = sum(mean_in(wave, f"i(vibias_{channel})", window) for channel in common.CHANNELS)
+    return (-mean_in(wave, "i(vvdda)", window) + bias) * 1e6
 
 
 def main():
     wave = common.waveforms("supply")
     print(f"ivdda_ua = {supply_ua(wave, ABSENT_NS):.4f}")
     print(f"ivdda_present_ua = {supply_ua(wave, PRESENT_NS):.4f}")
-    print(f"ibias_ua = {mean_in(wave, 'i(vibias)', ABSENT_NS) * 1e6:.4f}")
+    for channel in common.CHANNELS:
+        print(f"ibias_{channel}_ua = {mean_in(wave, f'i(vibias_{channel})', ABSENT_NS) * 1e6:.4f}")
 
     # VREFH current beyond the string current, which it draws with every switch open
     absent = -mean_in(wave, "i(vrefh_src)", ABSENT_NS)
@@ -50,9 +50,12 @@ def main():
     print(f"closed_taps = {high_count(wave, TAP_GATES, ABSENT_NS)}")
     print(f"closed_switches_present = {high_count(wave, END_GATES, PRESENT_NS)}")
     for name in ("clamp_on", "bias_on", "buf_on"):
-        print(f"{name} = {high_count(wave, [f'v(xdut.{name})'], ABSENT_NS)}")
-    print(f"clamp_on_present = {high_count(wave, ['v(xdut.clamp_on)'], PRESENT_NS)}")
+        nodes = [f"v(xdut.{name}_{channel})" for channel in common.CHANNELS]
+        print(f"{name} = {high_count(wave, nodes, ABSENT_NS)}")
+    nodes = [f"v(xdut.clamp_on_{channel})" for channel in common.CHANNELS]
+    print(f"clamp_on_present = {high_count(wave, nodes, PRESENT_NS)}")
     common.print_clamp_hold(wave, RAMP_END_NS)
+    common.print_run_time()
 
 
 if __name__ == "__main__":
