@@ -1,17 +1,26 @@
-vdac settle: full-scale steps, then steps into and out of the middle segments, on the whole macro
+vdac settle: each channel steps full scale and into the middle segments while the other holds mid-scale
 .include $ROOT/ip/vdac_analog.sp
 .include $ROOT/bench/vdac_ctrl_cosim.inc
 .include $ROOT/bench/harness.inc
 .include $ROOT/bench/stim/settle.inc
 
+* KLU is about 20 % faster than Sparse on this matrix.
+.options klu
+
 .control
 set filetype=binary
-save v(out) i(vrefh_src) i(vrefl_src)
-* end buses and tap bus, for the switching kick
-save v(xdut.xladder.ea) v(xdut.xladder.eb) v(xdut.tap)
+* ngspice cuts trtol to 1 for any XSPICE device, which costs a third more time points
+* here; we keep the default of 7, since reltol is already 1e-4.
+set xtrtol=7
+save v(outa) v(outb) i(vrefh_src) i(vrefl_src)
+* end buses and tap buses, for the switching kick
+save v(xdut.xladder.xsel_a.ea) v(xdut.xladder.xsel_a.eb) v(xdut.xladder.xsel_b.ea) v(xdut.xladder.xsel_b.eb)
+save v(xdut.tapa) v(xdut.tapb)
 * end-switch NMOS gates, for the break-before-make overlap
-save v(xdut.xladder.on_c0) v(xdut.xladder.on_c1) v(xdut.xladder.on_c2) v(xdut.xladder.on_c3) v(xdut.xladder.on_c4) v(xdut.xladder.on_c5) v(xdut.xladder.on_c6) v(xdut.xladder.on_c7) v(xdut.xladder.on_c8) v(xdut.xladder.on_c9) v(xdut.xladder.on_c10) v(xdut.xladder.on_c11) v(xdut.xladder.on_c12) v(xdut.xladder.on_c13) v(xdut.xladder.on_c14) v(xdut.xladder.on_c15) v(xdut.xladder.on_c16)
-tran 0.05n 1520n 0 0.5n
+save v(xdut.xladder.xsel_a.on_c0) v(xdut.xladder.xsel_a.on_c1) v(xdut.xladder.xsel_a.on_c2) v(xdut.xladder.xsel_a.on_c3) v(xdut.xladder.xsel_a.on_c4) v(xdut.xladder.xsel_a.on_c5) v(xdut.xladder.xsel_a.on_c6) v(xdut.xladder.xsel_a.on_c7) v(xdut.xladder.xsel_a.on_c8) v(xdut.xladder.xsel_a.on_c9) v(xdut.xladder.xsel_a.on_c10) v(xdut.xladder.xsel_a.on_c11) v(xdut.xladder.xsel_a.on_c12) v(xdut.xladder.xsel_a.on_c13) v(xdut.xladder.xsel_a.on_c14) v(xdut.xladder.xsel_a.on_c15) v(xdut.xladder.xsel_a.on_c16)
+save v(xdut.xladder.xsel_b.on_c0) v(xdut.xladder.xsel_b.on_c1) v(xdut.xladder.xsel_b.on_c2) v(xdut.xladder.xsel_b.on_c3) v(xdut.xladder.xsel_b.on_c4) v(xdut.xladder.xsel_b.on_c5) v(xdut.xladder.xsel_b.on_c6) v(xdut.xladder.xsel_b.on_c7) v(xdut.xladder.xsel_b.on_c8) v(xdut.xladder.xsel_b.on_c9) v(xdut.xladder.xsel_b.on_c10) v(xdut.xladder.xsel_b.on_c11) v(xdut.xladder.xsel_b.on_c12) v(xdut.xladder.xsel_b.on_c13) v(xdut.xladder.xsel_b.on_c14) v(xdut.xladder.xsel_b.on_c15) v(xdut.xladder.xsel_b.on_c16)
+tran 0.05n 2240n 0 0.5n
+rusage time
 write settle.raw
 .endc
 .end

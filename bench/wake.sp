@@ -1,13 +1,21 @@
-vdac wake: enable to settled mid-scale with ready
+vdac wake: enable to settled mid-scale with ready, both channels
 .include $ROOT/ip/vdac_analog.sp
 .include $ROOT/bench/vdac_ctrl_cosim.inc
 .include $ROOT/bench/harness.inc
 .include $ROOT/bench/stim/wake.inc
 
+* KLU is about 20 % faster than Sparse on this matrix.
+.options klu
+
 .control
 set filetype=binary
-save v(out) v(ready) v(vrefl) v(vdda) v(xdut.clamp_on)
-tran 0.05n 1100n 0 0.5n
+* ngspice cuts trtol to 1 for any XSPICE device, which costs a third more time points
+* here; we keep the default of 7, since reltol is already 1e-4.
+set xtrtol=7
+save v(outa) v(outb) v(readya) v(readyb) v(vrefl) v(vdda)
+save v(xdut.clamp_on_a) v(xdut.clamp_on_b)
+tran 0.05n 460n 0 0.5n
+rusage time
 write wake.raw
 .endc
 .end
