@@ -72,3 +72,32 @@ def test_missing_vector_fails():
     wave = {"time": TIME, "v(out)": VREFL, "v(vrefl)": VREFL, "v(vdda)": numpy.full_like(TIME, 3.3)}
     with pytest.raises(ValueError, match="clamp_on"):
         common.print_clamp_hold(wave)
+
+
+def two_channels(bump_a, bump_b):
+    """Both channels clamped from 20 to 60 ns, each with one bump of OUT above VREFL."""
+    wave = {"time": TIME, "v(vrefl)": VREFL, "v(vdda)": numpy.full_like(TIME, 3.3)}
+    for channel, bump in (("a", bump_a), ("b", bump_b)):
+        wave[f"v(xdut.clamp_on_{channel})"] = pulse(20.0, 60.0)
+        wave[f"v(out{channel})"] = out_with([(30.0, bump)])
+    return wave
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.strip().splitlines())
+
+
+@pytest.mark.parametrize("bump_a, bump_b", [(0.004, 0.012), (0.012, 0.004)])
+def test_worse_channel_is_printed(capsys, bump_a, bump_b):
+    common.print_clamp_hold(two_channels(bump_a, bump_b))
+    printed = figures(capsys.readouterr().out)
+    assert float(printed["clamp_lsb_a"]) == pytest.approx(bump_a * 256, abs=1e-3)
+    assert float(printed["clamp_lsb_b"]) == pytest.approx(bump_b * 256, abs=1e-3)
+    assert float(printed["clamp_lsb"]) == pytest.approx(3.072, abs=1e-3)
+
+
+def test_missing_channel_fails():
+    wave = two_channels(0.004, 0.012)
+    del wave["v(outb)"]
+    with pytest.raises(ValueError, match="outb"):
+        common.print_clamp_hold(wave)

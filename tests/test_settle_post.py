@@ -5,8 +5,8 @@ import numpy
 import pytest
 
 from meas.benches.settle import charge_pc, find_step, wrong_way_lsb, wrong_way_v
-from meas.benches.stimulus import (SETTLE_DOWN, SETTLE_END, SETTLE_MID_DOWN, SETTLE_MID_UP, SETTLE_UP,
-                                   change_ns, edge_ns, settle_steps)
+from meas.benches.stimulus import (SETTLE_FULL_DOWN, SETTLE_FULL_UP, SETTLE_MID_DOWN, SETTLE_MID_UP, SETTLE_QUIET,
+                                   change_ns, edge_ns, settle_roles, settle_schedule, settle_steps)
 
 # 10 ps grid over 400 ns; times in ns as the post script reads them
 TIME = numpy.linspace(0.0, 400.0, 40001)
@@ -124,16 +124,34 @@ def test_one_lsb_step_that_did_not_happen_fails():
         wrong_way_lsb(time, stuck, STEPS)
 
 
-def test_schedule_has_the_mid_steps_after_full_scale():
-    steps = settle_steps()
-    assert steps[0] == (0, 255, SETTLE_UP, SETTLE_DOWN)
-    assert steps[1] == (255, 0, SETTLE_DOWN, SETTLE_END)
-    assert find_step(steps, *SETTLE_MID_UP)[2] >= SETTLE_END
-    assert find_step(steps, *SETTLE_MID_DOWN)[2] >= SETTLE_END
-    for (_, after, _, end), (before, _, load_cycle, _) in zip(steps, steps[1:]):
-        assert after == before and end == load_cycle
-    # every step changes segment, since the glitch figure is taken over all of them
-    assert all(before // 16 != after // 16 for before, after, _, _ in steps)
+def test_each_channel_steps_full_scale_then_mid_string():
+    roles = settle_roles()
+    assert list(roles) == ["a", "b"]
+    for steps in roles.values():
+        assert steps[0][:2] == SETTLE_FULL_UP
+        assert steps[1][:2] == SETTLE_FULL_DOWN
+        assert find_step(steps, *SETTLE_MID_UP)[2] > steps[1][2]
+        assert find_step(steps, *SETTLE_MID_DOWN)[2] > steps[1][2]
+        for (_, after, _, end), (before, _, load_cycle, _) in zip(steps, steps[1:]):
+            assert after == before and end == load_cycle
+        # every step changes segment, since the glitch figure is taken over all of them
+        assert all(before // 16 != after // 16 for before, after, _, _ in steps)
+    # B's steps start once A has finished
+    assert roles["b"][0][2] > roles["a"][-1][3]
+
+
+def test_other_channel_holds_mid_scale_while_one_steps():
+    events, _ = settle_schedule()
+    roles = settle_roles()
+    for moving, quiet in (("a", "b"), ("b", "a")):
+        first, last = roles[moving][0][2], roles[moving][-1][3]
+        address = "ab".index(quiet)
+        # the last code written to the quiet channel before the moving one starts, and none during its steps
+        written = [(cycle, change["code"]) for cycle, change in events
+                   if change.get("load") == 1 and change.get("addr") == address]
+        before = [code for cycle, code in written if cycle < first]
+        assert before[-1] == SETTLE_QUIET
+        assert not [code for cycle, code in written if first <= cycle < last]
 
 
 def test_deck_runs_to_the_end_of_the_schedule():

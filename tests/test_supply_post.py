@@ -7,16 +7,23 @@ TIME = numpy.linspace(0.0, 8000.0, 8001)
 
 
 def record():
-    """VDDA at 3.3 V, the pin drawing 0.25 uA and the IBIAS source delivering 0.5 uA, two gates high."""
-    wave = {"time": TIME, "v(vdda)": numpy.full_like(TIME, 3.3),
-            "i(vvdda)": numpy.full_like(TIME, -0.25e-6), "i(vibias)": numpy.full_like(TIME, 0.5e-6)}
+    """VDDA at 3.3 V, the pin drawing 0.25 uA, the IBIAS sources delivering 0.5 and 0.125 uA, two gates high."""
+    wave = {"time": TIME, "v(vdda)": numpy.full_like(TIME, 3.3), "i(vvdda)": numpy.full_like(TIME, -0.25e-6),
+            "i(vibias_a)": numpy.full_like(TIME, 0.5e-6), "i(vibias_b)": numpy.full_like(TIME, 0.125e-6)}
     for node, level in enumerate([3.3, 0.0, 3.3, 1.0]):
         wave[f"v(g{node})"] = numpy.full_like(TIME, level)
     return wave
 
 
-def test_supply_current_adds_the_bias_source():
-    assert supply_ua(record(), (3000.0, 4000.0)) == pytest.approx(0.75, rel=1e-6)
+def test_supply_current_adds_both_bias_sources():
+    assert supply_ua(record(), (3000.0, 4000.0)) == pytest.approx(0.875, rel=1e-6)
+
+
+def test_missing_bias_source_fails():
+    wave = record()
+    del wave["i(vibias_b)"]
+    with pytest.raises(ValueError):
+        supply_ua(wave, (3000.0, 4000.0))
 
 
 def test_high_gates_are_counted():
