@@ -12,8 +12,7 @@ set filetype=binary
 * ngspice cuts trtol to 1 for any XSPICE device, which costs a third more time points
 * here; we keep the default of 7, since reltol is already 1e-4.
 set xtrtol=7
-save v(outa) v(outb) v(vrefl) v(rst_n) v(xdut.xladder.c8)
-save v(xdut.clamp_on_a) v(xdut.clamp_on_b)
+save v(outa) v(outb) v(vrefl) v(xdut.xladder.c8)
 tran 0.05n 830n 0 0.5n
 rusage time
 write reset.raw

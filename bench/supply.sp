@@ -50,6 +50,9 @@ xdut vdda vddd 0 vrefh vrefl ibiasa ibiasb outa outb
 + sel_f0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bias_en buf_en clamp vdac_analog
 
+* KLU is about 20 % faster than Sparse on this matrix.
+.options klu
+
 .control
 set filetype=binary
 save i(vvdda) i(vibias_a) i(vibias_b) i(vrefh_src) v(outa) v(outb) v(vdda) v(vddd) v(vrefl)

@@ -132,3 +132,32 @@ def test_holding_channel_sits_in_the_lowest_segment_through_the_other_mode_chang
         level = 0 if mode == "pdown" else 1
         assert (start, {f"en{changing}": level}) in events
 
+
+
+def test_steps_onto_mid_string_taps_are_held_as_long_as_timed_steps():
+    timed = stimulus.SETTLE_STEPS[0][1]
+    for steps in stimulus.crosstalk_steps().values():
+        for _, after, load_cycle, end_cycle in steps:
+            if after % 16 in (7, 8):
+                assert end_cycle - load_cycle >= timed
+            else:
+                assert end_cycle - load_cycle >= stimulus.CROSSTALK_HOLD
+
+
+def test_recovery_over_full_scale_steps_and_over_every_segment_change():
+    from meas.benches.crosstalk import COARSE_NODES, recovery_figures
+    time = numpy.linspace(0.0, 400.0, 40001)
+    steps = {"a": [(255, 0, 10, 20), (0, 136, 20, 33), (136, 137, 33, 40)]}
+    jumps = [(stimulus.switch_ns(10), 2.0), (stimulus.switch_ns(20), 4.0), (stimulus.switch_ns(33), 8.0)]
+    node = numpy.full_like(time, 1.7)
+    for at_ns, tau_ns in jumps:
+        node += 0.090 * numpy.exp(-numpy.clip(time - at_ns, 0, None) / tau_ns) * (time >= at_ns)
+    wave = {"time": time}
+    for index, name in enumerate(COARSE_NODES):
+        # the middle node recovers slowest
+        wave[f"v(xdut.xladder.{name})"] = node if index == 2 else 1.7 + (node - 1.7) / 2
+    full_scale, any_change = recovery_figures(wave, steps)
+    expected = numpy.log(0.090 / (0.25 * LSB))
+    assert full_scale == pytest.approx(2.0 * expected, abs=0.05)
+    # the tap change inside segment 8 is not a segment change, so its slower recovery is left out
+    assert any_change == pytest.approx(4.0 * expected, abs=0.05)

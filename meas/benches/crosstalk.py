@@ -68,31 +68,37 @@ def steps_figures(wave, steps):
 
 
 def recovery_figures(wave, steps):
-    """Slowest recovery of the mid-string coarse nodes, in ns, over every full-scale step."""
+    """Slowest recovery of the mid-string coarse nodes, in ns, over the full-scale steps and over every
+    segment change."""
     time = wave["time"]
-    slowest = 0.0
+    nodes = [common.vector(wave, f"v(xdut.xladder.{node})") for node in COARSE_NODES]
+    full_scale, any_change = 0.0, 0.0
     for moving, role in steps.items():
         for before, after, load_cycle, end_cycle in role:
-            if {before, after} != {0, 255}:
+            if before // 16 == after // 16:
                 continue
             switch = stimulus.switch_ns(load_cycle)
             stop = stimulus.change_ns(end_cycle)
-            times = [recovery_ns(time, common.vector(wave, f"v(xdut.xladder.{node})"), switch, stop)
-                     for node in COARSE_NODES]
-            print(f"recovery_{moving}_{before}_{after}_ns = {max(times):.3f}")
-            slowest = max(slowest, *times)
-    return slowest
+            slowest = max(recovery_ns(time, node, switch, stop) for node in nodes)
+            print(f"recovery_{moving}_{before}_{after}_ns = {slowest:.3f}")
+            any_change = max(any_change, slowest)
+            if {before, after} == {0, 255}:
+                full_scale = max(full_scale, slowest)
+    return full_scale, any_change
 
 
 def modes_figures(wave, modes):
-    """{(mode, holding channel): (peak, settled change)} over the other channel's wake-ups and power-downs."""
+    """{(mode, holding channel): (peak, settled change)} over the other channel's wake-ups and power-downs,
+    with VREFL's excursion in each printed."""
     time = wave["time"]
+    vrefl = common.vector(wave, "v(vrefl)")
     figures = {}
     for changing, mode, start_cycle, end_cycle in modes:
         holding = "b" if changing == "a" else "a"
         out = common.vector(wave, f"v(out{holding})")
-        figures[(mode, holding)] = excursion_lsb(time, out, stimulus.change_ns(start_cycle),
-                                                 stimulus.change_ns(end_cycle))
+        start, stop = stimulus.change_ns(start_cycle), stimulus.change_ns(end_cycle)
+        figures[(mode, holding)] = excursion_lsb(time, out, start, stop)
+        print(f"vrefl_{mode}_{changing}_lsb = {excursion_lsb(time, vrefl, start, stop)[0]:.3f}")
     return figures
 
 
@@ -109,9 +115,12 @@ def main():
         shift = max(modes[(mode, channel)][1] for channel in common.CHANNELS)
         print(f"{mode}_settled_lsb = {shift:.4f}")
 
-    slowest = recovery_figures(wave, steps)
-    print(f"coarse_recovery_ns = {slowest:.3f}")
-    print(f"quiet_tap_edge = {quiet_tap_edge(slowest)}")
+    # the quiet tap's hold: full-scale steps, and any segment change
+    full_scale, any_change = recovery_figures(wave, steps)
+    print(f"coarse_recovery_ns = {full_scale:.3f}")
+    print(f"quiet_tap_edge = {quiet_tap_edge(full_scale)}")
+    print(f"segment_recovery_ns = {any_change:.3f}")
+    print(f"quiet_tap_edge_segment = {quiet_tap_edge(any_change)}")
     common.print_run_time()
 
 

@@ -24,6 +24,17 @@ def rise_lsb(time, out, fall_ns, stop_ns, least_v=64 * common.LSB_V):
     return float(max(out[inside].max() - before, 0.0) / common.LSB_V)
 
 
+def excursion(time, values):
+    """Largest distance from the level before each reset, over every reset, in volts."""
+    peaks = []
+    for _, _, fall, release in stimulus.reset_times():
+        start, stop = stimulus.change_ns(fall), stimulus.change_ns(release)
+        before = common.mean_over(time, values, start - SETTLED_NS, start)
+        inside = (time >= start) & (time <= stop)
+        peaks.append(numpy.abs(values[inside] - before).max())
+    return float(max(peaks))
+
+
 def main():
     wave = common.waveforms("reset")
     time = wave["time"]
@@ -36,14 +47,11 @@ def main():
             figures[channel].append(rise)
     common.print_worse("rise_lsb", {channel: max(values) for channel, values in figures.items()}, 3)
 
-    vrefl = common.vector(wave, "v(vrefl)")
-    peaks = []
-    for _, _, fall, release in stimulus.reset_times():
-        start, stop = stimulus.change_ns(fall), stimulus.change_ns(release)
-        before = common.mean_over(time, vrefl, start - SETTLED_NS, start)
-        inside = (time >= start) & (time <= stop)
-        peaks.append(numpy.abs(vrefl[inside] - before).max())
-    print(f"vrefl_excursion_mv = {max(peaks) * 1e3:.4f}")
+    # what the reset does to VREFL and the coarse midpoint
+    vrefl = excursion(time, common.vector(wave, "v(vrefl)"))
+    print(f"vrefl_excursion_mv = {vrefl * 1e3:.4f}")
+    midpoint = excursion(time, common.vector(wave, "v(xdut.xladder.c8)"))
+    print(f"c8_excursion_lsb = {midpoint / common.LSB_V:.4f}")
     common.print_run_time()
 
 

@@ -169,10 +169,17 @@ CROSSTALK_PDOWN_WINDOW = OFF_CYCLE + 6
 CROSSTALK_WAKE_WINDOW = APPLY_CYCLE + 9
 CROSSTALK_SWAP_HOLD = 12
 CROSSTALK_QUIET = 128
-# Steps of the moving channel, each held 7 cycles: full scale both ways, onto the quiet channel's
-# segment (8) from below and above, off it to each side, and a tap change inside it.
-CROSSTALK_HOLD = 7
+# Steps of the moving channel: full scale both ways, onto the quiet channel's segment (8) from below
+# and above, off it to each side, and a tap change inside it. While both channels sit on one
+# segment, the moving buffer's input current flows into the shared coarse nodes until it has
+# settled, so a step onto a mid-string tap is held as long as in the settle bench.
+CROSSTALK_HOLD = 8
+CROSSTALK_MID_HOLD = 13
 CROSSTALK_MOVES = {"a": [0, 255, 136, 127, 144, 129, 128], "b": [0, 255, 0, 136, 127, 144, 129, 128]}
+
+
+def _crosstalk_hold(code):
+    return CROSSTALK_MID_HOLD if code % 16 in (7, 8) else CROSSTALK_HOLD
 
 
 def crosstalk_modes():
@@ -195,7 +202,7 @@ def crosstalk_steps():
     steps = {}
     code = {"a": CROSSTALK_WAKE_CODE, "b": CROSSTALK_QUIET}
     for channel in CHANNELS:
-        plan = [(target, CROSSTALK_HOLD) for target in CROSSTALK_MOVES[channel]]
+        plan = [(target, _crosstalk_hold(target)) for target in CROSSTALK_MOVES[channel]]
         steps[channel] = _role_steps(code[channel], cycle, plan)
         cycle = steps[channel][-1][3]
     return steps
