@@ -35,6 +35,13 @@ def test_analysis_time_from_the_log():
     assert common.run_seconds(NGSPICE_TAIL + NGSPICE_TAIL.replace("212.417", "3.5")) == pytest.approx(3.5)
 
 
+def test_analysis_time_from_a_bench_log():
+    text = (ROOT / "tests" / "cases" / "crosstalk_run_tail.log").read_text()
+    assert common.run_seconds(text) == pytest.approx(1208.46)
+    # a log cut before ngspice finished has no time
+    assert common.run_seconds(text.split("Total")[0]) is None
+
+
 def test_log_without_analysis_time():
     assert common.run_seconds("Total analysis time (seconds) =\n") is None
     assert common.run_seconds(NGSPICE_TAIL.replace("Total", "Partial")) is None

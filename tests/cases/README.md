@@ -13,6 +13,7 @@
 | flow_antennas.rpt | antenna report after routing, two violating nets | written by hand in check_antennas' format |
 | flow_route.log | routing log excerpt whose last counts are 2 DRC violations and 2 antenna nets | written by hand from a routing log |
 | flow_timing.log | timing session log, setup slack 0.3289 ns and hold slack -0.0421 ns | the start of a slow-corner session, hold slack edited |
+| crosstalk_run_tail.log | the last lines of ngspice's log of the crosstalk bench at typ, with its analysis time of 1208.46 s | `tail -8 run.log` of `signoff sim signoff/vdac.toml crosstalk --corner typ` |
 
 The files use the suffix .spiceraw because the project ignores *.raw, which is kept for simulation output.
 Truncated and garbled raw files and flow reports are made by the tests themselves in a temporary folder, and cut or garbled logs in memory.
