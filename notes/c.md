@@ -69,13 +69,13 @@ land. The crosstalk rows are judged only after the repaired core lands.
 
 | Figure | typ | slow_hot | slow_cold | Limit |
 |---|---|---|---|---|
-| crosstalk.peak_lsb | 3.197 | SH_PEAK | SC_PEAK | 2 |
-| crosstalk.settled_lsb | 0.0618 | SH_SETTLED | SC_SETTLED | 0.25 |
-| crosstalk.wake_lsb | 8.474 | SH_WAKE | SC_WAKE | 2 (own row) |
-| crosstalk.pdown_lsb | 1.367 | SH_PDOWN | SC_PDOWN | 2 (own row) |
-| crosstalk.coarse_recovery_ns | 18.33 | SH_REC | SC_REC | |
-| crosstalk.segment_recovery_ns | 44.48 | SH_SEG | SC_SEG | |
-| reset.rise_lsb | 60.37 | SH_RESET | | 4 (own row) |
+| crosstalk.peak_lsb | 3.197 | 3.374 | 3.692 | 2 |
+| crosstalk.settled_lsb | 0.0618 | 0.0614 | 0.0620 | 0.25 |
+| crosstalk.wake_lsb | 8.474 | 5.635 | 8.625 | 2 (own row) |
+| crosstalk.pdown_lsb | 1.367 | 1.248 | 1.326 | 2 (own row) |
+| crosstalk.coarse_recovery_ns | 18.33 | 21.69 | 20.23 | |
+| crosstalk.segment_recovery_ns | 44.48 | 52.94 | 50.33 | |
+| reset.rise_lsb | 60.37 | 68.01 | | 4 (own row) |
 | function.error_lsb | 0.1038 | 0.1271 | | 1 |
 | function.clamp_lsb | 3.691 | 2.894 | | 4 |
 | settle.up_ns / down_ns | 39.36 / 43.63 | 45.68 / 51.53 | | 100 |
@@ -85,28 +85,30 @@ land. The crosstalk rows are judged only after the repaired core lands.
 | wake.clamp_lsb | 3.691 | 2.894 | | 4 |
 | pdown.ivdda_ua | 0.3385 | 0.2403 | | 2 |
 | pdown.clamp_lsb | 3.691 | 2.894 | | 4 |
-| supply.ivdda_ua | 0.0471 | SH_SUPPLY | | 2 |
-| supply.clamp_lsb | 2.719 | SH_SUPPLY_CLAMP | | 4 |
+| supply.ivdda_ua | 0.0471 | 0.0425 | | 2 |
+| supply.clamp_lsb | 2.719 | 3.756 | | 4 |
 
 The peak comes from the steps onto the quiet channel's segment (255 to 136 and 0 to 136). The moving
 channel's end buses land on C8 and C9, which jump by about 40 LSB at typ, and the shared segment then
 follows the moving buffer's own settling through its input current. The coarse nodes are within
-0.25 LSB of their level 44 ns after the switch edge, so the quiet tap, which closes on the second
-rising edge, sees about 3 LSB. Full-scale steps recover in 18 ns at typ and move the quiet channel
-by at most 0.85 LSB. Note that 18 ns is already past the second rising edge (15 ns after the
-switch edge), so QuietHoldCycles = 2 is short by one cycle at typ.
+0.25 LSB of their level 44 to 53 ns after the switch edge, so the quiet tap, which closes on the
+second rising edge, sees about 3 LSB. Every other step moves the quiet channel by at most 0.87 LSB.
+Full-scale steps recover in 18 to 22 ns, which is already past the second rising edge (15 ns after
+the switch edge), so QuietHoldCycles = 2 is one cycle short at every corner run. The post script
+prints the edge that each recovery asks for (quiet_tap_edge, 3, and quiet_tap_edge_segment, 5 at
+typ and 6 at the slow corners).
 
-The wake figure is the clamp meeting the running buffer (VREFL moves 13.5 LSB at typ). Power-down
-moves VREFL by 24 LSB through the code-zero step, and the quiet channel by 1.37 LSB.
+The wake figure is the clamp meeting the running buffer (VREFL moves 9.8 to 14.5 LSB). Power-down
+moves VREFL by 18 to 24 LSB through the code-zero step, and the quiet channel by 1.25 to 1.37 LSB.
 
-The reset figure repeats the known case: gn falls before gp, and OUT rises about 60 LSB at both codes.
-With one RST_N, both channels' charge lands in VREFL at once (180 mV at typ, C8 27 LSB).
+The reset figure repeats the known case: gn falls before gp, and OUT rises 60 LSB (typ) to 68 LSB
+(slow_hot) at both codes. With one RST_N, both channels' charge lands in VREFL at once (180 mV at typ, C8 27 LSB).
 
 ## Pending rows and failure notes
 
 - `vdac:spec:crosstalk_wake`, `vdac:spec:crosstalk_pdown` and `vdac:spec:reset_rise` stand in
   signoff/pending until the repaired core lands, with the figures above as the old core's.
-- `vdac:spec:crosstalk_peak` moves from "not built yet" to unmet (3.2 LSB at typ on the old core).
+- `vdac:spec:crosstalk_peak` moves from "not built yet" to unmet (3.2 to 3.7 LSB on the old core).
   The cause is the shared segment's recovery when the other channel lands on it, which a longer
   quiet hold (five edges at typ) or less input charge from the moving buffer would cure.
 - `reset_while_driving` in signoff/pending is now read by the row reset_rise.
@@ -123,11 +125,11 @@ LSB and 0.03 ns against a run with trtol at 1 (1.454 against 1.449 LSB glitch, 3
 |---|---|---|---|
 | function | 2060 ns | 810 s | 872 s |
 | settle | 2240 ns | 917 s | 958 s |
-| crosstalk | 2820 ns | 1209 s | SH_XT_TIME |
+| crosstalk | 2820 ns | 1209 s | 1044 s |
 | wake | 460 ns | 139 s | 104 s |
 | pdown | 720 ns | 187 s | 173 s |
-| reset | 830 ns | 237 s | SH_RESET_TIME |
-| supply | 8.4 us | 289 s | SH_SUPPLY_TIME |
+| reset | 830 ns | 237 s | 261 s |
+| supply | 8.4 us | 289 s | 222 s |
 
 The times are ngspice's analysis time (sim_s in each log), with three of our runs and other work
 on the machine. The two-channel macro runs at about 2.5 ns of simulated time a second, a third of
