@@ -67,39 +67,39 @@ All figures below come from `signoff sim signoff/vdac.toml BENCH --corner CORNER
 on the extracted core (built by `make layout`) with the schematic ladder, before the core repairs
 land. The crosstalk rows are judged only after the repaired core lands.
 
-| Figure | typ | slow_hot | slow_cold | Limit |
-|---|---|---|---|---|
-| crosstalk.peak_lsb | 3.197 | 3.374 | 3.692 | 2 |
-| crosstalk.settled_lsb | 0.0618 | 0.0614 | 0.0620 | 0.25 |
-| crosstalk.wake_lsb | 8.474 | 5.635 | 8.625 | 2 (own row) |
-| crosstalk.pdown_lsb | 1.367 | 1.248 | 1.326 | 2 (own row) |
-| crosstalk.coarse_recovery_ns | 18.33 | 21.69 | 20.23 | |
-| crosstalk.segment_recovery_ns | 44.48 | 52.94 | 50.33 | |
-| reset.rise_lsb | 60.37 | 68.01 | | 4 (own row) |
-| function.error_lsb | 0.1038 | 0.1271 | | 1 |
-| function.clamp_lsb | 3.691 | 2.894 | | 4 |
-| settle.up_ns / down_ns | 39.36 / 43.63 | 45.68 / 51.53 | | 100 |
-| settle.mid_up_ns / mid_down_ns | 65.80 / 65.99 | 79.60 / 80.36 | | 100 |
-| settle.glitch_lsb | 1.449 | 1.095 | | 4 |
-| wake.wake_ns | 345.2 | 345.2 | | 500 |
-| wake.clamp_lsb | 3.691 | 2.894 | | 4 |
-| pdown.ivdda_ua | 0.3385 | 0.2403 | | 2 |
-| pdown.clamp_lsb | 3.691 | 2.894 | | 4 |
-| supply.ivdda_ua | 0.0471 | 0.0425 | | 2 |
-| supply.clamp_lsb | 2.719 | 3.756 | | 4 |
+| Figure | typ | slow_hot | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| crosstalk.peak_lsb | 3.197 | 3.374 | 3.692 | 2.780 | 2 |
+| crosstalk.settled_lsb | 0.0618 | 0.0614 | 0.0620 | 0.0614 | 0.25 |
+| crosstalk.wake_lsb | 8.474 | 5.635 | 8.625 | 8.107 | 2 (own row) |
+| crosstalk.pdown_lsb | 1.367 | 1.248 | 1.326 | 1.811 | 2 (own row) |
+| crosstalk.coarse_recovery_ns | 18.33 | 21.69 | 20.23 | 17.56 | |
+| crosstalk.segment_recovery_ns | 44.48 | 52.94 | 50.33 | 39.43 | |
+| reset.rise_lsb | 60.37 | 68.01 | 64.82 | 54.40 | 4 (own row) |
+| function.error_lsb | 0.1038 | 0.1271 | | | 1 |
+| function.clamp_lsb | 3.691 | 2.894 | | | 4 |
+| settle.up_ns / down_ns | 39.36 / 43.63 | 45.68 / 51.53 | | | 100 |
+| settle.mid_up_ns / mid_down_ns | 65.80 / 65.99 | 79.60 / 80.36 | | | 100 |
+| settle.glitch_lsb | 1.449 | 1.095 | | | 4 |
+| wake.wake_ns | 345.2 | 345.2 | | | 500 |
+| wake.clamp_lsb | 3.691 | 2.894 | | | 4 |
+| pdown.ivdda_ua | 0.3385 | 0.2403 | | | 2 |
+| pdown.clamp_lsb | 3.691 | 2.894 | | | 4 |
+| supply.ivdda_ua | 0.0471 | 0.0425 | | | 2 |
+| supply.clamp_lsb | 2.719 | 3.756 | | | 4 |
 
 The peak comes from the steps onto the quiet channel's segment (255 to 136 and 0 to 136). The moving
 channel's end buses land on C8 and C9, which jump by about 40 LSB at typ, and the shared segment then
 follows the moving buffer's own settling through its input current. The coarse nodes are within
-0.25 LSB of their level 44 to 53 ns after the switch edge, so the quiet tap, which closes on the
-second rising edge, sees about 3 LSB. Every other step moves the quiet channel by at most 0.87 LSB.
-Full-scale steps recover in 18 to 22 ns, which is already past the second rising edge (15 ns after
+0.25 LSB of their level 39 to 53 ns after the switch edge, so the quiet tap, which closes on the
+second rising edge, sees 2.6 to 3.7 LSB. Every other step moves the quiet channel by at most 0.87 LSB.
+Full-scale steps recover in 17.6 to 21.7 ns, which is already past the second rising edge (15 ns after
 the switch edge), so QuietHoldCycles = 2 is one cycle short at every corner run. The post script
 prints the edge that each recovery asks for (quiet_tap_edge, 3, and quiet_tap_edge_segment, 5 at
-typ and 6 at the slow corners).
+typ and fast_hot, 6 at the slow corners).
 
 The wake figure is the clamp meeting the running buffer (VREFL moves 9.8 to 14.5 LSB). Power-down
-moves VREFL by 18 to 24 LSB through the code-zero step, and the quiet channel by 1.25 to 1.37 LSB.
+moves VREFL by 18 to 28 LSB through the code-zero step, and the quiet channel by 1.25 to 1.81 LSB.
 
 The reset figure repeats the known case: gn falls before gp, and OUT rises 60 LSB (typ) to 68 LSB
 (slow_hot) at both codes. With one RST_N, both channels' charge lands in VREFL at once (180 mV at typ, C8 27 LSB).
@@ -118,7 +118,7 @@ The reset figure repeats the known case: gn falls before gp, and OUT rises 60 LS
 ngspice lowers trtol to 1 whenever the circuit holds an XSPICE device, so every deck with the
 controller sets `xtrtol=7`, which restores the default. With KLU this gave 81 s against 131 s of
 analysis for the first 250 ns of the reset deck at typ. The settle figures moved by at most 0.005
-LSB and 0.03 ns against a run with trtol at 1 (1.454 against 1.449 LSB glitch, 39.40 against
+LSB and 0.04 ns against a run with trtol at 1 (1.454 against 1.449 LSB glitch, 39.40 against
 39.36 ns up).
 
 | Bench | Simulated | typ | slow_hot |
@@ -133,10 +133,10 @@ LSB and 0.03 ns against a run with trtol at 1 (1.454 against 1.449 LSB glitch, 3
 
 The times are ngspice's analysis time (sim_s in each log), with three of our runs and other work
 on the machine. The two-channel macro runs at about 2.5 ns of simulated time a second, a third of
-the single-channel rate, so the budget of about 240 s a corner is met only by wake, pdown and reset.
-These seven benches take about 3800 s a corner, so some 250 core-minutes over four corners, which on
-its own is more than 25 minutes on 8 cores. The crosstalk bench is also close to signoff's 30-minute
-time-out for one run at the slow corners.
+the single-channel rate, so the budget of about 240 s a corner is met only by wake and pdown, with
+reset close to it. These seven benches take about 3800 s a corner, so some 250 core-minutes over
+four corners, which on its own is more than 25 minutes on 8 cores. The crosstalk bench also uses
+two thirds of signoff's 30-minute time-out for one run.
 
 ## For other files
 
