@@ -92,7 +92,7 @@ The peak comes from the steps onto the quiet channel's segment (255 to 136 and 0
 channel's end buses land on C8 and C9, which jump by about 40 LSB at typ, and the shared segment then
 follows the moving buffer's own settling through its input current. The coarse nodes are within
 0.25 LSB of their level 39 to 53 ns after the switch edge, so the quiet tap, which closes on the
-second rising edge, sees 2.6 to 3.7 LSB. Every other step moves the quiet channel by at most 0.87 LSB.
+second rising edge, sees 2.6 to 3.7 LSB. Every other step moves the quiet channel by at most 1.27 LSB (127 to 144 at fast_hot).
 Full-scale steps recover in 17.6 to 21.7 ns, which is already past the second rising edge (15 ns after
 the switch edge), so QuietHoldCycles = 2 is one cycle short at every corner run. The post script
 prints the edge that each recovery asks for (quiet_tap_edge, 3, and quiet_tap_edge_segment, 5 at
