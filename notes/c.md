@@ -58,7 +58,7 @@ the applied code or the bias-off has settled, and its settled level is the mean 
 
 A step onto a mid-string tap is held 13 cycles, as in the settle bench. While both channels sit on
 one segment, the moving buffer's input current flows into the shared coarse nodes until that buffer
-has settled (about 66 ns at typ), and with an 8-cycle hold the quiet channel read 0.38 LSB of
+has settled (about 66 ns at typ), and with a 7-cycle hold the quiet channel read 0.38 LSB of
 settled change where the settled shift is 0.06 LSB.
 
 ## Figures on the old core
