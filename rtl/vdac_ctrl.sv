@@ -150,6 +150,9 @@ module vdac_ctrl_channel (
   logic [15:0] tap_decoded;
   logic [3:0]  segment;
   logic [3:0]  tap;
+  logic        tap_pending, applied, reset_copy;
+  logic        rise_enable, fall_enable;
+  logic        clk_n, clk_rise, clk_fall;
 
   // sequencer
   assign count_next = count + 6'd1;
@@ -276,10 +279,40 @@ module vdac_ctrl_channel (
   assign coarse_change = apply && coarse_decoded != coarse_rise;
   assign tap_open      = coarse_change || (hold && active_next);
 
+  // clock gates
+  // The 82 enable flops of a channel change only on an applied code and on the
+  // cycle after a tap opens, yet their clock pins took most of the controller's
+  // power, so each edge's group runs on a gated clock. The falling-edge group is
+  // enabled on the cycle after an applied code, and on its first edge after a
+  // reset, which must load the copies that reset cleared.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      tap_pending <= 1'b0;
+      applied     <= 1'b0;
+    end else begin
+      tap_pending <= tap_open;
+      applied     <= apply;
+    end
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_copy <= 1'b1;
+    else
+      reset_copy <= 1'b0;
+  end
+
+  assign rise_enable = apply || tap_open || tap_pending;
+  assign fall_enable = applied || reset_copy;
+  assign clk_n       = ~clk;
+
+  vdac_clock_gate rise_gate (.clk, .enable(rise_enable), .gated(clk_rise));
+  vdac_clock_gate fall_gate (.clk(clk_n), .enable(fall_enable), .gated(clk_fall));
+
   // rising-edge enables
   // An open tap keeps its next index in tap_target, which the falling-edge copy
   // takes at once and the rising-edge enables at the first edge without tap_open.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_rise or negedge rst_n) begin
     if (!rst_n) begin
       coarse_rise <= 17'b11;
       tap_rise    <= 16'b1;
@@ -296,7 +329,7 @@ module vdac_ctrl_channel (
   // Reset clears the falling-edge copy rather than loading code zero, so every
   // switch opens at once and none can close until the first falling edge after
   // RST_N is released.
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_fall or negedge rst_n) begin
     if (!rst_n) begin
       coarse_fall <= '0;
       tap_fall    <= '0;
@@ -310,5 +343,29 @@ module vdac_ctrl_channel (
   // reaches a switch.
   assign sel_c = coarse_rise & coarse_fall;
   assign sel_f = tap_rise & tap_fall;
+
+endmodule
+
+// Latch-based clock gate: the kit's integrated cell in synthesis, its function
+// in simulation. The enable is taken while clk is low and held while it is high.
+
+module vdac_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 cell (.GCLK(gated), .CLK(clk), .GATE(enable));
+`else
+  logic latched;
+
+  always_latch begin
+    if (!clk)
+      latched = enable;
+  end
+
+  assign gated = clk & latched;
+`endif
 
 endmodule
