@@ -1,9 +1,11 @@
 vdac datasheet
 ==============
 
-vdac is an 8-bit voltage DAC macro on IHP SG13G2 with a buffered output from 1.2 to 2.2 V. A two-string
-resistor ladder sets the level, a class-AB buffer with pseudo-cascode compensation drives up to 2 pF, and
-a controller on sg13g2_stdcell registers the code, sequences wake-up and power-down and raises READY.
+vdac is an 8-bit voltage DAC macro on IHP SG13G2 with two buffered outputs from 1.2 to 2.2 V, one for a
+varactor line and one for a gain-control line. One coarse resistor string is shared by both channels,
+and each channel has its own fine string, its own class-AB buffer with pseudo-cascode compensation,
+which drives up to 2 pF, and its own power-down. A controller on sg13g2_stdcell holds both code
+registers, sequences each channel's wake-up and power-down on its own EN and raises its READY.
 
 The figures here come from one whole run of ``signoff run signoff/vdac.toml``, unless a line names
 another run. In that run the core (buffer, bias, clamp and power-down switches) is simulated from its
@@ -33,14 +35,14 @@ Pins
      - input
      - 2.2 V, 1.2 V
      - ends of the coarse string, 125 uA of string current
-   * - IBIAS
+   * - IBIASA, IBIASB
      - input
-     - 10 uA into the pin
-     - bias reference, opened in power-down
-   * - OUT
+     - 10 uA into each pin
+     - bias reference of channel A and of channel B, each opened in its channel's power-down
+   * - OUTA, OUTB
      - output
      - 1.2 to 2.2 V
-     - buffered output, up to 2 pF
+     - buffered outputs of channels A and B, up to 2 pF each
    * - CLK
      - input
      - VDDD
@@ -48,19 +50,35 @@ Pins
    * - RST_N
      - input
      - VDDD
-     - asynchronous reset, active low, released synchronously to CLK
-   * - EN
+     - asynchronous reset of both channels, active low, released synchronously to CLK
+   * - ENA, ENB
      - input
      - VDDD
-     - power-up request, synchronous to CLK
-   * - LOAD, CODE[7:0]
+     - power-up request of channel A and of channel B, synchronous to CLK
+   * - LOAD, ADDR[1:0], CODE[7:0]
      - input
      - VDDD
-     - CODE is stored on a rising CLK edge with LOAD high
-   * - READY
+     - CODE is written to the register that ADDR selects on a rising CLK edge with LOAD high
+   * - READYA, READYB
      - output
      - VDDD
-     - high once OUT follows the stored code after wake-up
+     - high once the channel's output follows its code register after wake-up
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - ADDR
+     - Register
+     - Reset value
+   * - 0
+     - code of channel A, CODE[7:0]
+     - 0
+   * - 1
+     - code of channel B, CODE[7:0]
+     - 0
+   * - 2, 3
+     - reserved for the gain trim of channels A and B; a write changes nothing
+     - 0
 
 Operation
 ---------
@@ -104,10 +122,12 @@ LOAD, READY rises 345 ns after the EN edge at every corner.
      - READY low, code zero applied
    * - m + 8
      - CLAMP high, once the step down has settled
-   * - m + 9
-     - BUF_EN low
-   * - m + 10
+   * - m + 11
+     - BUF_EN low, once the clamp's gate is fully up
+   * - m + 12
      - BIAS_EN low, the IBIAS pin opened
+
+Each channel runs these sequences on its own EN, with its own READY, whatever the other channel does.
 
 .. image:: wake.png
    :width: 90%

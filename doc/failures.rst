@@ -124,6 +124,17 @@ Controller bench lost its vectors after linearize
    ``linearize`` opens a new plot, and vectors made with ``let`` before it were no longer found. It
    now runs right after ``tran``, ahead of every measurement.
 
+Two-channel controller over the power budget
+   With both channels the synthesised controller has 210 flops, and at transistor level it drew
+   448 to 473 uA from VDDD over the first cycles of wake-up (0.54 mW at typ, power bench), with
+   both cores at mid-scale the macro came to 3.10 mW against 2.5. Almost all of it was the clock
+   pins of the 164 enable flops, which change only when a code is applied. Each channel's
+   rising-edge and falling-edge groups now run on a kit latch-based clock gate
+   (sg13g2_lgcp_1), enabled on an applied code, on the cycle after a tap opens and on the first
+   falling edge after reset. The controller fell to 0.15 mW in the same run. An Icarus bench
+   that drove the old and the gated RTL side by side with 200000 cycles of random loads, ENs and
+   resets found no difference on any output.
+
 Real-number model
 -----------------
 
