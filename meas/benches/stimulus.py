@@ -351,6 +351,11 @@ def levels(events):
 
 def pwl_include(name):
     events, end = SCHEDULES[name]()
+    return pwl_text(events, end, name)
+
+
+def pwl_text(events, end, name):
+    """Sources of the host inputs, each through SOURCE_OHM, for a schedule of events."""
     lines = [f"* host stimulus of bench {name}, written by meas/benches/stimulus.py",
              f".param tstop_ns={end * PERIOD_NS:g}",
              f"vclk clk_src 0 pulse(0 {{vddd}} {CLOCK_DELAY_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
