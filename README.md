@@ -1,38 +1,43 @@
 # vdac
 
-vdac is an 8-bit voltage DAC macro for a radio transceiver on IHP SG13G2. It sets varactor tuning and
-baseband gain-control voltages between VREFL (1.2 V) and VREFH (2.2 V), settles a full-scale step into
-2 pF well inside 100 ns, and powers down between bursts. The analog part runs on the kit's sg13_hv devices
-from a 3.0 to 3.6 V supply (VDDA), and a SystemVerilog controller on sg13g2_stdcell runs from 1.2 V (VDDD)
-at 100 MHz.
+vdac is an 8-bit voltage DAC macro with two output channels for a radio transceiver on IHP SG13G2. It
+sets a varactor tuning voltage and a baseband gain-control voltage between VREFL (1.2 V) and VREFH
+(2.2 V), settles a full-scale step into 2 pF well inside 100 ns, and powers each channel down between
+bursts on its own. The analog part runs on the kit's sg13_hv devices from a 3.0 to 3.6 V supply (VDDA),
+and a SystemVerilog controller on sg13g2_stdcell runs from 1.2 V (VDDD) at 100 MHz.
 
-Two resistor strings make the levels. A coarse string of 16 rppd units picks a segment, and a floating
-fine string of 16 units is switched across it by transmission gates. On odd segments the fine code is
-inverted, so one end of the fine string stays on its shared node at each segment boundary. A unity-gain
-class-AB buffer drives the output. It is compensated through a pseudo-cascode: C2 goes from OUT to the
-low-impedance node inside the split PMOS mirror, C1 from OUT to the first-stage output, with
-C2/C1 = 2 (2.1 pF and 1.05 pF of cap_cmim, chosen with the sweep and whole-macro runs of
-doc/c2c1.rst). Level shifters
-carry the 1.2 V controls to VDDA, a VDDD detector holds them in a safe state while VDDD is absent, a
-mirrored bias takes 10 uA from the IBIAS pin, and a clamp holds OUT at VREFL while powered down. The
-core (buffer, bias, clamp and power-down switches) is drawn, and every bench simulates its extracted
-layout.
+Two resistor strings make each channel's levels. A coarse string of 16 rppd units, shared by both
+channels, picks a segment, and each channel's floating fine string of 16 units is switched across it by
+its own transmission gates. On odd segments the fine code is inverted, so one end of the fine string
+stays on its shared node at each segment boundary. Each channel has a unity-gain class-AB buffer
+compensated through a pseudo-cascode: C2 goes from OUT to the low-impedance node inside the split PMOS
+mirror, C1 from OUT to the first-stage output, with C2/C1 = 2 (2.1 pF and 1.05 pF of cap_cmim, chosen
+with the sweep and whole-macro runs of doc/c2c1.rst). Level shifters carry the 1.2 V controls to VDDA,
+a VDDD detector holds them in a safe state while VDDD is absent, each core mirrors 10 uA from its own
+IBIAS pin, and a clamp holds each OUT at VREFL while its channel is powered down. The clamp has a strong
+section for the buffer's own turn-on and turn-off and a weak one while buffer and clamp agree, so a
+channel's mode changes leave VREFL, and with it the other channel, nearly still. Every tap switch of
+both channels opens when either channel changes segment, and the quiet channel's tap closes a full
+cycle after the new end switches, once the shared coarse nodes have recovered. The core (buffer,
+bias, clamp and power-down switches) is drawn, one layout serves both channels, and every bench
+simulates its extracted layout.
 
 ```
- CODE[7:0] LOAD EN CLK RST_N                         VREFH
-      |                                                |
- +----v--------------+  sel_c[16:0]   +---------+  +---+-----------+
- | vdac_ctrl (SV)    |--sel_f[15:0]-->| 36 level|->| coarse string |--17 end switches--+ EA, EB
- | code register,    |  bias_en       | shifters|  | 16 x 500 ohm  |                   |
- | decoder, wake-up  |  buf_en        +---------+  +---+-----------+   fine string ----+
- | and power-down,   |  clamp              |           |               1/2 + 15 + 1/2 x 8 kohm
- | ready counter     |                     |         VREFL                    | 16 taps
- +---------+---------+                     |                       16 tap switches
-      READY                                v                                  | tap bus
-                            +---------------------------------------------------+
-            IBIAS --------->| vdac_core: bias mirrors, buffer with C1 and C2,   |--> OUT (2 pF)
-                            | clamp to VREFL, power-down switches               |
-                            +---------------------------------------------------+
+ CODE[7:0] ADDR[1:0] LOAD ENA ENB CLK RST_N                 VREFH
+      |                                                       |
+ +----v--------------+  A: sel_c, sel_f  +----------+  +-----+---------+
+ | vdac_ctrl (SV)    |  B: sel_c, sel_f  | 72 level |->| coarse string |--17 end switches A--+ fine string A
+ | code registers,   |  bias_en_a/b      | shifters |  | 16 x 500 ohm  |--17 end switches B--+ fine string B
+ | two decoders,     |  buf_en_a/b      +----------+  +-----+---------+     16 taps each, tap bus A, B
+ | wake-up and       |  clamp_a/b            |              |
+ | power-down each   |                       |            VREFL
+ +---------+---------+                       v
+    READYA READYB        +------------------------------------------+
+           IBIASA ------>| vdac_core A: bias, buffer, C1 and C2,    |--> OUTA (2 pF)
+                         | strong and weak clamp to VREFL           |
+                         +------------------------------------------+
+           IBIASB ------>| vdac_core B, the same drawn cell         |--> OUTB (2 pF)
+                         +------------------------------------------+
 ```
 
 ## Results
