@@ -1,26 +1,27 @@
 * whole-macro testbench: supplies, references, bias sources, loads and the controller
-vvdda vdda 0 {vdd}
-* VDDD comes up over the first 3 ns. The operating point then sees VDDD absent, so the
-* core's VDDD detector holds the clamp closed and OUT at VREFL, as after a real power-up;
-* with VDDD present the controller's outputs would still be low there, before its reset
-* takes hold, and OUT would start undefined.
-vvddd vddd 0 pwl(0 0 1n 0 3n {vddd})
+* Every supply, reference and bias source starts at zero and comes up over the first 10 ns,
+* VDDD after them (12 to 14 ns), all before RST_N is released at 20 ns. The operating point
+* is then the unpowered macro. With VDDA up and VDDD absent it sat on a knife edge with the
+* repaired core (the gn_hold, bias and pon loop) and failed at some corners. While VDDD is
+* absent the VDDD detectors hold every clamp closed, so OUT follows VREFL up the ramp.
+vvdda vdda 0 pwl(0 0 10n {vdd})
+vvddd vddd 0 pwl(0 0 12n 0 14n {vddd})
 
 * references, each through 100 ohm
-vrefh_src vrefh_src 0 2.2
+vrefh_src vrefh_src 0 pwl(0 0 10n 2.2)
 rrefh vrefh_src vrefh 100
-vrefl_src vrefl_src 0 1.2
+vrefl_src vrefl_src 0 pwl(0 0 10n 1.2)
 rrefl vrefl_src vrefl 100
 
 * IBIASA and IBIASB, each from its own kit PMOS mirror on its own VDDA-level supply;
 * vibias_a and vibias_b count what each delivers
-vbias_sup_a bias_sup_a 0 {vdd}
-iref_a bias_ref_a 0 10u
+vbias_sup_a bias_sup_a 0 pwl(0 0 10n {vdd})
+iref_a bias_ref_a 0 pwl(0 0 10n 10u)
 xpref_a bias_ref_a bias_ref_a bias_sup_a bias_sup_a sg13_hv_pmos w=4u l=2u
 xpout_a bias_out_a bias_ref_a bias_sup_a bias_sup_a sg13_hv_pmos w=4u l=2u
 vibias_a bias_out_a ibiasa 0
-vbias_sup_b bias_sup_b 0 {vdd}
-iref_b bias_ref_b 0 10u
+vbias_sup_b bias_sup_b 0 pwl(0 0 10n {vdd})
+iref_b bias_ref_b 0 pwl(0 0 10n 10u)
 xpref_b bias_ref_b bias_ref_b bias_sup_b bias_sup_b sg13_hv_pmos w=4u l=2u
 xpout_b bias_out_b bias_ref_b bias_sup_b bias_sup_b sg13_hv_pmos w=4u l=2u
 vibias_b bias_out_b ibiasb 0

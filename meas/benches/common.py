@@ -87,8 +87,13 @@ def print_worse(name, figures, digits=4):
     return channel, value
 
 
-def print_clamp_hold(wave, after_ns=None):
-    """clamp_lsb of a whole-macro bench, each channel's shifted clamp gate against VDDA."""
+# supplies, references and VDDD up, and RST_N released, in the testbench harness
+POWERED_NS = 20.0
+
+
+def print_clamp_hold(wave, after_ns=POWERED_NS):
+    """clamp_lsb of a whole-macro bench, each channel's shifted clamp gate against VDDA, from the
+    end of the harness's power-up."""
     figures = {channel: clamp_hold_lsb(wave["time"], vector(wave, f"v(xdut.clamp_on_{channel})"),
                                        vector(wave, "v(vdda)"), vector(wave, f"v(out{channel})"),
                                        vector(wave, "v(vrefl)"), after_ns)
