@@ -7,8 +7,10 @@
 * 40 um2 each for offset; W/L 40 at 60 uA gives Vov about 0.16 V, for slew
 xm1 dio inn tail vss sg13_hv_nmos w=40u l=1u ng=8
 xm2 gp inp tail vss sg13_hv_nmos w=40u l=1u ng=8
-* twelve units of the bias diode, 120 uA; low Vdsat for headroom at code 0
-xmtail tail nbias vss vss sg13_hv_nmos w=48u l=1u ng=12
+* ten units of the bias diode, 100 uA; low Vdsat for headroom at code 0
+* Two channels at mid-scale must fit 2.5 mW, so the tail gave up two units. Slew keeps
+* above 37 V/us at the slow corners.
+xmtail tail nbias vss vss sg13_hv_nmos w=40u l=1u ng=10
 
 * split mirror load
 * source side in triode, drain side saturated; W/L 40 each keeps Vsg near 1 V at 60 uA
@@ -30,16 +32,16 @@ xmpab gn bp gp vdda sg13_hv_pmos w=4u l=0.5u ng=1
 * NMOS stack, 10 uA from pbias
 xmsn bn pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 xmdn1 bn bn bnmid vss sg13_hv_nmos w=2u l=0.6u ng=1
-* 1/18 of the NMOS output device
-xmdn2 bnmid bnmid vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+* 1/14 of the NMOS output device, for 140 uA of quiescent current
+xmdn2 bnmid bnmid vss vss sg13_hv_nmos w=2.6u l=0.6u ng=1
 
 * PMOS stack, 10 uA into nbias
 xmsp bp nbias vss vss sg13_hv_nmos w=4u l=1u ng=1
 xmdp1 bp bp bpmid vdda sg13_hv_pmos w=4u l=0.5u ng=1
-* 1/18 of the PMOS output device
-xmdp2 bpmid bpmid vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1
+* 1/14 of the PMOS output device
+xmdp2 bpmid bpmid vdda vdda sg13_hv_pmos w=5.2u l=0.5u ng=1
 
-* push-pull output, 180 uA quiescent for an output pole well above GBW at 2 pF
+* push-pull output, 140 uA quiescent for an output pole well above GBW at 2 pF
 xmpo out gp vdda vdda sg13_hv_pmos w=72u l=0.5u ng=12
 xmno out gn vss vss sg13_hv_nmos w=36u l=0.6u ng=6
 

@@ -195,7 +195,7 @@ def dummy():
 
 
 nmos_rows = [
-    Row([nmos(48, 1, 12, "tail", "nbias", "vss")]),
+    Row([nmos(40, 1, 10, "tail", "nbias", "vss")]),
     Row([dummy(), pair_b(), pair_a(), pair_a(), pair_b(), dummy()]),
     Row([dummy(), pair_a(), pair_b(), pair_b(), pair_a(), dummy()]),
     Row([
@@ -210,7 +210,7 @@ nmos_rows = [
         nmos(36, 0.6, 6, "out", "gn", "vss"),
         nmos(2, 0.6, 1, "gp", "bn", "gn"),
         nmos(2, 0.6, 1, "bn", "bn", "bnmid"),
-        nmos(2, 0.6, 1, "bnmid", "bnmid", "vss"),
+        nmos(2.6, 0.6, 1, "bnmid", "bnmid", "vss"),
         nmos(4, 0.6, 1, "gn", "gn_hold", "vss"),
         nmos(1, 0.6, 1, "bn", "buf_en_b", "vss"),
         nmos(192, 0.6, 32, "out", "clamp_gate", "vrefl"),
@@ -249,7 +249,7 @@ pmos_rows = [
         pmos(4, 0.5, 1, "gn", "bp", "gp"),
         pmos(4, 1, 1, "bn", "pbias", "vdda"),
         pmos(4, 0.5, 1, "bp", "bp", "bpmid"),
-        pmos(4, 0.5, 1, "bpmid", "bpmid", "vdda"),
+        pmos(5.2, 0.5, 1, "bpmid", "bpmid", "vdda"),
         pmos(1, 0.5, 1, "bp", "buf_en", "vdda"),
         pmos(1, 0.5, 1, "pc", "bias_en", "vdda"),
         pmos(1, 0.5, 1, "dio", "bias_en", "vdda"),
