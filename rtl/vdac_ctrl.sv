@@ -17,9 +17,10 @@ module vdac_ctrl (
 );
 
   // Rising edges, counted from the other channel's coarse change, at which a
-  // quiet channel's tap may close again. Two leave the coarse nodes 15 ns after
-  // the new end switches close.
-  localparam int unsigned QuietHoldCycles = 2;
+  // quiet channel's tap may close again. Three leave the coarse nodes 25 ns
+  // after the new end switches close; they need 18 to 22 ns to recover from a
+  // full-scale step.
+  localparam int unsigned QuietHoldCycles = 3;
 
   // addresses 2 and 3 are kept for the trim registers
   localparam logic [1:0] CodeAddressA = 2'd0;
