@@ -48,10 +48,10 @@ def test_host_file_holds_each_change(tmp_path):
     events, _ = stimulus.model_schedule()
     model.host_file(tmp_path / "steps.host", events)
     lines = {int(line.split()[0]): line.split()[1:] for line in (tmp_path / "steps.host").read_text().splitlines()}
-    assert lines[stimulus.MODEL_UP] == ["1", "1", "1", "255"]
-    assert lines[stimulus.MODEL_UP + 1] == ["1", "1", "0", "255"]
-    assert lines[stimulus.MODEL_DOWN] == ["1", "1", "1", "0"]
-    assert lines[stimulus.MODEL_MID] == ["1", "1", "1", str(stimulus.MODEL_MID_CODE)]
+    assert lines[stimulus.MODEL_UP] == ["1", "1", "0", "1", "0", "255"]
+    assert lines[stimulus.MODEL_UP + 1] == ["1", "1", "0", "0", "0", "255"]
+    assert lines[stimulus.MODEL_DOWN] == ["1", "1", "0", "1", "0", "0"]
+    assert lines[stimulus.MODEL_MID] == ["1", "1", "0", "1", "0", str(stimulus.MODEL_MID_CODE)]
 
 
 # tap resistance, lags and the clamp's fight from block waveforms
@@ -186,7 +186,7 @@ def settle_times(folder, figures, strings=FAST_STRINGS, sources=SOURCES):
     model.write_parameters(folder / model.PARAMETERS, figures, LEVELS, strings, sources)
     model.compile_model(folder, {})
     events, end = stimulus.model_schedule()
-    return model.step_times(*model.model_run(folder, "steps", events, end, 50, {}))
+    return model.step_times(*model.model_run(folder, "steps", events, end, 50, {})[:2])
 
 
 def test_model_settles_with_the_pole_at_crossover(tmp_path):
@@ -201,17 +201,17 @@ def test_model_settles_with_the_pole_at_crossover(tmp_path):
 
 
 def test_model_lags_each_code_by_its_own_constant(tmp_path):
-    # a fast loop behind a 20 ns tap bus at the mid-string code alone: 12 ns of string and 40 kohm into 200 fF
+    # a fast loop behind a 10 ns tap bus at the mid-string code alone: 6 ns of string and 20 kohm into 200 fF
     strings, sources = list(FAST_STRINGS), list(SOURCES)
-    strings[stimulus.MODEL_MID_CODE] = 12.0
-    sources[stimulus.MODEL_MID_CODE] = 40e3
+    strings[stimulus.MODEL_MID_CODE] = 6.0
+    sources[stimulus.MODEL_MID_CODE] = 20e3
     sources[0] = sources[255] = 1.0
     figures = parameters(gbw_low_mhz=5000.0, gbw_high_mhz=5000.0, input_ff=200.0)
     up, _, mid = settle_times(tmp_path, figures, strings, sources)
     mid_span = SPAN * stimulus.MODEL_MID_CODE / 255
     loop_ns = math.log(SPAN / (0.5 / 256)) / (2 * math.pi * 5e9) * 1e9
     assert up == pytest.approx(stimulus.PERIOD_NS + loop_ns, abs=0.15)
-    assert mid == pytest.approx(stimulus.PERIOD_NS + 20.0 * math.log(mid_span / (0.5 / 256)), abs=0.3)
+    assert mid == pytest.approx(stimulus.PERIOD_NS + 10.0 * math.log(mid_span / (0.5 / 256)), abs=0.3)
 
 
 def test_model_slews_at_its_slew_rates(tmp_path):

@@ -48,12 +48,6 @@ def power_up(code_a, code_b, en_cycle, channels="ab"):
     return events + loads(3, code_a, code_b) + enable(en_cycle, 1, channels)
 
 
-def _power_up(code, en_cycle):
-    """Channel A alone, in the single-channel form that the model bench's host file reads."""
-    first = {"rst_n": 0, "en": 0, "enb": 0, "load": 0, "addr": 0, "code": 0}
-    return [(0, first), (2, {"rst_n": 1})] + load(3, code) + [(en_cycle, {"en": 1})]
-
-
 # Sequence points, in cycles from the edge that sees EN change
 APPLY_CYCLE = 19
 READY_CYCLE = 34
@@ -292,17 +286,17 @@ def power_logic_schedule():
 
 
 # model: channel A alone wakes at code 0, steps full scale up and down, then onto the string's
-# middle, where the tap bus sees the most resistance
+# middle, where the tap bus sees the most resistance. Channel B stays off on code zero's switches.
 MODEL_UP = 50
-MODEL_DOWN = 80
-MODEL_MID = 110
+MODEL_DOWN = MODEL_UP + 12
+MODEL_MID = MODEL_DOWN + 12
 MODEL_MID_CODE = 136
-MODEL_END = 140
+MODEL_END = MODEL_MID + 13
 
 
 def model_schedule():
     steps = load(MODEL_UP, 255) + load(MODEL_DOWN, 0) + load(MODEL_MID, MODEL_MID_CODE)
-    return _power_up(0, 5) + steps, MODEL_END
+    return power_up(0, 0, 5, channels="a") + steps, MODEL_END
 
 
 SCHEDULES = {"function": function_schedule, "settle": settle_schedule, "crosstalk": crosstalk_schedule,
