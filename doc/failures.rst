@@ -560,3 +560,65 @@ Output PMOS left driving at a reset
    without the bias. It brought the reset case to 35.5 LSB at typ but the pdown bench at slow_hot
    from 4.24 to 4.79 LSB (extracted core), so it was not kept. With the bias gone gn floats, and the
    NMOS still turns off before gp is up. The case is listed as open.
+
+Second channel
+--------------
+
+Unless a note names another run, the figures here are from the two-channel benches on the extracted
+core at the corner named, with the controller in d_cosim.
+
+Quiet tap closed before the coarse nodes recovered
+   The first two-channel controller closed the quiet channel's tap on the second rising edge after
+   the other channel's coarse change, 15 ns after the new end switches. The crosstalk bench showed
+   that the mid-string coarse nodes need 17.6 to 21.7 ns over the four corners to come back within
+   0.25 LSB after a full-scale step, so the hold was one cycle short. The tap now closes on the
+   third rising edge (QuietHoldCycles = 3).
+
+Shared segment follows the moving buffer
+   When one channel lands on the quiet channel's segment (255 to 136 and 0 to 136 with the quiet
+   channel at 128), the moving channel's end buses drag C8 and C9 by about 40 LSB, and the shared
+   segment then follows the moving buffer's input current until that buffer has settled. The
+   coarse nodes are within 0.25 LSB only 39 to 53 ns after the switch edge, and the quiet output
+   moved 2.8 to 3.7 LSB with the two-cycle hold (crosstalk bench, four corners). A longer hold on
+   every coarse change would delay a channel's own settling by the same time whenever the host
+   writes both channels back to back, and the mid-string steps would then miss 100 ns. The row
+   stays open, and the cure is a longer hold only when the other channel arrives on or leaves the
+   quiet channel's own segment, or less input charge from the moving buffer.
+
+Model table taken with channel B open
+   The model bench first took its ladder levels with every switch of channel B open, but a
+   channel that is off holds code zero's switches closed, so the coarse string carried a second
+   fine string that the table did not see. The block runs now hold channel B at code zero.
+
+Model read mid-string steps slowly
+   The tap lag that the model bench derives is the Elmore delay of the string and tap bus, but the
+   tail of a step follows the dominant pole, about 8/pi^2 of it. The model's step from 0 to 136
+   read 14.0 % slow at typ and 15.7 % at fast_hot (schematic core). The whole lag, the buffer's
+   input capacitance included, is now scaled by 8/pi^2.
+
+Icarus crashes in the logic bench
+   vvp of Icarus 13 crashed on queue arguments of tasks and on initialised automatic variables that
+   call functions. The two-channel logic bench avoids both constructs.
+
+XSPICE devices cut the truncation tolerance
+   ngspice sets trtol to 1 whenever the circuit holds an XSPICE device, which the controller in
+   d_cosim is. Every deck with the controller sets xtrtol=7, the default, and uses KLU. The first
+   250 ns of the reset deck took 81 s instead of 131 s at typ, and the settle figures moved by at
+   most 0.005 LSB and 0.04 ns.
+
+Whole-macro operating point with the first repaired core
+   The first repair of the core (weak and strong clamp sections, soft start and stop, a PMOS-off
+   sense for gn_hold) left the whole macro's operating point, taken with VDDA up and VDDD absent,
+   on a knife edge. Newton, gmin and source stepping ended in NaN at typ, on the schematic and the
+   extracted core alike, while the core alone converged. The gn_hold, bias and pon loop has two
+   paths that are both off in that state. The testbench now brings every supply, reference and
+   bias source up from zero over the first 10 ns and VDDD after them, so the operating point is
+   the unpowered macro. That repaired core was not kept (see the next note).
+
+First core repair released the strong clamp too early
+   The strong clamp section of the first repair opened as soon as gn_hold released the output
+   NMOS. The soft start had pulled gp down to 2.3 V by then while gn was still near 0.7 V, so the
+   output PMOS pushed OUT to 1.44 V, 58 LSB above VREFL, before the loop took over (wake bench, typ,
+   schematic core). The same wake-up lowered VREFL by 54 mV (a one-channel run of that core at typ).
+   The macro keeps the landed core with its current cut to about 310 uA. Its clamp still meets
+   the running buffer in the agree cycles, so crosstalk_wake and reset_rise stay open.
