@@ -90,6 +90,13 @@ move about 7 ns after the registering edge and settles within the times below. W
 changes, the tap closes at the next rising edge instead, half a cycle after the new end switches, and
 the output starts to move about 12 ns after the registering edge. The host can update at 10 MS/s.
 
+The two channels share the coarse string, so a change of segment on one channel moves the coarse
+nodes under the other. Every tap switch of both channels opens when either channel changes segment,
+and the other channel's tap closes again on the third rising edge after that change, 25 ns after the
+new end switches, when the coarse nodes have recovered from a full-scale step. The quiet channel's
+buffer holds its level on the tap bus meanwhile. A channel written on the cycle after the other
+starts its own settling up to one cycle later for that reason.
+
 Wake-up and power-down follow fixed cycle counts of CLK. Cycles count from the rising edge that sees EN
 change.
 
@@ -136,11 +143,14 @@ While the clamp is closed, OUT stays near VREFL through wake-up and power-down. 
 and diode nodes are held at VDDA while the bias is off, so bias-on no longer kicks OUT through C2. At
 wake-up the output NMOS is held off until a sense device on gp shows that the output PMOS conducts, so
 the buffer starts without pulling OUT down. The clamp is a 192/0.6 um NMOS (16 to 31 ohm) whose gate is
-driven through small pass devices, which soften its edges. What remains are spikes shorter than 2 ns:
-the VREFL pin dips when code zero's end switches first close after reset, and OUT follows it a little
-late, and at power-down the output NMOS turns off a nanosecond or two before the PMOS. The largest
-distance of OUT from the VREFL pin while the clamp is closed is given below (extracted core, one whole
-run). It exceeds the 4 LSB target at the slow corners, and those rows are listed as open.
+driven through small pass devices, which soften its edges, and at power-down BUF_EN falls three cycles
+after CLAMP, once that gate is fully up. What remains are short spikes: the VREFL pin dips when code
+zero's end switches first close after reset and OUT follows it a little late, and bias-on and the
+buffer's turn-on move OUT by a few LSB. The largest distance of OUT from the VREFL pin while the clamp
+is closed, over both channels, is given below (extracted core, one whole run). The testbench brings
+the supplies up from zero in its first 10 ns and releases RST_N at 20 ns, so the figures count from
+30 ns, the first falling edge at which code zero's switches can close. The wake-up figure exceeds the 4 LSB target at
+slow_hot, and that row is listed as open.
 
 .. list-table:: OUT from VREFL while the clamp is closed, LSB
    :header-rows: 1
@@ -151,34 +161,36 @@ run). It exceeds the 4 LSB target at the slow corners, and those rows are listed
      - slow_hot
      - fast_hot
    * - wake (first wake-up after reset)
-     - 3.35
-     - 4.48
-     - 3.64
-     - 2.64
+     - 3.20
+     - 3.28
+     - 4.02
+     - 1.77
    * - pdown (power-down from code 255)
-     - 3.35
-     - 4.48
-     - 4.24
-     - 2.64
+     - 3.20
+     - 3.28
+     - 3.87
+     - 2.48
    * - function (power-down and a second wake-up)
-     - 3.35
-     - 4.48
-     - 4.24
-     - 2.64
+     - 3.20
+     - 3.28
+     - 3.87
+     - 2.48
    * - supply (wake-up right after VDDA ramps up)
-     - 2.61
-     - 3.48
-     - 3.63
-     - 2.22
+     - 2.72
+     - 3.04
+     - 3.76
+     - 2.23
 
 While the buffer meets the closed clamp (wake-up cycles 8 to 18), its half LSB and its offset drive a
 few hundred microamps through the clamp into VREFL. With the testbench's 100 ohm feed the VREFL pin
-rises to 1.25 to 1.27 V for about 100 ns and OUT follows it (wake bench, four corners), so a circuit
-that shares VREFL sees that step unless the reference is decoupled at the macro.
+moves by tens of millivolts for about 100 ns, and a channel that holds a code moves with it (see
+the crosstalk section below), so a circuit that shares VREFL sees that step unless the reference is
+decoupled at the macro.
 
 The host must not rely on OUT before READY. An asynchronous reset, or VDDD lost while the buffer
-drives, still turns the output NMOS off before the PMOS: with RST_N pulled low at code zero, OUT rose
-59 LSB above VREFL for a few nanoseconds at typ (a variant of the pdown bench, extracted core).
+drives, still turns the output NMOS off before the PMOS: with RST_N pulled low at codes 255 and 128,
+OUT rose 52 to 65 LSB above its level for a few nanoseconds, and VREFL by 121 to
+199 mV with both channels driving (reset bench, four corners). That row is listed as open.
 
 The stored code is kept through power-down. EN falling during wake-up enters power-down from wherever
 wake-up stands, and EN rising during power-down starts wake-up at cycle 0 once power-down is complete.
@@ -236,143 +248,155 @@ Characteristics
      -
      - bit
    * - DNL
-     - 256 codes, four corners
+     - 256 codes, both channels, four corners
      -
-     - 0.111
-     - 0.150
+     - 0.169
+     - 0.207
      - LSB
    * - DNL, mismatch
-     - 256 codes, 12 samples at typ
-     - 0.106
+     - 256 codes, both channels, 12 samples at typ
+     - 0.168
      -
-     - 0.118
+     - 0.178
      - LSB
    * - INL, endpoint
-     - 256 codes, four corners
+     - 256 codes, both channels, four corners
      -
-     - 0.107
-     - 0.131
+     - 0.162
+     - 0.186
+     - LSB
+   * - INL, endpoint, mismatch
+     - 256 codes, both channels, 12 samples at typ
+     - 0.178
+     -
+     - 0.298
      - LSB
    * - Settled error from the endpoint line
-     - function bench, ten codes, four corners
+     - function bench, ten codes a channel, four corners
      -
-     - 0.107
-     - 0.131
+     - 0.104
+     - 0.129
      - LSB
    * - Full-scale settling to 0.5 LSB, up
-     - 2 pF, from the registering CLK edge
+     - 2 pF, from the registering CLK edge, other channel at code 128
      -
-     - 39.4
-     - 45.7
+     - 44.9
+     - 50.8
      - ns
    * - Full-scale settling to 0.5 LSB, down
-     - 2 pF, from the registering CLK edge
+     - 2 pF, from the registering CLK edge, other channel at code 128
      -
-     - 43.6
-     - 51.5
+     - 49.8
+     - 58.0
      - ns
    * - Settling to 0.5 LSB, code 0 to 136
-     - 2 pF, from the registering CLK edge
+     - 2 pF, from the registering CLK edge, other channel at code 128
      -
-     - 63.3
-     - 77.1
+     - 65.9
+     - 79.8
      - ns
    * - Settling to 0.5 LSB, code 255 to 120
-     - 2 pF, from the registering CLK edge
+     - 2 pF, from the registering CLK edge, other channel at code 128
      -
-     - 63.4
-     - 78.0
+     - 66.0
+     - 80.5
      - ns
    * - Wrong-way excursion
      - full-scale steps and seven mid-string segment changes
      -
-     - 1.46
+     - 1.45
      - 1.70
      - LSB
    * - Buffer phase margin
      - 2 pF, driven by the ladder at six codes
-     - 65.6
-     - 68.7
+     - 66.0
+     - 68.6
      -
      - deg
    * - Buffer unity-gain frequency
      - at the code of least phase margin
-     - 37.3
-     - 49.8
-     - 53.5
+     - 33.5
+     - 44.6
+     - 47.8
      - MHz
    * - Slew rate, up and down
      - 1 V step through the ladder, 2 pF
-     - 55.7, 44.5
-     - 66.1, 51.8
+     - 47.9, 37.7
+     - 53.8, 43.0
      -
      - V/us
    * - Buffer offset
-     - 3 sigma bounds of 30 samples, typ
-     - -8.5
-     -
-     - 5.0
+     - mean and 3 sigma bounds of 30 samples, typ
+     - -8.6
+     - -2.7
+     - 3.3
      - mV
    * - Wake-up, EN to settled output with READY
-     - stored code 128
+     - stored code 128, both channels
      -
      - 345
      - 345
      - ns
-   * - Power-down current, VDDA and IBIAS
+   * - Power-down current, VDDA and both IBIAS
      - full sequence, clock running
      -
-     - 0.31
-     - 0.36
+     - 0.34
+     - 0.41
      - uA
    * - VDDA and IBIAS current with VDDD absent
      - supply bench, controls at reset
      -
-     - 0.041
-     - 0.471
+     - 0.047
+     - 0.501
      - uA
-   * - Active power at mid-scale
-     - typ: string 0.12, analog 1.22, controller 0.24
+   * - Active power, both channels at mid-scale
+     - typ: string 0.12, analog 2.12, controller 0.16
      -
-     - 1.59
+     - 2.39
      -
      - mW
-   * - Buffer quiescent current
-     - from a transient, step bench
+   * - Active power, channel A alone at mid-scale
+     - typ, channel B powered down
      -
-     - 361
-     - 395
+     - 1.34
+     -
+     - mW
+   * - Buffer quiescent current, a channel
+     - from a transient, step bench
+     - 279
+     - 312
+     - 337
      - uA
    * - Output noise, rms
      - code 128, 1 kHz to 100 MHz, estimate from .noise
-     - 199
-     - 232
-     - 282
+     - 208
+     - 245
+     - 289
      - uV
    * - Output noise density
      - code 128, at 1 kHz, 100 kHz and 1 MHz, typ, estimate from .noise
      -
-     - 238, 27.8, 18.7
+     - 246, 28.7, 19.2
      -
      - nV/rtHz
    * - SNDR (model)
      - 1.006 MHz sine of codes at 0.99 of full scale, 10 MS/s, sampled at the end of each update
-     - 49.65
-     - 49.68
+     - 49.64
+     - 49.67
      -
      - dB
 
 The typical column is the typ corner, and min and max are over the four corners. The slew rate and
 quiescent current come from the step bench (``bench/blocks/core_step.sp``) and the unity-gain frequency
 from the loop bench, both benches of the same run. Steps onto the middle of the fine string settle
-slowest, since taps 7 and 8 see about 32 kohm of string and 14 kohm of switch. The worst, 78.0 ns from
-255 to 120 at slow_hot, is the slowest step of the macro and leaves 22 ns of the 100 ns budget, so
+slowest, since taps 7 and 8 see about 32 kohm of string and 14 kohm of switch. The worst, 80.5 ns from
+255 to 120 at slow_hot, is the slowest step of the macro and leaves 19.5 ns of the 100 ns budget, so
 the host should time its updates from it rather than from the full-scale figure.
 
 The noise figures are estimates from an ngspice .noise run of the core driven by the ladder at code
 128 with the codes held (noise bench), since ngspice has no periodic noise analysis. The same run
 checks that an rppd unit makes 4kTR of thermal noise (ratio 1.000 at every corner). Flicker noise of
-the input pair sets the density at low frequency, and 0.28 mV rms at most (slow_hot) is 0.07 LSB. The SNDR comes
+the input pair sets the density at low frequency, and 0.29 mV rms at most (slow_hot) is 0.07 LSB. The SNDR comes
 from the real-number model below, against 49.8 dB for an ideal 8-bit DAC at this amplitude.
 
 .. image:: settle.png
@@ -395,8 +419,8 @@ that are too long for transistors. The enables select a code, whose target is th
 from the ladder plus the buffer offset. Every enable edge reaches the model after the level shifter's
 delay, and the tap bus then moves to the target with that code's own time constant. That is the
 string's own constant at the code, from AC runs of the ladder alone, plus the source resistance that
-the ladder's DC run gives at the tap bus times the buffer's input capacitance. For example code 136 at
-typ has 5.54 ns of string and 40.4 kohm into 92 fF, 9.26 ns in all, where code 0 has 1.67 ns. The buffer slews at SR while its error is beyond SR/(2 pi GBW), then settles with one pole at
+the ladder's DC run gives at the tap bus times the buffer's input capacitance. The slowest tap at typ has 5.56 ns of string and 42.9 kohm into 97 fF, 7.67 ns in all once the whole
+lag is scaled by 8/pi^2 to the dominant pole of the distributed string. The buffer slews at SR while its error is beyond SR/(2 pi GBW), then settles with one pole at
 the loop's crossover GBW, and OUT follows through a second pole at GBW tan(PM). GBW and PM are
 interpolated in the target between their values at codes 0 and 255. While no tap is selected the tap
 bus holds. While CLAMP is high the clamp's on-resistance pulls OUT to VREFL, against the buffer's
@@ -416,50 +440,60 @@ model's parameter file. The whole run gave:
      - slow_hot
      - fast_hot
    * - GBW at code 0, code 255, MHz
-     - 51.5, 49.6
-     - 49.9, 46.7
-     - 39.2, 37.6
-     - 53.2, 53.7
+     - 45.5, 44.4
+     - 43.9, 41.8
+     - 34.9, 33.8
+     - 47.1, 47.9
    * - PM at code 0, code 255, deg
-     - 70.1, 69.3
-     - 70.9, 70.6
-     - 73.9, 73.1
-     - 67.8, 66.1
+     - 69.7, 68.6
+     - 70.4, 69.7
+     - 73.1, 72.1
+     - 67.7, 65.8
    * - SR up, down, V/us
-     - 66.1, 51.4
-     - 58.9, 44.4
-     - 55.4, 46.8
-     - 74.2, 59.4
-   * - tap bus lag at codes 0, 136, 255, ns
-     - 1.67, 9.26, 2.68
-     - 1.81, 10.67, 3.39
-     - 2.42, 11.49, 4.18
-     - 1.58, 8.45, 1.95
+     - 53.7, 43.0
+     - 48.2, 37.8
+     - 47.8, 38.9
+     - 60.2, 49.7
+   * - slowest tap lag, its string part, ns
+     - 7.67, 5.56
+     - 9.27, 6.49
+     - 10.00, 6.77
+     - 6.97, 4.81
+   * - largest tap source resistance, kohm
+     - 42.9
+     - 53.8
+     - 57.7
+     - 36.4
    * - buffer input capacitance, fF
-     - 92.0
-     - 90.5
+     - 96.7
      - 91.9
-     - 100.8
+     - 96.6
+     - 104.3
    * - level shifter delay, ns
      - 2.03
      - 2.06
      - 2.96
      - 2.00
    * - buffer offset, mV
-     - -1.65
-     - -0.48
-     - -0.33
-     - -2.68
+     - -2.27
+     - -1.05
+     - -0.87
+     - -3.38
    * - clamp time constant with 2 pF, ns
-     - 4.5
-     - 4.7
-     - 6.3
-     - 4.1
+     - 4.9
+     - 4.9
+     - 6.6
+     - 4.4
    * - clamp, buffer against it, ohm
-     - 96, 18.4
-     - 209, 19.1
-     - 218, 50.9
-     - 62, 8.4
+     - 50.2, 40.0
+     - 130.8, 46.0
+     - 129.9, 88.4
+     - 34.0, 23.5
+   * - second fine string on a shared segment, fraction of a segment
+     - 0.0039
+     - 0.0039
+     - 0.0039
+     - 0.0039
 
 .. list-table:: Settling, model against transistors, model bench
    :header-rows: 1
@@ -470,25 +504,25 @@ model's parameter file. The whole run gave:
      - Full-scale difference, %
      - Mid-string difference, %
    * - typ
-     - 41.0, 42.9, 69.1
-     - 39.4, 43.6, 63.3
-     - 4.03
-     - 9.06
+     - 45.0, 48.0, 61.0
+     - 44.9, 49.8, 63.7
+     - 3.59
+     - 4.30
    * - slow_cold
-     - 44.1, 45.9, 77.1
-     - 40.4, 48.6, 71.9
-     - 9.26
-     - 7.23
+     - 47.9, 51.3, 67.0
+     - 45.5, 52.8, 72.2
+     - 5.15
+     - 7.18
    * - slow_hot
-     - 51.2, 49.9, 83.9
-     - 45.7, 51.5, 77.4
-     - 12.19
-     - 8.41
+     - 53.7, 55.8, 73.8
+     - 50.8, 58.0, 77.7
+     - 5.62
+     - 4.95
    * - fast_hot
-     - 38.2, 40.5, 64.4
-     - 38.8, 41.1, 56.2
-     - 1.58
-     - 14.57
+     - 42.2, 45.0, 56.9
+     - 43.9, 45.2, 56.7
+     - 3.87
+     - 0.47
 
 The transistor figures are the whole macro with the controller in d_cosim, as in the settle bench, on
 the extracted core. The model leaves out the buffer input's push on the tap bus during slewing, which at
@@ -500,22 +534,35 @@ the slow corners gives the transistors an overshoot of 0.6 to 0.7 LSB on the ste
 Controller
 ----------
 
-vdac_ctrl is synthesised and routed through the kit's stock OpenROAD flow on sg13g2_stdcell. After synthesis it has 539
-cells with 9409 um2 of cell area, 54 % of it in flip-flops, on a core sized for 36 % utilisation;
-placement, the clock tree and timing repair take it to 10665 um2 (40 %). At 100 MHz with a
-5 % derate the routed design has 0.611 ns of setup slack at the slow Liberty (1.08 V, 125 C) and 0.129 ns
-of hold slack at the fast Liberty (1.32 V, -40 C), each timed with one Liberty loaded, and no routing or
-antenna violation (flow bench). The outputs are constrained to settle within 2 ns of either clock edge,
+vdac_ctrl is synthesised and routed through the kit's stock OpenROAD flow on sg13g2_stdcell. After
+synthesis it has 1173 cells with 20108 um2 of cell area, 53 % of it in its 217 flip-flops, and four
+kit clock gates (sg13g2_lgcp_1). Each channel's 82 enable flops run on two gated clocks, one for the
+rising-edge enables and one for their falling-edge copies. These flops change only when a code is
+applied, on the cycle after a tap opens and on the first falling edge after reset, and the gates
+cut the controller's power from 0.54 to 0.16 mW (power bench, typ). Placement, the clock tree and
+timing repair take it to 22765 um2 (40 % utilisation). At 100 MHz with a 5 % derate the routed
+design has 0.244 ns of setup slack at the slow Liberty (1.08 V, 125 C) and 0.098 ns of hold slack at
+the fast Liberty (1.32 V, -40 C), each timed with one Liberty loaded, and no routing or antenna
+violation (flow bench). The outputs are constrained to settle within 2 ns of either clock edge,
 which leaves the level shifters 3 ns of the 5 ns break-before-make gap.
 
-The logic bench runs the RTL around the real-number model in Icarus, with the model at the plan's
-slow-corner budget (30 V/us, 40 MHz, 55 deg, 5 ns of shifter). It checks wake-up with LOADs at cycles 5,
-19, 25 and 33, loads at 10 MS/s and back to back, EN changing during wake-up and power-down, reset in
-every state, break-before-make and one-hot enables on every edge, the tap open from every change of
-segment to the next rising edge, no enable edge while Off, and READY only with OUT within 0.5 LSB of the
-applied code. None of its 11,686 checks fails, and the reset test finds no unknown output after RST_N first falls. On the
-step to the next segment (127 to 128, for example) the end switch on the node that both segments share
-stays closed alone for half a cycle, which the bench allows, since it keeps that end bus from floating.
+The logic bench runs the RTL around the real-number model of both channels in Icarus, with the model
+at the plan's slow-corner budget (30 V/us, 40 MHz, 55 deg, 5 ns of shifter). A reference of both
+channels' wake-up and power-down tables sets the expected outputs on every half cycle. It checks all
+four addresses (writes to 2 and 3 change nothing), each channel's wake-up, power-down, aborted
+wake-up and EN rising during power-down while the other channel converts, loads at 10 MS/s and back
+to back, reset in every state, break-before-make and one-hot enables on every edge, the taps of both
+channels open from every coarse change of either channel, the quiet channel's tap closed until the
+third rising edge after the other's change, no enable edge while Off, and READY only with OUT within
+0.5 LSB of the applied code. None of its 88,559 checks fails, and the reset test finds no unknown
+output of either channel after RST_N first falls. On the step to the next segment (127 to 128, for
+example) the end switch on the node that both segments share stays closed alone for half a cycle,
+which the bench allows, since it keeps that end bus from floating.
+
+The host should write each channel at most once every few cycles. Loads to one channel every one
+to three cycles keep the other channel's tap open through repeated holds, and in the logic bench
+READY then rose while that channel's OUT was still 3.5 LSB away. At one load a channel every 10
+cycles (10 MS/s on both) READY was right in every case.
 
 Layout
 ------
@@ -544,42 +591,16 @@ their tracks, and pc on its strap, so benches read them on the extracted core.
    * - Item
      - Result
    * - Size
-     - 90.1 x 121.6 um, 10,963 um2
+     - 133.6 x 140.1 um, 18,710 um2, one a channel
    * - DRC, kit KLayout deck
      - no violation (density and antenna rules not run)
    * - LVS, Magic and netgen
-     - 32 devices and 12 ports match
+     - 53 devices and 12 ports match
    * - Wiring capacitance, capacitance only
-     - 622.6 fF
+     - 983.2 fF
 
 The extracted core replaces the buffer, bias and clamp schematics in every bench of the macro, and its
-schematic no longer carries estimated wire loads. The table sets the core-level figures of the whole
-run at typ against the same benches run on the schematic core (``signoff sim ... --corner typ
---schematic``). Extraction lowers the phase margin by about 4 degrees.
-
-.. list-table:: Extracted core against the schematic at typ
-   :header-rows: 1
-
-   * - Figure
-     - Bench
-     - Schematic
-     - Extracted
-   * - Phase margin, deg
-     - loop of ``signoff/vdac.toml``, six codes through the ladder
-     - 73.6
-     - 69.4
-   * - Unity-gain frequency at that code, MHz
-     - same
-     - 49.3
-     - 47.6
-   * - Phase margin, deg
-     - loop of ``signoff/vdac_core.toml``, core alone
-     - 77.6
-     - 74.4
-   * - Slew rate up, down, V/us
-     - step
-     - 68.8, 49.9
-     - 67.4, 51.1
+schematic no longer carries estimated wire loads. Both channels' cores are the same extracted cell.
 
 The core's own configuration runs the extracted core alone with 2 pF, its loop opened between OUT and FB
 and its input fed through rppd units equal to 7.5 Rf in parallel with 8.5 Rf (31.9 kohm at typ), the
@@ -594,21 +615,21 @@ reads:
      - Unity-gain frequency, MHz
      - Tail margin at code 0, mV
    * - typ
-     - 74.4
-     - 43.1
-     - 143
-   * - slow_cold
-     - 74.8
+     - 72.5
      - 41.6
-     - 103
+     - 156
+   * - slow_cold
+     - 73.1
+     - 40.0
+     - 114
    * - slow_hot
-     - 76.0
-     - 34.2
-     - 97
+     - 74.5
+     - 32.9
+     - 111
    * - fast_hot
-     - 72.6
-     - 44.9
-     - 185
+     - 70.5
+     - 43.2
+     - 200
 
 The macro's loop bench drives the core through the whole ladder, tap switch included, and its least
 margin falls at a code with a lower tap impedance.

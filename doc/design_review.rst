@@ -360,6 +360,137 @@ once by EN low, back-to-back loads, and power-down from code 255. The couplings 
 between the new nets (pon to VREFL 23.1 fF, gn_hold to pon 32.4 fF, CLAMP to the clamp gate 28.4 fF)
 move VREFL by about 1 mV, estimated by hand.
 
+Fifth review
+------------
+
+The fifth review read the repaired single-channel macro through its mode changes, with VREFL, VREFH
+and the coarse midpoint C8 (where a quiet second channel at mid-scale sits) probed, and found what
+a second channel on the shared string would meet. Each finding is listed below with what the
+two-channel macro does about it and the row or run that reads it. The figures in the last column
+come from the whole run named in the datasheet (extracted core, both channels) unless the entry
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - At wake-up the buffer meets the closed 192 um clamp for about 100 ns, and its half LSB and
+       offset drive 0.2 to 0.45 mA through the clamp into VREFL, which rises 40 to 59 mV through the
+       100 ohm feed. A quiet channel at mid-scale moves 4 to 7 LSB.
+     - high
+     - Open. A repair that split the clamp into a weak section for the agree cycles and a strong
+       one for the buffer's own turn-on and turn-off, with a soft start and stop of the output stage,
+       brought VREFL's movement at wake-up to 5.0 to 10.3 mV on one channel, but it released the
+       strong section before the loop had taken over and lost the clamp hold at power-down. It was
+       not kept (doc/failures.rst, "First core repair released the strong clamp too early", and
+       "Repairs on one channel" below).
+     - Own row ``crosstalk_wake`` (5.92 to 8.90 LSB), in ``signoff/pending``.
+   * - 2
+     - Two drawn cores on one IBIAS pin put two reference diodes on it and halve both channels' bias:
+       the tail falls from 112.6 to 57.3 uA and slew at slow_hot to 23 V/us.
+     - high
+     - Fixed. Each core keeps its bias on its own pin (IBIASA, IBIASB) under its own BIAS_EN, and the
+       testbench feeds each pin from its own kit PMOS mirror.
+     - Rows ``slew_up``, ``slew_down`` (37.7 V/us at worst, slow_cold), ``settle_up``, ``settle_down`` and the mid-string
+       rows with both channels awake (full scale at most 58.0 ns, mid-string at most 80.5 ns, slow_hot), and the power bench's IBIAS readings (10.04 uA into
+       each pin at typ).
+   * - 3
+     - At power-down BUF_EN fell one cycle after CLAMP, with the clamp's gate only 75 to 79 % up, and
+       gp's swing drove about 0.9 pC through C1 and the clamp into VREFL (5.6 to 7.8 LSB on VREFL).
+     - medium
+     - Fixed in the controller. BUF_EN now falls at m + 11, three cycles after CLAMP, once the gate is
+       fully up, and BIAS_EN at m + 12.
+     - Own row ``crosstalk_pdown`` (1.15 to 1.83 LSB) and row ``clamp_hold_pdown`` (2.48 to 3.87 LSB).
+   * - 4
+     - RST_N low at code 255 lifts OUT about 60 LSB above its code and VREFL by 130 mV, because gn
+       falls before gp. One RST_N for both channels doubles the charge into VREFL.
+     - medium
+     - Open. The repair of row 1 held the output NMOS until a PMOS-off sense (pon) and kept the bias
+       on until then, which brought the rise to 1.5 to 3.6 LSB on one channel. It was not kept, with
+       the rest of that repair.
+     - Own row ``reset_rise`` (52.0 to 64.9 LSB), in ``signoff/pending``.
+   * - 5
+     - A quiet channel's tap closing 5 ns after the other channel's new end switches passes about a
+       LSB of the coarse nodes' recovery to its output.
+     - low
+     - Fixed in the controller. The quiet channel's tap closes on the third rising edge after the
+       other channel's coarse change (25 ns after its new end switches), which covers the 16.7 to
+       22.0 ns that the coarse nodes need after a full-scale step. Steps onto the quiet channel's
+       own segment take 39 to 53 ns to recover fully, but by the third edge they are close enough
+       (doc/failures.rst, "Shared segment follows the moving buffer").
+     - Row ``crosstalk_peak`` (1.05 to 1.36 LSB), row ``crosstalk_settled`` (0.062 to 0.064 LSB),
+       the logic bench's tap-hold checks and the planted fault ``quiet_tap_early.patch``.
+   * - 6
+     - A whole CI run of the single-channel macro took 1169 s and 144 core-minutes, and two channels
+       nearly double the whole-macro benches' nodes.
+     - medium
+     - Partly fixed. Codes are held only as long as settling needs, every deck with the controller
+       uses KLU and the default truncation tolerance, and the power bench reads a short window. The
+       two-channel macro still simulates at about 2.5 ns a second, a third of the single-channel
+       rate, and the whole run stays over 25 minutes.
+     - ``.ci/run``'s printed wall and CPU time (CI_TIME), each bench's sim_s, ``signoff/pending``
+       under ``ci_run_time``.
+
+Repairs on one channel
+----------------------
+
+Before the second channel was judged, a repair of the core was built and read on channel A alone,
+with channel B asleep, through a wake-up, a power-down and resets at codes 255 and 128. The clamp
+was split into a weak section (1/1 um, about 5 kohm) that holds OUT while buffer and clamp agree
+and a strong section (192/0.6 um) closed only while the buffer does not run. The output stage started
+and stopped through current-limited paths, gn_hold waited for a sense that the output PMOS was off,
+and the bias stayed on until then. The tail went to ten units and the output stacks to 1/14 of the
+output devices, about 310 uA a core. The core passed its own sign-off (DRC, LVS, phase margin 64.9 to
+70.1 deg extracted) and its slew rows (37.3 V/us at worst).
+
+.. list-table:: Channel A's mode changes, one-channel bench, schematic core, VREFL in mV, OUT in LSB
+   :header-rows: 1
+
+   * - Core, corner
+     - VREFL at wake-up, rise / fall
+     - VREFL at power-down, rise / fall
+     - OUT rise at reset, 255 / 128
+     - OUT from VREFL, CLAMP high
+   * - repaired, typ
+     - 8.1 / 9.8
+     - 5.2 / 5.4
+     - 2.6 / 2.9
+     - 5.9
+   * - repaired, slow_cold
+     - 8.0 / 9.5
+     - 5.5 / 1.1
+     - 1.5 / 1.9
+     - 7.4
+   * - repaired, slow_hot
+     - 7.4 / 5.0
+     - 3.9 / 3.9
+     - 3.4 / 3.5
+     - 7.9
+   * - repaired, fast_hot
+     - 8.3 / 10.3
+     - 4.5 / 9.8
+     - 3.2 / 3.6
+     - 7.0
+   * - landed core before its current cut, four corners
+     - 2.7 to 7.7 / 20.4 to 28.4
+     - 17.3 to 18.3 / 0.0 to 2.4
+     - 60.6 to 73.9
+     - 2.6 to 3.3
+
+The repair met the reset target and most of the VREFL targets, but at power-down the tail went off
+with BUF_EN while the strong section was still closing, and gp and pc moved OUT through C1 and C2
+(OUT 5.9 to 7.9 LSB from VREFL, from the first power-down on). In the two-channel wake bench the first wake-up after power-up
+released the strong section while the output PMOS was pushing, and OUT rose to 1.44 V, 58 LSB above
+VREFL (typ, schematic core). The whole macro's operating point with VDDD absent also failed at typ.
+The macro therefore keeps the landed core with only its current cut, and this repair counts as the
+first attempt at rows ``crosstalk_wake`` and ``reset_rise``.
+
 Planted faults
 --------------
 
@@ -379,17 +510,21 @@ the product, fails on the copy.
    * - C2 on the diode side of the split mirror, schematic and layout alike (``c2_on_diode_side.patch``)
      - circuit
      - row ``phase_margin`` of ``signoff/vdac_core.toml`` (12 deg)
-   * - The input pair's tail drawn with six units instead of twelve, schematic and layout alike
+   * - The input pair's tail drawn with five units instead of ten, schematic and layout alike
        (``tail_halved.patch``)
      - circuit, moves the model's figures
      - own row ``slew_down`` of ``signoff/vdac.toml``
    * - The tap enables without their falling-edge copy (``tap_without_fall_copy.patch``)
      - logic
-     - row ``logic_bench`` (98 failed checks)
+     - row ``logic_bench`` (208 failed checks)
+   * - The quiet channel's tap closing with the other channel's new end switches instead of on the
+       third rising edge (``quiet_tap_early.patch``)
+     - logic
+     - row ``logic_bench`` (1761 failed checks)
 
 The tail fault halves the current that slews C1 and C2, and the model bench reads it through its own
-block runs. On a copy with the patch applied, ``signoff sim signoff/vdac.toml model --corner slow_hot``
-(extracted core) gave:
+block runs. On a copy of the single-channel macro, whose tail then had twelve units, with the tail
+halved to six, ``signoff sim signoff/vdac.toml model --corner slow_hot`` (extracted core) gave:
 
 .. list-table:: Tail fault at slow_hot, model bench
    :header-rows: 1

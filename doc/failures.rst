@@ -577,13 +577,13 @@ Quiet tap closed before the coarse nodes recovered
 Shared segment follows the moving buffer
    When one channel lands on the quiet channel's segment (255 to 136 and 0 to 136 with the quiet
    channel at 128), the moving channel's end buses drag C8 and C9 by about 40 LSB, and the shared
-   segment then follows the moving buffer's input current until that buffer has settled. The
-   coarse nodes are within 0.25 LSB only 39 to 53 ns after the switch edge, and the quiet output
-   moved 2.8 to 3.7 LSB with the two-cycle hold (crosstalk bench, four corners). A longer hold on
-   every coarse change would delay a channel's own settling by the same time whenever the host
-   writes both channels back to back, and the mid-string steps would then miss 100 ns. The row
-   stays open, and the cure is a longer hold only when the other channel arrives on or leaves the
-   quiet channel's own segment, or less input charge from the moving buffer.
+   segment then follows the moving buffer's input current until that buffer has settled. The coarse
+   nodes are within 0.25 LSB only 39 to 53 ns after the switch edge, and with the two-cycle hold the
+   quiet output moved 2.8 to 3.7 LSB (crosstalk bench, four corners). A hold long enough for that
+   recovery would delay a channel's own settling by the same time whenever the host writes both
+   channels back to back, and the mid-string steps would then miss 100 ns. With the three-cycle hold
+   the coarse nodes are close enough by the time the tap closes, and the quiet channel's largest
+   excursion over every step is 1.05 to 1.36 LSB (crosstalk bench, four corners).
 
 Model table taken with channel B open
    The model bench first took its ladder levels with every switch of channel B open, but a

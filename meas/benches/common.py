@@ -88,7 +88,7 @@ def print_worse(name, figures, digits=4):
 
 
 # The harness brings the supplies up from zero (VDDA by 10 ns, VDDD by 14 ns) and releases RST_N at
-# 20 ns, and code zero's switches first close on the falling edge at 30 ns. The clamp hold is judged
+# 20 ns, and code zero's switches can first close on the falling edge at 30 ns. The clamp hold is judged
 # from there, because the harness's 10 ns power-up stands in for an operating point and is still
 # ringing on VREFL before then; the supply bench reads a real VDDA ramp.
 POWERED_NS = 30.0
