@@ -94,8 +94,14 @@ The two channels share the coarse string, so a change of segment on one channel 
 nodes under the other. Every tap switch of both channels opens when either channel changes segment,
 and the other channel's tap closes again on the third rising edge after that change, 25 ns after the
 new end switches, when the coarse nodes have recovered from a full-scale step. The quiet channel's
-buffer holds its level on the tap bus meanwhile. A channel written on the cycle after the other
-starts its own settling up to one cycle later for that reason.
+buffer holds its level on the tap bus meanwhile. The hold also reaches a channel that is itself
+settling: when the other channel changes segment within about eight cycles after a channel's own
+write, that channel's tap stays open, or opens again, for up to three cycles. A step onto the middle
+of the string (0 to 136) then took up to 108.8 ns at slow_hot and 105.5 ns at typ instead of 80.0
+and 65.9 ns, while full-scale steps stayed within 81 ns (variant settle decks, extracted core). The
+other channel's power-down likewise lifts VREFL by 19 to 27 mV and can push a channel that is
+settling into the lowest segment out of its band for a few nanoseconds (107.2 ns at slow_hot for
+255 to 8). Both cases are open design faults.
 
 Wake-up and power-down follow fixed cycle counts of CLK. Cycles count from the rising edge that sees EN
 change.
@@ -228,6 +234,67 @@ Wrong-way excursion
    is mostly the tap switch's own charge when it opens, at most 1.70 LSB against the step's
    direction over the full-scale steps and seven mid-string segment changes (settle bench, fast_hot,
    0 to 255).
+
+Crosstalk between the channels
+   The crosstalk bench runs both channels in one transient. Each channel in turn holds code 128 while
+   the other steps through codes such as 0, 255, 136, 127, 144, 129 and 128, which covers full-scale steps, steps
+   onto and off the quiet channel's segment and a tap change inside it. Then each channel wakes up
+   and powers down while the other holds code 8, in the lowest segment, where a movement of VREFL
+   passes almost whole. Each step is read from the host's change until the step has settled, and
+   the settled level is the mean of the last 20 ns.
+
+   .. list-table:: Crosstalk between the channels, LSB unless stated, crosstalk bench
+      :header-rows: 1
+
+      * - Case
+        - typ
+        - slow_cold
+        - slow_hot
+        - fast_hot
+        - Limit
+      * - Quiet channel at code 128, other channel stepping: largest excursion
+        - 1.05
+        - 1.36
+        - 1.32
+        - 1.28
+        - 2
+      * - Quiet channel at code 128: change of its settled level
+        - 0.063
+        - 0.064
+        - 0.064
+        - 0.062
+        - 0.25
+      * - Quiet channel at code 8, other channel waking up: largest excursion
+        - 8.73
+        - 8.90
+        - 5.92
+        - 8.34
+        - 2
+      * - Quiet channel at code 8, other channel powering down: largest excursion
+        - 1.39
+        - 1.24
+        - 1.15
+        - 1.83
+        - 2
+      * - Coarse nodes back within 0.25 LSB after a full-scale step, ns
+        - 18.5
+        - 20.6
+        - 22.0
+        - 16.7
+        -
+      * - Coarse nodes back within 0.25 LSB after any segment change, ns
+        - 44.1
+        - 50.1
+        - 52.7
+        - 39.0
+        -
+
+   A segment that both channels select carries both fine strings and sits about 0.06 LSB lower,
+   which the settled figure shows. The model bench predicts 0.062 LSB for it (a second fine
+   string takes 0.0039 of a segment). The wake-up figure misses its 2 LSB row at every corner:
+   while the waking buffer meets the closed clamp (its cycles 8 to 18) it drives a few hundred
+   microamps into VREFL, and a channel in the lowest segment follows VREFL. Power-down moves it by
+   at most 1.83 LSB, since BUF_EN falls only once the clamp's gate is fully up.
 
 Characteristics
 ---------------

@@ -491,6 +491,90 @@ VREFL (typ, schematic core). The whole macro's operating point with VDDD absent 
 The macro therefore keeps the landed core with only its current cut, and this repair counts as the
 first attempt at rows ``crosstalk_wake`` and ``reset_rise``.
 
+Review of the two-channel change
+--------------------------------
+
+Once the second channel was integrated, one reviewer with the specification, the plan and the change
+ran short variant benches of both channels (copies of the whole-macro harness with their own host
+schedules, extracted core, one corner each unless stated) against the change as it stood before its
+pending list and clamp-hold window were settled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A write to the other channel within about eight cycles of a channel's own segment change holds
+       that channel's tap open too, for up to three more cycles, or reopens it part-way through the
+       step. Channel A's step from 0 to 136 took 102.7 ns with B written one cycle later, 104.4 ns
+       two cycles later and 108.8 ns seven cycles later, against 80.0 ns alone (slow_hot); at typ
+       105.5 ns. Full-scale steps stay within 100 ns (81.0 ns). At 10 MS/s on both channels every
+       write lands in that window.
+     - high
+     - Open. A trial controller in which a channel that applied a code in the last ten cycles ignores
+       the other's hold brought the early cases back to 78 to 80 ns, but not the late one, and it
+       slowed a one-LSB step from 21 to 69 ns. The cure is to hold the other channel only while its
+       own step is large, or to shrink the coarse nodes' kick. The datasheet states the delay.
+     - Variant settle decks with back-to-back and interleaved writes. No row reads them yet; listed in
+       ``signoff/pending`` under ``settle_with_other_channel``.
+   * - 2
+     - The waking channel's agree phase still lifts VREFL by 40 to 59 mV, which moves a channel in
+       the lowest segment 5.9 to 8.9 LSB.
+     - high
+     - Open, as the fifth review's first finding. A repair must keep the strong clamp section
+       closed until the loop has taken OUT over, since the first attempt failed by releasing it
+       too early.
+     - Own row ``crosstalk_wake``, in ``signoff/pending``.
+   * - 3
+     - RST_N 10 ns into a full-scale slew up lifts OUT 68.7 to 100.6 LSB (typ, slow_hot, fast_hot),
+       more than the reset bench reads at held codes (52.0 to 64.9 LSB).
+     - medium
+     - Open, with the reset fault below. The reset bench should also drop RST_N during a slew.
+     - Own row ``reset_rise``, in ``signoff/pending``.
+   * - 4
+     - The pending list named rows that now pass (crosstalk_peak, crosstalk_settled) and missed two
+       that fail (crosstalk_wake, reset_rise), so the whole run ended in FAIL.
+     - medium
+     - Fixed: the list now holds exactly the rows that fail.
+     - ``signoff run signoff/vdac.toml``, SIGNOFF OPEN.
+   * - 5
+     - The datasheet's buffer figures and two comments of the buffer predated the current cut.
+     - low
+     - Fixed from the whole run.
+     - Read by hand.
+   * - 6
+     - The testbench's 10 ns power-up, with gp lagging VDDA by about 1 V, drives OUT 0.45 to 0.62 V
+       above VREFL during the ramp with the clamp closed, and at slow_hot its tail set the three
+       clamp-hold figures at 20 ns (4.79 LSB). No bench reads OUT while VDDA rises.
+     - medium
+     - The clamp hold is now judged from 30 ns, the first falling edge at which code zero's switches
+       can close (3.87 LSB at worst in the function and pdown benches, 4.02 LSB in the wake bench).
+       The supply bench still reads only after its 1 us ramp.
+     - Rows ``clamp_hold``, ``clamp_hold_pdown``, ``clamp_hold_wake`` (pending); ``supply_ramp_clamp``
+       in ``signoff/pending``.
+   * - 7
+     - The other channel's power-down lifts VREFL 19 to 27 mV and pushes a channel that is settling
+       into the lowest segment out of its band: 255 to 8 settled in 104.5 ns at slow_cold and 107.2 ns
+       at slow_hot.
+     - medium
+     - Open. The plan's soft stop of the output stage would cure it; until then the datasheet states
+       it.
+     - Variant deck only; listed in ``signoff/pending`` under ``settle_during_other_pdown``.
+
+The reviewer found sound: the other channel's bias turning on (at most 0.22 LSB on a channel at code
+8), a full-scale step during the other channel's bias-only phase (44.8 to 62.4 ns), the other
+channel's clamp while a channel steps across its agree phase (within 3.7 LSB of VREFL), RST_N in
+the other channel's agree phase (within 2.3 LSB), a channel arriving on or leaving the quiet
+channel's segment with the three-edge hold (at most 1.39 LSB peak, 0.06 LSB settled, VDDA 3.0 V
+at fast_hot included), break-before-make at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V (5.25 ns of
+break both ways), and extraction against the schematic on the arriving step (80.0 against 68.2 ns,
+1.32 against 1.12 LSB on the quiet channel).
+
 Planted faults
 --------------
 

@@ -26,12 +26,13 @@ def settle_plot(run):
     for corner in CORNERS:
         wave = raw.read(run / "spec/settle" / corner / "settle.raw")
         time = wave["time"] * 1e9
-        for axis, cycle in zip(axes, (stimulus.SETTLE_UP, stimulus.SETTLE_DOWN)):
-            start = stimulus.edge_ns(cycle)
+        steps = {(before, after): cycle for before, after, cycle, _ in stimulus.settle_roles()["a"]}
+        for axis, step in zip(axes, (stimulus.SETTLE_FULL_UP, stimulus.SETTLE_FULL_DOWN)):
+            start = stimulus.edge_ns(steps[step])
             inside = (time > start - 10) & (time < start + 120)
-            axis.plot(time[inside] - start, wave["v(out)"][inside], label=corner, linewidth=1)
-    axes[0].set_title("code 0 to 255")
-    axes[1].set_title("code 255 to 0")
+            axis.plot(time[inside] - start, wave["v(outa)"][inside], label=corner, linewidth=1)
+    axes[0].set_title("channel A, code 0 to 255, B at 128")
+    axes[1].set_title("channel A, code 255 to 0, B at 128")
     for axis in axes:
         axis.set_xlabel("time from registering CLK edge (ns)")
         axis.grid(alpha=0.3)
@@ -45,11 +46,11 @@ def linearity_plot(run):
     figure, axes = plt.subplots(3, 1, figsize=(8, 6.5), sharex=True)
     for corner in CORNERS:
         wave = raw.read(run / "spec/linearity" / corner / "linearity.raw")
-        levels = wave["v(out)"]
+        levels = wave["v(outa)"]
         axes[0].plot(numpy.arange(256), levels, label=corner, linewidth=0.8)
         axes[1].plot(numpy.arange(1, 256), linearity.dnl(levels), label=corner, linewidth=0.8)
         axes[2].plot(numpy.arange(256), linearity.inl(levels), label=corner, linewidth=0.8)
-    axes[0].set_ylabel("OUT (V)")
+    axes[0].set_ylabel("OUTA (V)")
     axes[1].set_ylabel("DNL (LSB)")
     axes[2].set_ylabel("INL (LSB)")
     axes[2].set_xlabel("code")
@@ -98,8 +99,8 @@ def wake_plot(run):
     for corner in CORNERS:
         wave = raw.read(run / "spec/wake" / corner / "wake.raw")
         time = wave["time"] * 1e9 - start
-        line, = axis.plot(time, wave["v(out)"], label=corner, linewidth=1)
-        ready = numpy.flatnonzero(wave["v(ready)"] > wave["v(ready)"].max() / 2)
+        line, = axis.plot(time, wave["v(outa)"], label=corner, linewidth=1)
+        ready = numpy.flatnonzero(wave["v(readya)"] > wave["v(readya)"].max() / 2)
         if len(ready):
             axis.axvline(time[ready[0]], color=line.get_color(), linestyle=":", linewidth=1)
     axis.set_xlim(-20, 420)
@@ -133,12 +134,40 @@ def spectrum_plot(run):
     figure.savefig(DOC / "spectrum.png", dpi=90)
 
 
+def crosstalk_plot(run):
+    """The quiet channel around the other's step onto its segment and around the other's wake-up."""
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    step = next((cycle, end) for before, after, cycle, end in stimulus.crosstalk_steps()["a"] if after == 136)
+    wake = next((cycle, end) for channel, mode, cycle, end in stimulus.crosstalk_modes()
+                if channel == "b" and mode == "wake")
+    for corner in CORNERS:
+        wave = raw.read(run / "spec/crosstalk" / corner / "crosstalk.raw")
+        time = wave["time"] * 1e9
+        for axis, (first, last), quiet in zip(axes, (step, wake), ("b", "a")):
+            start, stop = stimulus.change_ns(first), stimulus.change_ns(last)
+            inside = (time > start - 20) & (time < stop)
+            before = (time > start - 20) & (time < start)
+            out = wave[f"v(out{quiet})"]
+            level = out[before].mean()
+            axis.plot(time[inside] - start, (out[inside] - level) * 256, label=corner, linewidth=1)
+    axes[0].set_title("OUTB at 128, A steps 255 to 136", fontsize=9)
+    axes[1].set_title("OUTA at code 8, B wakes up", fontsize=9)
+    for axis in axes:
+        axis.set_xlabel("time from the host's change (ns)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("change of the quiet output (LSB)")
+    axes[1].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "crosstalk.png", dpi=90)
+
+
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vdac")
     settle_plot(run)
     linearity_plot(run)
     loop_plot(run)
     wake_plot(run)
+    crosstalk_plot(run)
     spectrum_plot(run)
 
 

@@ -4,7 +4,7 @@
 * tail, dio, pc, gp and gn are ports so that benches can probe them on the drawn core
 
 * input pair and tail
-* 40 um2 each for offset; W/L 40 at 60 uA gives Vov about 0.16 V, for slew
+* 40 um2 each for offset; W/L 40 at 50 uA gives Vov about 0.15 V, for slew
 xm1 dio inn tail vss sg13_hv_nmos w=40u l=1u ng=8
 xm2 gp inp tail vss sg13_hv_nmos w=40u l=1u ng=8
 * ten units of the bias diode, 100 uA; low Vdsat for headroom at code 0
@@ -13,7 +13,7 @@ xm2 gp inp tail vss sg13_hv_nmos w=40u l=1u ng=8
 xmtail tail nbias vss vss sg13_hv_nmos w=40u l=1u ng=10
 
 * split mirror load
-* source side in triode, drain side saturated; W/L 40 each keeps Vsg near 1 V at 60 uA
+* source side in triode, drain side saturated; W/L 40 each keeps Vsg near 1 V at 50 uA
 xm3a dmid dio vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4
 xm3b dio dio dmid vdda sg13_hv_pmos w=20u l=0.5u ng=4
 xm4a pc dio vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4

@@ -53,53 +53,63 @@ parameters the model bench takes from block runs at the same corner.
 
 | Row | Limit | Result | Worst case | Bench |
 |---|---|---|---|---|
-| Function, error from the endpoint line | at most 1 LSB | 0.089 to 0.131 LSB | slow_hot | function |
-| Full-scale settling up, to 0.5 LSB | at most 100 ns | 38.8 to 45.7 ns | slow_hot | settle |
-| Full-scale settling down, to 0.5 LSB | at most 100 ns | 41.1 to 51.5 ns | slow_hot | settle |
-| DNL, 256 codes | at most 0.5 LSB | 0.093 to 0.150 LSB | slow_hot | linearity |
-| DNL, 12 mismatch samples | at most 0.5 LSB | 0.106 to 0.118 LSB | | linearity |
-| Monotonic, corners and 12 samples | monotonic | monotonic | | linearity |
-| Endpoint INL | at most 1 LSB | 0.089 to 0.131 LSB | slow_hot | linearity |
-| Phase margin, 2 pF, ladder at codes 0, 8, 128, 136, 240, 248 | at least 55 deg | 65.6 to 72.9 deg | fast_hot | loop |
-| Phase margin, core alone, extracted (vdac_core.toml) | at least 55 deg | 70.6 to 75.1 deg | fast_hot | loop |
-| Enable to settled mid-scale with READY | at most 500 ns | 345 ns | slow_cold | wake |
-| Power-down current from VDDA and IBIAS | at most 2 uA | 0.20 to 0.36 uA | fast_hot | pdown |
-| Active power at mid-scale | at most 2.5 mW | 1.59 mW | typ | power |
-| Offset, 3 sigma bounds of 30 samples (stretch) | within 10 mV | -8.5 to 5.0 mV | typ | offset |
-| SNDR, 1 MHz sine of codes at 10 MS/s (stretch, model) | at least 46 dB | 49.63 to 49.68 dB | slow_hot | model |
-| Model against transistors, full-scale settling | at most 15 % | 1.6 to 12.2 % | slow_hot | model |
-| Model against transistors, code 0 to 136 (own row) | at most 15 % | 7.2 to 14.6 % | fast_hot | model |
-| Controller bench around the model, failed checks | none | none | | logic |
-| Controller outputs unknown after reset | none | none | | logic |
-| Controller routing violations, stock OpenROAD flow | none | none | | flow |
-| Controller setup and hold slack, 100 MHz, slow and fast Liberty, 5 % derate | at least 0 ns | 0.611 ns, 0.129 ns | | flow |
-| Slew rate up, 1 V step into 2 pF (own row) | at least 30 V/us | 55.7 to 74.1 V/us | slow_hot | step |
-| Slew rate down, 1 V step into 2 pF (own row) | at least 30 V/us | 44.5 to 59.3 V/us | slow_cold | step |
-| Wrong-way excursion, full-scale and mid-string segment changes (own row) | at most 4 LSB | 1.10 to 1.70 LSB | fast_hot | settle |
-| Settling up, code 0 to 136, to 0.5 LSB (own row) | at most 100 ns | 56.2 to 77.1 ns | slow_hot | settle |
-| Settling down, code 255 to 120, to 0.5 LSB (own row) | at most 100 ns | 56.0 to 78.0 ns | slow_hot | settle |
-| VDDA and IBIAS current with VDDD absent (own row) | at most 2 uA | 0.031 to 0.471 uA | fast_hot | supply |
-| End switches closed with VDDD absent (own row) | none | none | | supply |
-| Controller sequence, break-before-make, stray enables, edges while Off, tap open on segment changes (own rows) | no error | no error | | ctrl |
-| Output noise at code 128, 1 kHz to 100 MHz, estimate from .noise (own row) | at most 977 uV | 199 to 282 uV | slow_hot | noise |
-| OUT from VREFL with the clamp closed, function, wake and pdown benches (own rows) | at most 4 LSB | 2.64 to 4.48 LSB, missed at slow_cold and slow_hot (pending) | slow_cold | function, wake, pdown |
-| OUT from VREFL with the clamp closed, wake after the VDDA ramp (own row) | at most 4 LSB | 2.22 to 3.63 LSB | slow_hot | supply |
-| Core DRC, LVS (vdac_core.toml) | clean, match | clean, match | | |
+| Function, error from the endpoint line, both channels | at most 1 LSB | 0.085 to 0.129 LSB | slow_hot | function |
+| Full-scale settling up, to 0.5 LSB, other channel at mid-scale | at most 100 ns | 43.9 to 50.8 ns | slow_hot | settle |
+| Full-scale settling down, to 0.5 LSB, other channel at mid-scale | at most 100 ns | 45.4 to 58.0 ns | slow_hot | settle |
+| DNL, 256 codes, both channels | at most 0.5 LSB | 0.151 to 0.207 LSB | slow_hot | linearity |
+| DNL, 12 mismatch samples | at most 0.5 LSB | 0.168 to 0.178 LSB |  | linearity |
+| Monotonic, corners and 12 samples | monotonic | monotonic |  | linearity |
+| Endpoint INL, both channels | at most 1 LSB | 0.144 to 0.186 LSB | slow_hot | linearity |
+| Phase margin, 2 pF, ladder at codes 0, 8, 128, 136, 240, 248 | at least 55 deg | 66.0 to 72.3 deg | fast_hot | loop |
+| Phase margin, core alone, extracted (vdac_core.toml) | at least 55 deg | 70.5 to 74.5 deg | fast_hot | loop |
+| Enable to settled mid-scale with READY, both channels | at most 500 ns | 345 ns | slow_cold | wake |
+| Power-down current from VDDA and both IBIAS pins | at most 2 uA | 0.24 to 0.41 uA | fast_hot | pdown |
+| Active power, both channels at mid-scale | at most 2.5 mW | 2.39 mW (channel A alone 1.34 mW) | typ | power |
+| Offset, 3 sigma bounds of 30 samples (stretch) | within 10 mV | -8.6 to 3.3 mV | typ | offset |
+| SNDR, 1 MHz sine of codes at 10 MS/s (stretch, model) | at least 46 dB | 49.64 to 49.68 dB | slow_hot | model |
+| Model against transistors, full-scale settling | at most 15 % | 3.6 to 5.6 % | slow_hot | model |
+| Model against transistors, code 0 to 136 (own row) | at most 15 % | 0.5 to 7.2 % | slow_cold | model |
+| Controller bench around the model, failed checks | none | none |  | logic |
+| Controller outputs unknown after reset | none | none |  | logic |
+| Controller routing violations, stock OpenROAD flow | none | none |  | flow |
+| Controller setup and hold slack, 100 MHz, slow and fast Liberty, 5 % derate | at least 0 ns | 0.243 ns, 0.098 ns |  | flow |
+| Slew rate up, 1 V step into 2 pF (own row) | at least 30 V/us | 47.9 to 60.3 V/us | slow_hot | step |
+| Slew rate down, 1 V step into 2 pF (own row) | at least 30 V/us | 37.7 to 49.7 V/us | slow_cold | step |
+| Wrong-way excursion, full-scale and mid-string segment changes (own row) | at most 4 LSB | 1.13 to 1.70 LSB | fast_hot | settle |
+| Settling up, code 0 to 136, to 0.5 LSB (own row) | at most 100 ns | 58.5 to 79.8 ns | slow_hot | settle |
+| Settling down, code 255 to 120, to 0.5 LSB (own row) | at most 100 ns | 58.7 to 80.5 ns | slow_hot | settle |
+| VDDA and IBIAS current with VDDD absent (own row) | at most 2 uA | 0.036 to 0.501 uA | fast_hot | supply |
+| End switches closed with VDDD absent (own row) | none | none |  | supply |
+| Controller sequence, break-before-make, stray enables, edges while Off, tap open on segment changes, both channels (own rows) | no error | no error |  | ctrl |
+| Output noise at code 128, 1 kHz to 100 MHz, estimate from .noise (own row) | at most 977 uV | 208 to 289 uV | slow_hot | noise |
+| OUT from VREFL with the clamp closed, function and pdown benches (own rows) | at most 4 LSB | 2.48 to 3.87 LSB | slow_hot | function, pdown |
+| OUT from VREFL with the clamp closed, wake bench (own row) | at most 4 LSB | 1.77 to 4.02 LSB, missed at slow_hot (pending) | slow_hot | wake |
+| OUT from VREFL with the clamp closed, wake after the VDDA ramp (own row) | at most 4 LSB | 2.23 to 3.76 LSB | slow_hot | supply |
+| Crosstalk, quiet channel at mid-scale, peak | at most 2 LSB | 1.05 to 1.36 LSB | slow_cold | crosstalk |
+| Crosstalk, quiet channel at mid-scale, settled change | at most 0.25 LSB | 0.062 to 0.064 LSB | slow_cold | crosstalk |
+| Crosstalk, other channel waking up, quiet channel at code 8 (own row) | at most 2 LSB | 5.92 to 8.90 LSB, missed (pending) | slow_cold | crosstalk |
+| Crosstalk, other channel powering down, quiet channel at code 8 (own row) | at most 2 LSB | 1.15 to 1.83 LSB | fast_hot | crosstalk |
+| Rise of OUT above its level when RST_N falls, codes 255 and 128 (own row) | at most 4 LSB | 52.0 to 64.9 LSB, missed (pending) | slow_hot | reset |
+| Core DRC, LVS (vdac_core.toml) | clean, match | clean, match |  |  |
 
-The whole-macro benches (function, settle, wake, pdown, and the model bench's transistor step) run the
-controller's RTL in Icarus through d_cosim, with a kit buffer cell at transistor level on every control.
-The testbench harness brings VDDD up over the first 3 ns, so at the operating point the VDDD detector
-holds every ladder switch open, the bias and buffer off and the clamp closed, and OUT starts at VREFL.
-RST_N is low from time zero, and the controller takes over from that held state within the first
-cycle. The power figure adds the reference string (0.12 mW), the analog macro on VDDA and VDDD
-(1.22 mW) and the controller at transistor level as the OpenROAD flow synthesised it (0.24 mW, taken in
-the first cycles of wake-up).
+The whole-macro benches (function, settle, wake, pdown, crosstalk, reset, the power bench's macro run
+and the model bench's transistor step) run the controller's RTL in Icarus through d_cosim, with a kit
+buffer cell at transistor level on every control, and both channels in one transient. Each prints
+both channels' figures and the worse one under the row's name. The testbench harness brings VDDA,
+the references and the bias sources up from zero over the first 10 ns and VDDD over the next few,
+so the operating point is the unpowered macro. While VDDD is absent the VDDD detectors hold every
+ladder switch open, the bias and buffers off and the clamps closed. RST_N is released at 20 ns, and
+the clamp-hold figures count from 30 ns. The power figure adds the reference string (0.12 mW), the
+analog macro on VDDA and VDDD with both channels at mid-scale (2.12 mW) and the controller at
+transistor level as the OpenROAD flow synthesised it (0.16 mW, taken in the first cycles of both
+channels' wake-up). With channel B powered down the macro takes 1.34 mW.
 
-Four planted faults stand as [[fault]] entries, and signoff catches each: C2 on the wrong node in the
+Five planted faults stand as [[fault]] entries, and signoff catches each: C2 on the wrong node in the
 layout alone (LVS) and in schematic and layout alike (phase margin), both in signoff/vdac_core.toml;
-the input pair's tail at half its units (the slew rows, and it moves the model's figures), and the tap
-enables without their falling-edge copy (the logic bench), both in signoff/vdac.toml.
-doc/design_review.rst lists them.
+the input pair's tail at half its units (the slew rows, and it moves the model's figures), the tap
+enables without their falling-edge copy, and the quiet channel's tap closing with the other
+channel's new end switches (both the logic bench), in signoff/vdac.toml. doc/design_review.rst lists
+them.
 
 ![Full-scale steps at the four corners](doc/settle.png)
 
@@ -109,11 +119,13 @@ doc/design_review.rst lists them.
 
 ![Wake-up at the four corners](doc/wake.png)
 
+![Crosstalk: the quiet channel while the other steps onto its segment and while the other wakes up](doc/crosstalk.png)
+
 ![Spectrum of the model's sine record](doc/spectrum.png)
 
 ![The drawn core](doc/vdac_core.png)
 
-`make plots` (doc/plots.py) makes the first five plots from the same signoff run, and layout/render.py
+`make plots` (doc/plots.py) makes the first six plots from the same signoff run, and layout/render.py
 the layout picture from the built GDS.
 
 ## Set-up and use
@@ -187,7 +199,7 @@ the verdict, and only `SIGNOFF PASS` is signed off. While items stand in signoff
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a file: vdac_analog, vdac_ladder, vdac_coarse, vdac_fine, vdac_end_switch, vdac_tap_switch, vdac_level_shifter, vdac_vddd_detect, vdac_core, vdac_buffer, vdac_bias, vdac_clamp |
+| ip/ | one SPICE subcircuit a file: vdac_analog, vdac_ladder, vdac_select (one channel's end switches, fine string, taps and shifters), vdac_coarse, vdac_fine, vdac_end_switch, vdac_tap_switch, vdac_level_shifter, vdac_vddd_detect, vdac_core, vdac_buffer, vdac_bias, vdac_clamp |
 | layout/ | vdac_core.py, the KLayout script that draws the core from the kit's PCells, and render.py for its picture |
 | rtl/ | vdac_ctrl.sv, the controller |
 | model/ | vdac_model.sv, the real-number model of the analog part |
