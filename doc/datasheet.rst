@@ -219,11 +219,12 @@ Supply rating
 
 Reference currents
    Each change of segment moves the charge of an end bus between the references. On a full-scale
-   step up VREFH delivers 0.89 to 0.99 pC more than its string current, and on the step down VREFL
-   takes back 0.99 to 1.00 pC. With 100 ohm in each reference line the VREFH current peaks at 0.70
-   to 1.06 mA (settle bench, four corners), and VREFL moves by 80 to 131 mV at the step from code 240
-   to 0 that starts power-down (function bench, four corners). The references must be decoupled at
-   the macro if another circuit shares them.
+   step up VREFH delivers 0.88 to 0.99 pC more than its string current, and on the step down VREFL
+   takes back 0.99 to 1.00 pC. With 100 ohm in each reference line the VREFH current peaks at 0.68
+   to 1.02 mA (settle bench, four corners), and VREFL moves by 70 to 108 mV when both channels step
+   to code 0 together at the start of power-down (function bench, four corners). The references must
+   be decoupled at the macro if another circuit shares them.
+
 
 Wrong-way excursion
    On a change of segment the tap switch opens with the old end switches and stays open until the
@@ -232,8 +233,8 @@ Wrong-way excursion
    delay matters most on one-LSB steps between mid-string segments (127 to 128, 144 to 143), where
    the moving bus drags the shared coarse node and nothing of the step itself hides it. What is left
    is mostly the tap switch's own charge when it opens, at most 1.70 LSB against the step's
-   direction over the full-scale steps and seven mid-string segment changes (settle bench, fast_hot,
-   0 to 255).
+   direction over the full-scale steps and seven mid-string segment changes of either channel
+   (settle bench, fast_hot, 0 to 255).
 
 Crosstalk between the channels
    The crosstalk bench runs both channels in one transient. Each channel in turn holds code 128 while
