@@ -434,8 +434,8 @@ names another run.
        uses KLU and the default truncation tolerance, and the power bench reads a short window. The
        two-channel macro still simulates at about 2.5 ns a second, a third of the single-channel
        rate, and the whole run stays over 25 minutes.
-     - ``.ci/run``'s printed wall and CPU time (CI_TIME), each bench's sim_s, ``signoff/pending``
-       under ``ci_run_time``.
+     - ``.ci/run``'s printed wall time (2637 s on a clean clone, about 305 CPU-minutes), each bench's
+       sim_s, ``signoff/pending`` under ``ci_run_time``.
 
 Repairs on one channel
 ----------------------

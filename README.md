@@ -137,10 +137,11 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 | `make function` | the main job: builds the controller and runs the whole macro converting codes at typical (`signoff sim signoff/vdac.toml function --corner typ`) |
 | `make check` | the tests: Python unit tests, then `signoff run` on every configuration in signoff/, side by side, each with its own log in build/ci/ and its time |
 
-`.ci/run` installs what it uses and calls `make check`, then prints signoff/pending and its run time. A
-whole run takes about 20 minutes on 8 cores (`.ci/run` took 1182 s on a clean clone; the function
-bench at the slow corners is the longest single run, about 10 minutes). `make test` runs the Python tests alone, and `signoff sim signoff/vdac.toml BENCH
---corner typ` one bench at one corner.
+`.ci/run` installs what it uses and calls `make check`, then prints signoff/pending and its wall and
+CPU time. With two channels a whole run takes about 45 minutes on 8 cores, over the specification's
+25 (`.ci/run` took 2637 s and about 305 CPU-minutes on a clean clone). The crosstalk, settle and
+function benches are the longest single runs, 12 to 17 minutes a corner. `make test` runs the Python
+tests alone, and `signoff sim signoff/vdac.toml BENCH --corner typ` one bench at one corner.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
