@@ -144,7 +144,7 @@ Two-pole model settled early
    extracted core it read full-scale settling 24.2 % early at typ, 29.7 % at slow_hot, 14.1 % at
    fast_hot and 36.4 % at slow_cold (model bench, ``signoff sim signoff/vdac.toml model``), worst on
    the step down. The buffer's loop gain flattens just below crossover, where the compensation zero
-   sits (|L| times f rises from 42.5 MHz mid-band to about 59 MHz at 100 MHz at typ), so the closed
+   sits (``|L|`` times f rises from 42.5 MHz mid-band to about 59 MHz at 100 MHz at typ), so the closed
    loop behaves close to one pole at the crossover, and a 20 mV step on transistors ends with a slow
    tail of about 3.5 ns, which two interacting poles cannot give. These attempts also missed:
 
