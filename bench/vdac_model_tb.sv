@@ -16,10 +16,6 @@ module vdac_model_tb;
   logic        bias_en_b, buf_en_b, clamp_b, readyb;
   real         outa, outb;
 
-  // A schedule of five fields a line drives channel A alone, and the record holds OUTA alone.
-  bit          both_channels;
-  bit          format_known = 1'b0;
-
   vdac_ctrl ctrl (
     .clk, .rst_n, .ena, .enb, .load, .addr, .code,
     .sel_c_a, .sel_f_a, .bias_en_a, .buf_en_a, .clamp_a, .readya,
@@ -45,8 +41,7 @@ module vdac_model_tb;
   end
 
   // Host schedule, one line per change with the inputs set at the cycle's start:
-  // "cycle rst_n ena enb load addr code", or "cycle rst_n en load code" for channel A
-  // alone. A file keeps to one of the two.
+  // "cycle rst_n ena enb load addr code".
   initial begin : host_inputs
     string  path, line;
     integer host, fields, lines, cycle, rst_level, ena_level, enb_level, load_level, addr_value, code_value;
@@ -69,20 +64,8 @@ module vdac_model_tb;
         continue;
       fields = $sscanf(line, "%d %d %d %d %d %d %d", cycle, rst_level, ena_level, enb_level,
                        load_level, addr_value, code_value);
-      if (fields == 5) begin
-        // channel A alone: the fields read as cycle rst_n en load code
-        code_value = load_level;
-        load_level = enb_level;
-        enb_level  = 0;
-        addr_value = 0;
-      end else if (fields != 7)
+      if (fields != 7)
         $fatal(1, "vdac_model_tb: unreadable line in %s: %s", path, line);
-      if (lines == 0) begin
-        both_channels = fields == 7;
-        format_known  = 1'b1;
-      end
-      else if (both_channels != (fields == 7))
-        $fatal(1, "vdac_model_tb: %s mixes lines of one channel and of both", path);
       lines++;
 
       if (cycle * PeriodNs < $realtime)
@@ -111,12 +94,8 @@ module vdac_model_tb;
     wave = $fopen(path, "w");
     if (wave == 0)
       $fatal(1, "vdac_model_tb: cannot write %s", path);
-    wait (format_known);
     while ($realtime <= stop_cycle * PeriodNs) begin
-      if (both_channels)
-        $fdisplay(wave, "%0.3f %0.7f %0.7f", $realtime, outa, outb);
-      else
-        $fdisplay(wave, "%0.3f %0.7f", $realtime, outa);
+      $fdisplay(wave, "%0.3f %0.7f %0.7f", $realtime, outa, outb);
       #(step_ps * 1ps);
     end
     $fclose(wave);

@@ -605,20 +605,16 @@ def error_pct(model_ns, transistor_ns):
 
 
 def host_file(path, events):
-    """The controller's inputs at each cycle where one changes.
-
-    A schedule that names ena, enb or addr gets lines of both channels; one with en alone drives channel A.
-    """
-    both = any(key in change for _, change in events for key in ("ena", "enb", "addr"))
-    state = {"rst_n": 0, "en": 0, "ena": 0, "enb": 0, "load": 0, "addr": 0, "code": 0}
+    """The controller's inputs at each cycle where one changes, as "cycle rst_n ena enb load addr code"."""
+    state = {"rst_n": 0, "ena": 0, "enb": 0, "load": 0, "addr": 0, "code": 0}
     lines = {}
     for cycle, change in sorted(events, key=lambda event: event[0]):
+        unknown = set(change) - set(state)
+        if unknown:
+            raise BenchError(f"host input {', '.join(sorted(unknown))} is not one of the model's")
         state.update(change)
-        if both:
-            lines[cycle] = (f"{cycle} {state['rst_n']} {state['ena']} {state['enb']} {state['load']} "
-                            f"{state['addr']} {state['code']}")
-        else:
-            lines[cycle] = f"{cycle} {state['rst_n']} {state['en']} {state['load']} {state['code']}"
+        lines[cycle] = (f"{cycle} {state['rst_n']} {state['ena']} {state['enb']} {state['load']} "
+                        f"{state['addr']} {state['code']}")
     path.write_text("\n".join(lines.values()) + "\n")
 
 
@@ -639,7 +635,7 @@ def model_run(folder, name, events, end_cycle, step_ps, timings):
         wave = numpy.loadtxt(folder / f"{name}.wave", ndmin=2)
     except ValueError as error:
         raise BenchError(f"model run {name} wrote an unreadable wave: {error}") from error
-    if wave.shape[1] not in (2, 3) or wave[-1, 0] < end_cycle * stimulus.PERIOD_NS - step_ps * 1e-3:
+    if wave.shape[1] != 3 or wave[-1, 0] < end_cycle * stimulus.PERIOD_NS - step_ps * 1e-3:
         raise BenchError(f"model run {name} stopped short of {end_cycle * stimulus.PERIOD_NS:g} ns")
     timings[f"model_{name}"] = time.monotonic() - started
     return (wave[:, 0],) + tuple(wave[:, column] for column in range(1, wave.shape[1]))

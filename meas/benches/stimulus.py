@@ -306,13 +306,11 @@ DECKS = ["function", "settle", "crosstalk", "wake", "pdown", "reset", "model"]
 
 
 def _inputs(key, value):
-    """The input pins that one event key sets. A single-channel EN drives channel A."""
+    """The input pins that one event key sets."""
     if key == "code":
         return {f"code{bit}": (value >> bit) & 1 for bit in range(8)}
     if key == "addr":
         return {f"addr{bit}": (value >> bit) & 1 for bit in range(2)}
-    if key == "en":
-        return {"ena": value}
     if key in INPUTS:
         return {key: value}
     raise ValueError(f"unknown host input {key!r}")
