@@ -3,7 +3,8 @@
 * VDDD after them (12 to 14 ns), all before RST_N is released at 20 ns. The operating point
 * is then the unpowered macro. With VDDA up and VDDD absent it sat on a knife edge with the
 * repaired core (the gn_hold, bias and pon loop) and failed at some corners. While VDDD is
-* absent the VDDD detectors hold every clamp closed, so OUT follows VREFL up the ramp.
+* absent the VDDD detectors hold every clamp closed, but gp lags VDDA on so fast a ramp and OUT
+* runs 0.45 to 0.62 V above VREFL, so the clamp hold is judged only from 30 ns.
 vvdda vdda 0 pwl(0 0 10n {vdd})
 vvddd vddd 0 pwl(0 0 12n 0 14n {vddd})
 

@@ -95,8 +95,8 @@ def logic_deck(header, ports):
               (LOGIC_EN, {"rst_n": 1, "ena": 1, "enb": 1})]
     outputs = [port for port in ports[:-2] if port not in stimulus.INPUTS]
     loads = "\n".join(f"cl_{port} {port} 0 {OUTPUT_LOAD_F:g}" for port in outputs)
-    # KLU and its sparse solve cut the run about threefold on this netlist; the window's mean
-    # current moved 1.5 % against the default solver
+    # KLU cut the run about 2.5-fold on this netlist, with the same mean current in the window
+    # as the default solver (466 uA at typ)
     return f"""vdac active power, synthesised controller at transistor level
 .include {header}
 .include {STDCELLS}
@@ -153,9 +153,10 @@ def main():
         string_w = -window(macro, "i(vrefh_src)", cycles) * span
         vdda_w = -window(macro, "i(vvdda)", cycles) * vdd
         shifter_w = -window(macro, "i(vvddd)", cycles) * vddd
-        bias_ua = [-window(macro, f"i(vibias_{channel})", cycles) * 1e6 for channel in common.CHANNELS]
         figures[label] = (string_w, vdda_w + shifter_w)
-        print(f"ibias_{label}_ua = {bias_ua[0]:.3f} {bias_ua[1]:.3f}")
+        for channel in common.CHANNELS:
+            # into the IBIAS pin; counted in the pins' own budget, not in the macro's power
+            print(f"ibias_{channel}_{label}_ua = {window(macro, f'i(vibias_{channel})', cycles) * 1e6:.3f}")
         for channel in ("ab" if label == "both" else "a"):
             offset = window(macro, f"v(out{channel})", cycles) - window(macro, "v(vrefl)", cycles)
             if abs(offset - MID_CODE / 256 * span) > 4 * common.LSB_V:
