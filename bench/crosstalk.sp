@@ -4,8 +4,10 @@ vdac crosstalk: one channel holds while the other wakes, powers down and steps
 .include $ROOT/bench/harness.inc
 .include $ROOT/bench/stim/crosstalk.inc
 
-* KLU is about 20 % faster than Sparse on this matrix.
-.options klu
+* KLU is about 20 % faster than Sparse on this matrix. The trapezoidal rule takes about a fifth
+* less time than the kit's usual Gear, and the crosstalk and settle figures moved by at most
+* 0.01 LSB and 0.4 ns between the two at typ.
+.options klu method=trap
 
 .control
 set filetype=binary

@@ -112,6 +112,8 @@ xctap tap 0 cparasitic c=15f
 xcore tap out out ibias vrefl bias_en bias_en_b buf_en buf_en_b clamp vdda 0 vdac_core
 cload out 0 2p
 
+.options klu method=trap
+
 .control
 set num_threads=1
 save v(out) v(tap) i(vvdda) i(vsupb)

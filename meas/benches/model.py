@@ -125,8 +125,9 @@ def pwl(level, changes, supply="vddd"):
 
 
 def deck(title, body, control):
+    # KLU took about a fifth off the ladder sweeps, with the same levels
     return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+            f".options klu\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
 def run(folder, name, text, timings):
@@ -574,8 +575,12 @@ def macro_run(folder, timings):
 {inline("bench/vdac_ctrl_cosim.inc")}
 {inline("bench/harness.inc")}
 {inline("bench/stim/model.inc")}
+.options method=trap
 """
+    # as in the whole-macro benches: KLU, the trapezoidal rule and the default truncation
+    # tolerance took this run from 490 s to about 200 s at typ
     control = f"""set filetype=binary
+set xtrtol=7
 save v(outa) v(xdut.tapa)
 tran 0.05n {stimulus.MODEL_END * stimulus.PERIOD_NS:g}n 0 0.5n
 write macro.raw"""

@@ -72,6 +72,7 @@ def run(folder, name, body):
 
 def macro_deck(header, netlist):
     events = stimulus.power_up(MID_CODE, MID_CODE, EN_CYCLE) + stimulus.enable(B_OFF, 0, "b")
+    # solver, integration rule and truncation tolerance as in the whole-macro benches
     return f"""vdac active power, analog macro with the controller in d_cosim
 .include {header}
 .include {netlist}
@@ -80,8 +81,10 @@ def macro_deck(header, netlist):
 {inline("bench/vdac_ctrl_cosim.inc")}
 {inline("bench/harness.inc")}
 {stimulus.pwl_text(events, MACRO_END, "power")}
+.options klu method=trap
 .control
 set filetype=binary
+set xtrtol=7
 save v(outa) v(outb) i(vvdda) i(vvddd) i(vrefh_src) v(vrefh) v(vrefl) i(vibias_a) i(vibias_b)
 tran 0.05n {stimulus.change_ns(MACRO_END):g}n 0 0.5n
 write power_macro.raw
