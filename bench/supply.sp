@@ -50,10 +50,8 @@ xdut vdda vddd 0 vrefh vrefl ibiasa ibiasb outa outb
 + sel_f0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bias_en buf_en clamp vdac_analog
 
-* KLU is about 20 % faster than Sparse on this matrix. The trapezoidal rule takes about a fifth
-* less time than the kit's usual Gear, and the crosstalk and settle figures moved by at most
-* 0.01 LSB and 0.4 ns between the two at typ.
-.options klu method=trap
+* KLU is about 20 % faster than Sparse on this matrix.
+.options klu
 
 .control
 set filetype=binary
