@@ -142,8 +142,6 @@ esplit_g rep_split_g 0 xcore.dio 0 1
 esplit_d rep_split_d 0 xcore.pc 0 1
 xrep_split rep_split_d rep_split_g vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4
 
-.options klu
-
 .control
 set num_threads=1
 set filetype=binary

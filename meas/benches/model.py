@@ -124,10 +124,12 @@ def pwl(level, changes, supply="vddd"):
     return "pwl(" + " ".join(f"{at:g}n {{{value}*{supply}}}" for at, value in points) + ")"
 
 
-def deck(title, body, control):
-    # KLU took about a fifth off the ladder sweeps, with the same levels
+def deck(title, body, control, klu=True):
+    # KLU took about a fifth off the ladder sweeps, with the same levels, but doubled the loop's
+    # AC run
+    solver = ".options klu\n" if klu else ""
     return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f".options klu\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+            f"{solver}{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
 def run(folder, name, text, timings):
@@ -213,7 +215,7 @@ foreach c 0 255
   ac dec 40 10k 2g
   write loop_{$c}.raw v(out) v(fb)
 end"""
-    run(folder, "loop", deck("vdac model bench: loop gain at codes 0 and 255", body, control), timings)
+    run(folder, "loop", deck("vdac model bench: loop gain at codes 0 and 255", body, control, klu=False), timings)
     figures = {}
     for code, side in ((0, "low"), (255, "high")):
         wave = vectors(folder, f"loop_{code}")
