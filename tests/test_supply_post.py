@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from meas.benches.supply import high_count, mean_in, supply_ua
+from meas.benches.supply import high_count, mean_in, ramp_figures, supply_ua
 
 TIME = numpy.linspace(0.0, 8000.0, 8001)
 
@@ -53,3 +53,22 @@ def test_garbled_vector_fails():
     wave["i(vvdda)"][10] = numpy.nan
     with pytest.raises(ValueError):
         supply_ua(wave, (0.0, 1000.0))
+
+
+def ramp_record(gap_v):
+    """VDDA rising to 3.3 V over 1 us, VREFL at 1.2 V, OUT gap_v above it until VDDA passes 1.5 V."""
+    vdda = numpy.clip(TIME / 1000.0, 0.0, 1.0) * 3.3
+    vrefl = numpy.full_like(TIME, 1.2)
+    return {"time": TIME, "v(vdda)": vdda, "v(vrefl)": vrefl, "v(outa)": vrefl + numpy.where(vdda < 1.5, gap_v, 0.0)}
+
+
+def test_ramp_distance_and_the_vdda_that_holds_out():
+    distance_mv, follow_v = ramp_figures(ramp_record(0.2), "a")
+    assert distance_mv == pytest.approx(200.0)
+    assert follow_v == pytest.approx(1.5, abs=0.01)
+
+
+def test_out_held_through_the_whole_ramp():
+    distance_mv, follow_v = ramp_figures(ramp_record(0.0), "a")
+    assert distance_mv == 0.0
+    assert follow_v == 0.0

@@ -1,4 +1,6 @@
 """Post script of the supply bench: currents and switch states with VDDD absent, then present."""
+import numpy
+
 from meas.benches import common
 
 # settled windows, in ns: VDDA up and VDDD absent, then both up with the controls at reset
@@ -34,6 +36,18 @@ def supply_ua(wave, window):
     return (-mean_in(wave, "i(vvdda)", window) + bias) * 1e6
 
 
+def ramp_figures(wave, channel, hold_lsb=4):
+    """OUT against VREFL while VDDA rises: the largest distance in mV, and the VDDA in V above
+    which OUT stays within hold_lsb of VREFL to the end of the ramp."""
+    time = _vector(wave, "time")
+    ramp = time <= RAMP_END_NS
+    vdda = _vector(wave, "v(vdda)")[ramp]
+    distance = numpy.abs(_vector(wave, f"v(out{channel})") - _vector(wave, "v(vrefl)"))[ramp]
+    far = numpy.nonzero(distance > hold_lsb * common.LSB_V)[0]
+    follow = float(vdda[far[-1] + 1]) if far.size else float(vdda[0])
+    return float(distance.max()) * 1e3, follow
+
+
 def main():
     wave = common.waveforms("supply")
     print(f"ivdda_ua = {supply_ua(wave, ABSENT_NS):.4f}")
@@ -55,6 +69,11 @@ def main():
     nodes = [f"v(xdut.clamp_on_{channel})" for channel in common.CHANNELS]
     print(f"clamp_on_present = {high_count(wave, nodes, PRESENT_NS)}")
     common.print_clamp_hold(wave, RAMP_END_NS)
+
+    # no row reads these; the datasheet does
+    ramp = {channel: ramp_figures(wave, channel) for channel in common.CHANNELS}
+    common.print_worse("ramp_distance_mv", {channel: ramp[channel][0] for channel in ramp}, digits=1)
+    common.print_worse("ramp_follow_vdda_v", {channel: ramp[channel][1] for channel in ramp}, digits=3)
     common.print_run_time()
 
 
