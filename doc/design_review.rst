@@ -433,7 +433,8 @@ names another run.
      - Partly fixed. Codes are held only as long as settling needs, every deck with the controller
        uses KLU and the default truncation tolerance, and the power bench reads a short window. The
        two-channel macro still simulates at about 2.5 ns a second, a third of the single-channel
-       rate, and the whole run stays over 25 minutes.
+       rate. The trapezoidal rule and KLU in the runs that lacked it took a fifth to a half off the
+       longest runs ("Run time with two channels" below), and the whole run stays over 25 minutes.
      - ``.ci/run``'s printed wall time (2637 s on a clean clone, about 305 CPU-minutes), each bench's
        sim_s, ``signoff/pending`` under ``ci_run_time``.
 
@@ -574,6 +575,60 @@ channel's segment with the three-edge hold (at most 1.39 LSB peak, 0.06 LSB sett
 at fast_hot included), break-before-make at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V (5.25 ns of
 break both ways), and extraction against the schematic on the arriving step (80.0 against 68.2 ns,
 1.32 against 1.12 LSB on the quiet channel).
+
+Run time with two channels
+--------------------------
+
+The two-channel macro simulates at about a third of the single-channel rate, and the first whole
+run took 2637 s. Most of a whole-macro transient goes into the cycles where switches move: such a
+cycle costs about 260 time points, a quiet one 38, and nearly nine tenths of the time goes into
+evaluating the 1800 or so PSP devices, 1152 of them in the 72 level shifters. The trials below ran
+on the first 600 ns of the crosstalk deck at typ (extracted core, one ngspice thread, other jobs
+on the machine), unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Trial
+     - Run time
+     - Outcome
+   * - As landed (Gear, KLU, step limit 0.5 ns)
+     - 167 s
+     - reference
+   * - Step limit 1 ns
+     - 163 s
+     - not kept: the quiet cycles are cheap, the switching cycles set the time
+   * - CLK from a digital source (d_source or d_osc) in place of the PWL source and its bridge
+     - 139 to 143 s
+     - not kept: the Icarus shim reported time reversals, where an analog step was rejected after
+       the controller had already taken the clock edge
+   * - Host inputs as B-sources with steps and no breakpoints
+     - over 360 s
+     - not kept: every jump sends the ADC bridges hunting for the crossing
+   * - ``itl4=30``
+     - 138 s (against 134 s on the trapezoidal rule)
+     - not kept
+   * - Trapezoidal rule in place of Gear
+     - 134 s
+     - kept in every whole-macro transient but the supply bench, whose run is set by its 1 ns step
+       limit and took 202 s against 177 s. Settle, crosstalk and function figures moved by at most
+       0.13 ns and 0.02 LSB (typ, slow_cold, fast_hot), and wake, power-down and reset ran at all
+       four corners.
+   * - ``reltol=3e-4`` on the trapezoidal rule
+     - 116 s
+     - not kept: OUT and VREFL moved by up to 3 mV (0.8 LSB) in the switching cycles
+   * - KLU and the default truncation tolerance in the model bench's and the power bench's
+       whole-macro runs, which had neither
+     - model 490 to 175 s, power 504 to 176 s (typ, whole runs)
+     - kept, with the same figures to 0.5 ns
+   * - KLU in the linearity sweep and the model bench's ladder sweeps
+     - 74 to 60 s, 145 to 96 s (typ)
+     - kept; levels equal to 1e-11 V. Not in the AC loop runs, which it slowed twofold.
+
+The benches are also listed longest first in signoff/vdac.toml, so that the crosstalk, settle and
+function runs start first. In the first two-channel run the last two crosstalk corners started at
+1568 s and left six cores idle for the last 320 s.
 
 Planted faults
 --------------
