@@ -4,9 +4,9 @@ vdac crosstalk: one channel holds while the other wakes, powers down and steps
 .include $ROOT/bench/harness.inc
 .include $ROOT/bench/stim/crosstalk.inc
 
-* KLU is about 20 % faster than Sparse on this matrix. The trapezoidal rule takes about a fifth
-* less time than the kit's usual Gear, and the crosstalk and settle figures moved by at most
-* 0.01 LSB and 0.4 ns between the two at typ.
+* KLU is about 20 % faster than Sparse on this matrix. The trapezoidal rule takes a sixth to a
+* fifth less time than Gear, which the sign-off options set, and moved no settle, crosstalk or
+* function figure by more than 0.5 ns or 0.03 LSB.
 .options klu method=trap
 
 .control
