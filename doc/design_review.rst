@@ -613,7 +613,7 @@ on the machine), unless stated.
      - 134 s
      - kept in every whole-macro transient but the supply bench, whose run is set by its 1 ns step
        limit and took 202 s against 177 s. Settle, crosstalk and function figures moved by at most
-       0.13 ns and 0.02 LSB (typ, slow_cold, fast_hot), and wake, power-down and reset ran at all
+       0.4 ns and 0.03 LSB (typ, slow_cold, fast_hot), and wake, power-down and reset ran at all
        four corners.
    * - ``reltol=3e-4`` on the trapezoidal rule
      - 116 s
