@@ -187,6 +187,33 @@ slow_hot, and that row is listed as open.
      - 3.76
      - 2.23
 
+While VDDA rises the clamp has too little gate drive to hold OUT, and OUT trails the rising VREFL
+from below until VDDA reaches 1.15 to 1.57 V. After that it stays within 4 LSB of VREFL. The supply
+bench reads this with VDDA and both references rising together over 1 us and VDDD absent (extracted
+core, both channels alike):
+
+.. list-table:: OUT against VREFL while VDDA rises over 1 us
+   :header-rows: 1
+
+   * - Corner
+     - Largest distance, mV
+     - VDDA from which OUT holds within 4 LSB, V
+   * - typ
+     - 203
+     - 1.31
+   * - slow_cold
+     - 260
+     - 1.57
+   * - slow_hot
+     - 210
+     - 1.43
+   * - fast_hot
+     - 205
+     - 1.15
+
+With the 10 ns ramps of the other benches' testbench, gp lags VDDA and OUT instead runs 0.45 to
+0.62 V above VREFL until the ramp ends, so VDDA should rise over a microsecond or more.
+
 While the buffer meets the closed clamp (wake-up cycles 8 to 18), its half LSB and its offset drive a
 few hundred microamps through the clamp into VREFL. With the testbench's 100 ohm feed the VREFL pin
 moves by tens of millivolts for about 100 ns, and a channel that holds a code moves with it (see
