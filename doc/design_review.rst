@@ -555,9 +555,11 @@ pending list and clamp-hold window were settled.
      - medium
      - The clamp hold is now judged from 30 ns, the first falling edge at which code zero's switches
        can close (3.87 LSB at worst in the function and pdown benches, 4.02 LSB in the wake bench).
-       The supply bench still reads only after its 1 us ramp.
-     - Rows ``clamp_hold``, ``clamp_hold_pdown``, ``clamp_hold_wake`` (pending); ``supply_ramp_clamp``
-       in ``signoff/pending``.
+       The supply bench now also reads OUT during its 1 us VDDA ramp: OUT trails VREFL from below by
+       up to 260 mV until VDDA reaches 1.15 to 1.57 V, then holds within 4 LSB. The datasheet gives
+       this, and a VDDA ramp of a microsecond or more.
+     - Rows ``clamp_hold``, ``clamp_hold_pdown``, ``clamp_hold_wake`` (pending); the supply bench's
+       ``ramp_distance_mv`` and ``ramp_follow_vdda_v`` (no row).
    * - 7
      - The other channel's power-down lifts VREFL 19 to 27 mV and pushes a channel that is settling
        into the lowest segment out of its band: 255 to 8 settled in 104.5 ns at slow_cold and 107.2 ns
