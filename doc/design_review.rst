@@ -578,6 +578,128 @@ at fast_hot included), break-before-make at ss, -40 C, VDDA 3.6 V and VDDD 1.08 
 break both ways), and extraction against the schematic on the arriving step (80.0 against 68.2 ns,
 1.32 against 1.12 LSB on the quiet channel).
 
+Second repair on one channel
+----------------------------
+
+A second repair of the core was built on the two-channel macro's core (tail of ten units, about
+310 uA) and read on one channel with the modes bench. It keeps the first repair's split clamp: a
+weak section of 8/0.6 um (about 500 ohm) on CLAMP and the 192 um strong section, which closes
+with CLAMP and opens only once the buffer runs. What is new is the order in which the output
+stage starts and stops under the strong section. From BUF_EN a soft start pulls gp down until the
+output PMOS conducts, and a balance loop makes gn carry the PMOS's current: a sixth of the output
+PMOS drives a sixth of the output NMOS as a diode, so the stage drives no net current into the
+clamp while the first stage cannot steer it. About 20 ns after the PMOS conducts, run starts the
+floating pair and opens the strong section over some 20 ns, and the balance loop lets go once the
+strong gate has fallen below VDDA less a PMOS threshold. At BUF_EN's fall the strong section
+closes at once, the tail decays over about 20 ns, the balance loop holds the stage level, and once
+the strong gate is up a soft stop lifts gp with gn following. gn_hold rises only when BUF_EN is
+low and one output device is off, and the bias stays on until then, so a reset turns the PMOS off
+before the NMOS. The controller's cycles were not changed.
+
+.. list-table:: One channel through four wake-ups, resets at codes 255 and 128 and a power-down,
+   modes bench, schematic core, VREFL in mV, OUT in LSB
+   :header-rows: 1
+
+   * - Core, corner
+     - VREFL at wake-up, rise / fall
+     - VREFL at power-down, rise / fall
+     - OUT rise at reset, 255 / 128
+     - OUT from VREFL, CLAMP high
+   * - second repair, typ
+     - 5.4 / 7.1
+     - 6.9 / 1.1
+     - 0.28 / 0.37
+     - 2.08
+   * - second repair, slow_cold
+     - 5.8 / 6.5
+     - 7.4 / 1.0
+     - 1.31 / 1.48
+     - 3.24
+   * - second repair, slow_hot
+     - 5.1 / 6.3
+     - 5.4 / 0.9
+     - 1.21 / 2.00
+     - 3.89
+   * - second repair, fast_hot
+     - 7.9 / 8.2
+     - 6.3 / 1.2
+     - 0.00 / 0.00
+     - 3.93
+   * - second repair, typ, 5 mV input offset each way
+     - 4.6 to 7.1 / 7.1
+     - 6.8 to 7.0 / 1.1 to 1.8
+     - 0.28 / 0.37
+     - 2.10 to 3.17
+   * - landed core, typ
+     - 10.9 / 25.8
+     - 21.1 / 1.8
+     - 62.2 / 62.4
+     - 3.27
+   * - landed core, slow_cold
+     - 12.9 / 31.5
+     - 19.8 / 0.1
+     - 65.2 / 65.5
+     - 3.17
+   * - landed core, slow_hot
+     - 7.2 / 22.2
+     - 18.7 / 0.0
+     - 69.1 / 69.1
+     - 2.73
+   * - landed core, fast_hot
+     - 9.6 / 32.9
+     - 21.3 / 3.5
+     - 56.9 / 57.0
+     - 3.57
+   * - landed core, typ, 5 mV input offset each way
+     - 10.8 to 14.6 / 25.5 to 43.0
+     - 18.5 to 24.5 / 0.1 to 9.5
+     - 62.2 / 62.4
+     - 1.99 to 4.55
+
+The aims are 7.8 mV on VREFL (2 LSB on a channel in the lowest segment) and 4 LSB for the rest.
+On one channel the repair meets them at every corner but fast_hot, where VREFL rises 7.9 mV and
+falls 8.2 mV at wake-up, and the clamp hold keeps only 0.1 LSB of margin at slow_hot and fast_hot.
+The landed core's wake-up figures in this bench are small because the schematic core has little
+offset; with 5 mV of input offset VREFL falls 43 mV, while the repair stays at 7.1 mV. The loop
+bench reads 76.2 deg at slow_hot and 72.7 deg at fast_hot on the schematic, but finds no operating
+point for the running buffer at typ and slow_cold, so the phase margin is unread there
+(doc/failures.rst, "Second core repair").
+
+.. list-table:: Whole-macro benches on the second repair, schematic core, typ unless named
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Run time
+   * - reset
+     - rise_lsb 0.176 (row reset_rise met), VREFL excursion 144.0 mV
+     - 257 s
+   * - pdown
+     - clamp_lsb 3.54 (clamp_hold_pdown met), ivdda_ua 0.334
+     - 193 s
+   * - wake
+     - wake_ns 345.2 (row wake met), clamp_lsb 3.54 (clamp_hold_wake met)
+     - 121 s
+   * - crosstalk, typ
+     - wake_lsb 2.38 (crosstalk_wake missed), pdown_lsb 1.88 (crosstalk_pdown met), peak_lsb 1.16,
+       settled_lsb 0.062
+     - 1069 s
+   * - crosstalk, fast_hot
+     - wake_lsb 2.93 (missed), pdown_lsb 2.51 (missed), peak_lsb 1.74, settled_lsb 0.061
+     - 1052 s
+
+In the crosstalk bench the quiet channel's largest excursion now follows ladder events rather
+than the core's own mode change. At wake-up it falls 2.38 LSB (typ) 32 ns after the waking
+channel's code is applied, as the code's switching moves VREFL by 26 mV, and at power-down it falls
+1.88 LSB 33 ns after the code-zero step has lifted VREFL by 96 mV. Beyond this repair the rows
+need a quieter ladder at those two edges.
+
+The modes bench puts the core's VDDA current, shifters and detector included, at 324.1 uA at
+code 128 (typ), against 320.8 uA for the landed core, so both channels would add about 22 uW to
+the active power (an estimate; the power bench was not run). Nothing else was run on this core:
+no layout or extraction, no other whole-macro bench at the other corners, and not the settle, step,
+noise, offset, linearity or power benches. The repair was not kept, and it counts as the third
+attempt at rows ``crosstalk_wake`` and ``reset_rise``.
 Run time with two channels
 --------------------------
 

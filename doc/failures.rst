@@ -622,3 +622,88 @@ First core repair released the strong clamp too early
    schematic core). The same wake-up lowered VREFL by 54 mV (a one-channel run of that core at typ).
    The macro keeps the landed core with its current cut to about 310 uA. Its clamp still meets
    the running buffer in the agree cycles, so crosstalk_wake and reset_rise stay open.
+
+Second core repair
+------------------
+
+These figures come from the modes bench (bench/blocks/core_modes.sp): one schematic core behind its
+three level shifters and the VDDD detector, supplies ramped from zero as in the whole-macro
+testbench, VREFL fed through 100 ohm with the 8 kohm string, the tap at VREFL plus the code
+through 3.9 kohm. The second repair kept the weak and strong clamp sections of the first and
+added a balance loop on the output stage. None of it was kept (design review, "Second repair on
+one channel").
+
+First stage cut at once at power-down
+   With the tail switched off on BUF_EN's fall, gp and pc stepped as the first stage's currents
+   left, and OUT moved 19 mV while only the weak section held it (typ). The tail gate now decays through
+   a 0.5/10 um device over about 20 ns.
+
+Output NMOS on ahead of the PMOS when the floating pair starts
+   The floating pair sets gn from gp. Released while the soft start still held gp above its
+   working level, it put gn at 0.89 V against 0.83 V and the NMOS drew about 170 uA more than the
+   PMOS through the closed strong section, a 17 mV dip on VREFL (typ). A balance loop that makes gn
+   carry the PMOS's current now runs from BUF_EN until the buffer runs.
+
+Balance comparator oscillated
+   The first balance loop compared a PMOS and an NMOS replica at a high-impedance node and steered
+   a bias unit into gn. It settled into a 10 ns limit cycle with gn between 0.4 and
+   0.97 V. A sixth of the output PMOS now feeds a sixth of the output NMOS as a diode on gn, a
+   linear mirror with no loop of its own.
+
+Replica drain dumped its charge into gn
+   The mirror's PMOS was switched at its drain, which sat at VDDA while open. Closing the switch
+   pulsed gn by 0.13 V and OUT left VREFL by 32 mV (fast_hot). The replica's gate is switched
+   instead.
+
+Pseudo-cascode node left low after the VDDA ramp
+   The bias stays on until gn_hold rises, so pc and dio were not held while gp crawled up behind
+   its weak pull-up. pc stood at 1.3 V when the first wake-up began and snapped up through C2,
+   lifting OUT 200 mV. gn_hold now also rises once gn is below about 0.5 V, and the pc and dio
+   holds are 2 um.
+
+Weak section's gate driven from the shifter
+   The weak section's gate edge pushed VREFL up and down by 10 mV at CLAMP's edges. Its gate now
+   moves through 0.5/8 um devices.
+
+Strong section released at once
+   The strong section's channel charge left in 2 to 4 ns when it opened, 10 mV of VREFL dip (typ).
+   Its gate now discharges through two bias units, over about 20 ns.
+
+Running buffer's operating point not found
+   run, the signal that starts the floating pair and opens the strong section, was first pulled
+   down whenever pon fell. The loop bench's operating point then failed at every corner but
+   fast_hot. run now holds once set, and the loop bench reads 76.2 deg at slow_hot and 72.7 deg at
+   fast_hot, but Newton, gmin and source stepping still end in NaN at typ and slow_cold. With the
+   replica devices left out, the solver settled instead on a second state of the running buffer:
+   OUT at VDDA, both output devices off, and the first stage holding gp up against the 50 uA soft
+   start, so pon and run never rose. A run that follows BUF_EN after a fixed delay, which cannot
+   sit in that state, did not bring the operating point back either and was not kept. Nodesets on about twenty inner nets found the
+   point once, the same set failed after a small edit, and no smaller set held. Open, so the
+   phase_margin row cannot be read on this core.
+
+Time reversal in the controller's co-simulation
+   With run pulled down by pon, the pdown bench stopped at 445 ns and the crosstalk bench at 485 ns
+   with "time reversal in Icarus Shim VPI", both at the BIAS_EN fall of a power-down (typ,
+   schematic core, after 178 s and 998 s). With run held once set, the pdown bench ran through, but
+   the crosstalk bench stopped the same way at 1065 ns, channel A's BIAS_EN fall. The cause was not
+   traced.
+
+Balance loop released as the floating pair started
+   With the balance loop ending at run, the floating pair and its 20 uA sources started on the same
+   edge, gn dipped from 0.77 to 0.47 V for a nanosecond, and VREFL rose 11 mV and then fell 8.5 mV
+   (typ). The balance loop now holds gn until the strong gate has fallen below VDDA less a PMOS
+   threshold, which brought VREFL's wake-up movement to 5.2 and 7.1 mV (typ).
+
+Balance loop released with the strong section nearly open
+   The strong gate's sense first tripped near 2.1 V, where the strong section is almost off, and
+   the loop's release then moved OUT 17 mV (typ) and 19 mV (slow_hot) under the weak section alone.
+   The sense is now a 4/0.5 um PMOS against a 0.3/20 um NMOS, and the replica's gate is lifted
+   through a 0.5/2 um device so that its current fades after the diode has let go. OUT then stays
+   within 15.2 mV (3.9 LSB) at slow_hot.
+
+Balance loop closed too fast at power-down
+   At BUF_EN's fall the replica's gate swept from VDDA to gp in under half a nanosecond, before the
+   diode had taken gn, and gn rose 0.13 V. OUT left VREFL by 22 mV (5.7 LSB) at fast_hot, with only
+   the weak section holding it. A 1/1 um gate switch closes the loop over a few nanoseconds and
+   brought it to 15.3 mV (3.9 LSB). A slower switch (0.5/4 um) let the output stage drift at a reset
+   and OUT rose 12 LSB above its code.
