@@ -687,12 +687,20 @@ point for the running buffer at typ and slow_cold, so the phase margin is unread
    * - crosstalk, fast_hot
      - wake_lsb 2.93 (missed), pdown_lsb 2.51 (missed), peak_lsb 1.74, settled_lsb 0.061
      - 1052 s
+   * - crosstalk on the landed core, typ
+     - wake_lsb 2.81, pdown_lsb 1.87, peak_lsb 1.16, settled_lsb 0.062
+     - 998 s
+   * - crosstalk on the landed core, fast_hot
+     - wake_lsb 4.04, pdown_lsb 2.50, peak_lsb 1.74, settled_lsb 0.061
+     - 984 s
 
 In the crosstalk bench the quiet channel's largest excursion now follows ladder events rather
 than the core's own mode change. At wake-up it falls 2.38 LSB (typ) 32 ns after the waking
 channel's code is applied, as the code's switching moves VREFL by 26 mV, and at power-down it falls
-1.88 LSB 33 ns after the code-zero step has lifted VREFL by 96 mV. Beyond this repair the rows
-need a quieter ladder at those two edges.
+1.88 LSB 33 ns after the code-zero step has lifted VREFL by 96 mV. On the schematic the landed
+core gives the same power-down figures, 2.50 LSB at fast_hot included, so that miss is the
+ladder's and not the repair's. Beyond this repair the rows need a quieter ladder at those two
+edges.
 
 The modes bench puts the core's VDDA current, shifters and detector included, at 324.1 uA at
 code 128 (typ), against 320.8 uA for the landed core, so both channels would add about 22 uW to
