@@ -88,6 +88,13 @@ build/sweeps/crossings/results.csv, and ``--table`` prints it as below. The conf
 own corners and cell list, mirrors the [spice] options of signoff/vdac.toml, and lists the product's
 ip/ files, so the target can simply be run again after the blocks change.
 
+The configuration also holds the modes testbench (bench/blocks/core_modes.sp), which takes one core
+behind its shifters through wake-ups, resets at codes 255 and 128 and a power-down and prints how far
+VREFL and OUT move. It has no limits here and is left out of ``make crossings``. It is run by hand,
+``signoff sim bench/sweeps/crossings.toml modes --corner CROSSING``, when the clamp or the output
+stage's start and stop change. On the landed core at ss_cold_vdda_high (schematic) VREFL rose 13.7 mV
+and fell 34.5 mV at wake-up.
+
 Results
 -------
 
