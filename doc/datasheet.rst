@@ -187,28 +187,33 @@ slow_hot, and that row is listed as open.
      - 3.76
      - 2.23
 
-While VDDA rises the clamp has too little gate drive to hold OUT, and OUT trails the rising VREFL
-from below until VDDA reaches 1.15 to 1.57 V. After that it stays within 4 LSB of VREFL. The supply
-bench reads this with VDDA and both references rising together over 1 us and VDDD absent (extracted
-core, both channels alike):
+While VDDA rises the clamp has too little gate drive to hold OUT. OUT first trails the rising VREFL
+from below, then overshoots it briefly near a VDDA of 1.2 V as the output PMOS comes up, and from a
+VDDA of 1.15 to 1.57 V on it stays within 4 LSB of VREFL. The supply bench reads this with VDDA and
+both references rising together over 1 us and VDDD absent (extracted core, both channels alike):
 
 .. list-table:: OUT against VREFL while VDDA rises over 1 us
    :header-rows: 1
 
    * - Corner
-     - Largest distance, mV
+     - Largest rise above VREFL, mV
+     - Largest fall below VREFL, mV
      - VDDA from which OUT holds within 4 LSB, V
    * - typ
      - 203
+     - 181
      - 1.31
    * - slow_cold
+     - 247
      - 260
      - 1.57
    * - slow_hot
      - 210
+     - 190
      - 1.43
    * - fast_hot
      - 205
+     - 117
      - 1.15
 
 With the 10 ns ramps of the other benches' testbench, gp lags VDDA and OUT instead runs 0.45 to

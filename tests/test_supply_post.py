@@ -63,12 +63,26 @@ def ramp_record(gap_v):
 
 
 def test_ramp_distance_and_the_vdda_that_holds_out():
-    distance_mv, follow_v = ramp_figures(ramp_record(0.2), "a")
-    assert distance_mv == pytest.approx(200.0)
-    assert follow_v == pytest.approx(1.5, abs=0.01)
+    above_mv, below_mv, held_v = ramp_figures(ramp_record(0.2), "a")
+    assert above_mv == pytest.approx(200.0)
+    assert below_mv == 0.0
+    assert held_v == pytest.approx(1.5, abs=0.01)
+
+
+def test_out_below_vrefl_is_read_apart():
+    above_mv, below_mv, _ = ramp_figures(ramp_record(-0.15), "a")
+    assert above_mv == 0.0
+    assert below_mv == pytest.approx(150.0)
 
 
 def test_out_held_through_the_whole_ramp():
-    distance_mv, follow_v = ramp_figures(ramp_record(0.0), "a")
-    assert distance_mv == 0.0
-    assert follow_v == 0.0
+    above_mv, below_mv, held_v = ramp_figures(ramp_record(0.0), "a")
+    assert above_mv == below_mv == 0.0
+    assert held_v == 0.0
+
+
+def test_out_never_held_gives_the_top_of_the_ramp():
+    wave = ramp_record(0.0)
+    wave["v(outa)"] = wave["v(vrefl)"] + 0.02
+    _, _, held_v = ramp_figures(wave, "a")
+    assert held_v == pytest.approx(3.3)

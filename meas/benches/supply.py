@@ -37,15 +37,16 @@ def supply_ua(wave, window):
 
 
 def ramp_figures(wave, channel, hold_lsb=4):
-    """OUT against VREFL while VDDA rises: the largest distance in mV, and the VDDA in V above
-    which OUT stays within hold_lsb of VREFL to the end of the ramp."""
+    """OUT against VREFL while VDDA rises: the largest rise above and fall below VREFL in mV, and the
+    VDDA in V at the last sample where OUT was more than hold_lsb from VREFL (the ramp's top if it
+    never came within it)."""
     time = _vector(wave, "time")
     ramp = time <= RAMP_END_NS
     vdda = _vector(wave, "v(vdda)")[ramp]
-    distance = numpy.abs(_vector(wave, f"v(out{channel})") - _vector(wave, "v(vrefl)"))[ramp]
-    far = numpy.nonzero(distance > hold_lsb * common.LSB_V)[0]
-    follow = float(vdda[far[-1] + 1]) if far.size else float(vdda[0])
-    return float(distance.max()) * 1e3, follow
+    gap = (_vector(wave, f"v(out{channel})") - _vector(wave, "v(vrefl)"))[ramp]
+    far = numpy.nonzero(numpy.abs(gap) > hold_lsb * common.LSB_V)[0]
+    held_from = float(vdda[far[-1]]) if far.size else float(vdda[0])
+    return max(float(gap.max()), 0.0) * 1e3, max(float(-gap.min()), 0.0) * 1e3, held_from
 
 
 def main():
@@ -72,8 +73,9 @@ def main():
 
     # no row reads these; the datasheet does
     ramp = {channel: ramp_figures(wave, channel) for channel in common.CHANNELS}
-    common.print_worse("ramp_distance_mv", {channel: ramp[channel][0] for channel in ramp}, digits=1)
-    common.print_worse("ramp_follow_vdda_v", {channel: ramp[channel][1] for channel in ramp}, digits=3)
+    for index, name in enumerate(("ramp_above_mv", "ramp_below_mv")):
+        common.print_worse(name, {channel: ramp[channel][index] for channel in ramp}, digits=1)
+    common.print_worse("ramp_held_vdda_v", {channel: ramp[channel][2] for channel in ramp}, digits=3)
     common.print_run_time()
 
 
