@@ -810,7 +810,7 @@ core) and read the new figures and documents.
      - Fixed.
      - docutils reads the section.
 
-The reviewer found the trapezoidal rule within 0.5 ns and 0.03 LSB of Gear wherever compared: power-down
+The reviewer found every row figure on the trapezoidal rule within 0.5 ns and 0.03 LSB of Gear: power-down
 at fast_hot (clamp_lsb 2.50 against 2.48), crosstalk at fast_hot (wake_lsb 8.371 against 8.342,
 pdown_lsb 1.845 against 1.831) and the step bench at typ (slew 53.75 and 42.81 V/us against 53.78 and
 42.95, settle_down 42.41 against 41.61 ns, a figure no row reads). Settle and function at slow_hot and
