@@ -434,7 +434,8 @@ names another run.
        uses KLU and the default truncation tolerance, and the power bench reads a short window. The
        two-channel macro still simulates at about 2.5 ns a second, a third of the single-channel
        rate. The trapezoidal rule and KLU in the runs that lacked it took a fifth to a half off the
-       longest runs ("Run time with two channels" below), and the whole run stays over 25 minutes.
+       longest runs in trials, but not off the whole run, which took 2657 s ("Run time with two
+       channels" below).
      - ``.ci/run``'s printed wall time (2637 s on a clean clone, about 305 CPU-minutes), each bench's
        sim_s, ``signoff/pending`` under ``ci_run_time``.
 
@@ -763,6 +764,13 @@ Signoff starts the runs in the order of the rows, the locked limits first, and t
 come late in that list, so the four crosstalk corners start 74th to 77th of 80 runs whatever the
 order of the benches. In the first two-channel run the last two crosstalk corners started at 1568 s
 and left six cores idle for the last 320 s. Only a shorter crosstalk run would cut that tail.
+
+A whole CI run with these changes (``.ci/run`` on a clean clone) took 2657 s and 311 CPU-minutes,
+against 2637 s and 305 before. With every core busy each run cost more per time point than in the
+trials: settle at typ took 856 s for 15342 points, against 835 s for 18168 points on Gear in the first
+run, and function and settle took 12 to 15 minutes a corner. The crosstalk corners started at 1384
+to 1587 s and ran alone from about 2000 s to 2482 s. Running the crosstalk bench's mode and step
+halves side by side, each with its own power-up, would end that tail about seven minutes sooner.
 
 Review of the run-time change
 -----------------------------

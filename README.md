@@ -138,10 +138,10 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 | `make check` | the tests: Python unit tests, then `signoff run` on every configuration in signoff/, side by side, each with its own log in build/ci/ and its time |
 
 `.ci/run` installs what it uses and calls `make check`, then prints signoff/pending and its wall and
-CPU time. With two channels a whole run takes over the specification's 25 minutes on 8 cores (the
-first two-channel run took 2637 s; the trapezoidal rule and KLU have since cut the longest runs by a
-fifth to a half, see doc/design_review.rst, "Run time with two channels"). The crosstalk, settle and
-function benches are the longest single runs, 10 to 14 minutes a corner, and the crosstalk corners
+CPU time. With two channels a whole run takes about 44 minutes on 8 cores, over the specification's
+25 (2657 s and 311 CPU-minutes on a clean clone, see doc/design_review.rst, "Run time with two
+channels"). The crosstalk, settle and
+function benches are the longest single runs, 12 to 16 minutes a corner, and the crosstalk corners
 start late, since signoff starts runs in the order of the rows. `make test` runs the Python tests
 alone, and `signoff sim signoff/vdac.toml BENCH --corner typ` one bench at one corner.
 
