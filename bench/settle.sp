@@ -4,11 +4,6 @@ vdac settle: each channel steps full scale and into the middle segments while th
 .include $ROOT/bench/harness.inc
 .include $ROOT/bench/stim/settle.inc
 
-* KLU is about 20 % faster than Sparse on this matrix. The trapezoidal rule takes a sixth to a
-* fifth less time than Gear, which the sign-off options set, and moved no settle, crosstalk or
-* function figure by more than 0.5 ns or 0.03 LSB.
-.options klu method=trap
-
 .control
 set filetype=binary
 * ngspice cuts trtol to 1 for any XSPICE device, which costs a third more time points

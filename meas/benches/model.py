@@ -577,10 +577,9 @@ def macro_run(folder, timings):
 {inline("bench/vdac_ctrl_cosim.inc")}
 {inline("bench/harness.inc")}
 {inline("bench/stim/model.inc")}
-.options method=trap
 """
-    # as in the whole-macro benches: KLU, the trapezoidal rule and the default truncation
-    # tolerance took this run from 490 s to about 200 s at typ
+    # KLU, the harness's trapezoidal rule and the default truncation tolerance took this run from
+    # 490 s to about 200 s at typ
     control = f"""set filetype=binary
 set xtrtol=7
 save v(outa) v(xdut.tapa)

@@ -72,7 +72,7 @@ def run(folder, name, body):
 
 def macro_deck(header, netlist):
     events = stimulus.power_up(MID_CODE, MID_CODE, EN_CYCLE) + stimulus.enable(B_OFF, 0, "b")
-    # solver, integration rule and truncation tolerance as in the whole-macro benches
+    # truncation tolerance as in the whole-macro benches; solver and integration rule come with the harness
     return f"""vdac active power, analog macro with the controller in d_cosim
 .include {header}
 .include {netlist}
@@ -81,7 +81,6 @@ def macro_deck(header, netlist):
 {inline("bench/vdac_ctrl_cosim.inc")}
 {inline("bench/harness.inc")}
 {stimulus.pwl_text(events, MACRO_END, "power")}
-.options klu method=trap
 .control
 set filetype=binary
 set xtrtol=7
