@@ -793,8 +793,8 @@ core) and read the new figures and documents.
        starts runs in the order of the rows, the locked ones first, and never reads the order of
        the benches. Crosstalk's four corners are runs 74 to 77 of 80.
      - medium
-     - Fixed in the documents: the claim is gone from the configuration, the README, the pending
-       list and the section above, which now state the order.
+     - Fixed: the benches are back in their former order, and the claim is gone from the
+       configuration, the README, the pending list and the section above, which now state the order.
      - The listed order of signoff's runs for signoff/vdac.toml, read without running them.
    * - 2
      - The supply bench's ramp figure indexed past the end of the ramp when OUT was still more than
