@@ -98,10 +98,13 @@ buffer holds its level on the tap bus meanwhile. The hold also reaches a channel
 settling: when the other channel changes segment within about eight cycles after a channel's own
 write, that channel's tap stays open, or opens again, for up to three cycles. A step onto the middle
 of the string (0 to 136) then took up to 108.8 ns at slow_hot and 105.5 ns at typ instead of 80.0
-and 65.9 ns, while full-scale steps stayed within 81 ns (variant settle decks, extracted core). The
-other channel's power-down likewise lifts VREFL by 19 to 27 mV and can push a channel that is
-settling into the lowest segment out of its band for a few nanoseconds (107.2 ns at slow_hot for
-255 to 8). Both cases are open design faults.
+and 65.9 ns (variant settle decks, extracted core), and full-scale steps are slowed the same way. A
+channel that has already settled when the other channel's change reopens its tap moves by about an
+LSB for the three cycles of the hold, as the crosstalk table shows. The other channel's power-down
+likewise lifts VREFL by 19 to 27 mV and can push a channel that is settling into the lowest segment
+out of its band for a few nanoseconds (107.2 ns at slow_hot for 255 to 8). A step made while the
+other channel wakes up, from its cycle 8 until its stored code is applied, fails 100 ns the same way.
+These are open design faults.
 
 Wake-up and power-down follow fixed cycle counts of CLK. Cycles count from the rising edge that sees EN
 change.

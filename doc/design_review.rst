@@ -515,8 +515,8 @@ pending list and clamp-hold window were settled.
        that channel's tap open too, for up to three more cycles, or reopens it part-way through the
        step. Channel A's step from 0 to 136 took 102.7 ns with B written one cycle later, 104.4 ns
        two cycles later and 108.8 ns seven cycles later, against 80.0 ns alone (slow_hot); at typ
-       105.5 ns. Full-scale steps stay within 100 ns (81.0 ns). At 10 MS/s on both channels every
-       write lands in that window.
+       105.5 ns. Full-scale steps are slowed too. At 10 MS/s on both channels every write lands in
+       that window.
      - high
      - Open. A trial controller in which a channel that applied a code in the last ten cycles ignores
        the other's hold brought the early cases back to 78 to 80 ns, but not the late one, and it

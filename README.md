@@ -14,11 +14,11 @@ compensated through a pseudo-cascode: C2 goes from OUT to the low-impedance node
 mirror, C1 from OUT to the first-stage output, with C2/C1 = 2 (2.1 pF and 1.05 pF of cap_cmim, chosen
 with the sweep and whole-macro runs of doc/c2c1.rst). Level shifters carry the 1.2 V controls to VDDA,
 a VDDD detector holds them in a safe state while VDDD is absent, each core mirrors 10 uA from its own
-IBIAS pin, and a clamp holds each OUT at VREFL while its channel is powered down. The clamp has a strong
-section for the buffer's own turn-on and turn-off and a weak one while buffer and clamp agree, so a
-channel's mode changes leave VREFL, and with it the other channel, nearly still. Every tap switch of
-both channels opens when either channel changes segment, and the quiet channel's tap closes a full
-cycle after the new end switches, once the shared coarse nodes have recovered. The core (buffer,
+IBIAS pin, and a clamp holds each OUT at VREFL while its channel is powered down. The clamp is one
+192/0.6 um NMOS whose gate is driven through small pass devices. While a waking buffer meets it, VREFL
+moves, and a channel that holds a code or is settling moves with it (see the crosstalk rows). Every tap
+switch of both channels opens when either channel changes segment, and the quiet channel's tap closes a
+full cycle after the new end switches, once the shared coarse nodes have recovered. The core (buffer,
 bias, clamp and power-down switches) is drawn, one layout serves both channels, and every bench
 simulates its extracted layout.
 
@@ -34,7 +34,7 @@ simulates its extracted layout.
  +---------+---------+                       v
     READYA READYB        +------------------------------------------+
            IBIASA ------>| vdac_core A: bias, buffer, C1 and C2,    |--> OUTA (2 pF)
-                         | strong and weak clamp to VREFL           |
+                         | clamp to VREFL                           |
                          +------------------------------------------+
            IBIASB ------>| vdac_core B, the same drawn cell         |--> OUTB (2 pF)
                          +------------------------------------------+
